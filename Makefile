@@ -1,0 +1,39 @@
+# blellip build
+
+PYTHON ?= python3
+JOBS ?= 8
+
+.PHONY: all deps gmid sim test signoff pytest clean
+
+all: deps gmid
+
+# Install Python packages
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+deps: build/.deps
+
+# Generate gm/ID tables at the three corners
+build/gmid/.done: scripts/gmid.py | build/.deps
+	$(PYTHON) scripts/gmid.py --out build/gmid --jobs $(JOBS)
+	touch $@
+
+gmid: build/gmid/.done
+
+# Run the whole circuit with the Hall-plate bench at tt
+sim: deps
+	signoff sim signoff/blellip.toml hall --corner tt
+	$(PYTHON) -m blellip.plot hall build/signoff/blellip.sim.hall/spec/hall/tt doc/hall_tt.png
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/blellip.toml
+
+# Run what CI runs
+test: all pytest signoff
+
+clean:
+	rm -rf build

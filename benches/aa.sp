@@ -1,0 +1,37 @@
+* blellip anti-aliasing filter bench
+
+.include ../circuits/aa_filter.spice
+
+* Hall source, 500 ohm a side, common mode at VREF
+vref ref 0 0.9
+vinp sp ref dc 0 ac 0.5
+vinn sn ref dc 0 ac -0.5
+rsp sp inp 500
+rsn sn inn 500
+xaa inp inn xp xn 0 aa_filter
+
+* Next stage: the K1 and K3 input capacitors of the core
+xkp xp ref sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xkn xn ref sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* Resistance probe: a second copy driven by 10 mV
+vprobe probe 0 0.91
+vmid mid 0 0.9
+xprobe probe mid mp mn 0 aa_filter
+vshort mp mid 0
+vshortn mn mid 0
+
+.control
+set num_threads=1
+op
+let r_side_ohm = 0.01 / abs(i(vprobe))
+print r_side_ohm
+ac dec 50 1k 10meg
+let gain = vdb(xp, xn)
+meas ac dc_db find gain at=1k
+let rel = gain - dc_db
+meas ac f3db when rel=-3
+let f3db_khz = f3db / 1000
+print f3db_khz
+.endc
+.end
