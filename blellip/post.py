@@ -1,0 +1,156 @@
+"""Figures of the whole-filter benches from their waveforms"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+FCLK = 4e6 / 3
+PERIOD = 1 / FCLK
+RIPPLE = FCLK / 8
+HALF_SUPPLY = 0.9
+
+STEP_TIME = 100e-6
+STEP_SIZE = 40e-3
+
+
+def strobe_samples(data):
+    """The differential output at each rising clock edge, the end of phi1."""
+    instants = measure.strobes(data["time"], data["v(clk)"], HALF_SUPPLY * data["v(clk)"].max() / 1.8)
+    return instants, measure.sample(data["time"], data["vout"], instants)
+
+
+def step(folder):
+    data = measure.read_wrdata(folder / "step.txt", ["vout", "v(clk)", "vcm", "vin"])
+    instants, values = strobe_samples(data)
+    figures = measure.step_response(instants, values, data["time"], data["vout"], STEP_TIME, STEP_SIZE)
+    figures["out_cm_mv"] = 1e3 * measure.average(data["time"], data["vcm"], STEP_TIME - 20e-6, STEP_TIME)
+    return figures
+
+
+def ripple(folder):
+    """Attenuation at fclk/8 of the continuous output over 96 clock periods from 100 us, against the same run's DC gain."""
+    data = measure.read_wrdata(folder / "ripple.txt", ["vout", "v(clk)", "vin"])
+    start = 100e-6
+    periods = 96
+    cycles = periods // 8
+    out_mean, out_tone = measure.tone(data["time"], data["vout"], RIPPLE, start, cycles)
+    in_mean, in_tone = measure.tone(data["time"], data["vin"], RIPPLE, start, cycles)
+    if abs(in_mean) < 1e-3 or abs(in_tone) < 1e-3:
+        raise measure.MeasureError("the input carries no DC or no ripple")
+    dc_gain = out_mean / in_mean
+    ripple_gain = abs(out_tone) / abs(in_tone)
+    figures = {"dc_gain": dc_gain, "atten_db": 20 * math.log10(abs(dc_gain) / max(ripple_gain, 1e-12))}
+
+    # Strobe samples over the same window
+    instants, values = strobe_samples(data)
+    chosen = values[(instants > start) & (instants < start + periods * PERIOD)]
+    if chosen.size != periods:
+        raise measure.MeasureError(f"expected {periods} strobes in the window, found {chosen.size}")
+    instants_in = instants[(instants > start) & (instants < start + periods * PERIOD)]
+    inputs = measure.sample(data["time"], data["vin"], instants_in)
+    mean, phasor = measure.sampled_tone(chosen, cycles)
+    in_mean_s, in_phasor = measure.sampled_tone(inputs, cycles)
+    strobe_gain = mean / in_mean_s
+    figures["atten_strobe_db"] = 20 * math.log10(abs(strobe_gain) / max(abs(phasor) / abs(in_phasor), 1e-12))
+    return figures
+
+
+def testmode(folder):
+    """Test-path and normal-path gains separated by superposition.
+
+    The deck raises TEST on a falling clock edge with INJ low, which puts -VREF/30 of equivalent differential input
+    onto the filter, and applies a normal-path step at the same instant. The sequencer toggles INJ 128 clock periods
+    later (+2 VREF/30) and again 128 periods after that. Settled outputs before each toggle give both gains.
+    """
+    data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin"])
+    time = data["time"]
+    instants, values = strobe_samples(data)
+    rises = measure.crossings(time, data["v(test)"], HALF_SUPPLY, True)
+    toggles = np.sort(np.concatenate([measure.crossings(time, data["v(inj)"], HALF_SUPPLY, True),
+                                      measure.crossings(time, data["v(inj)"], HALF_SUPPLY, False)]))
+    if rises.size != 1:
+        raise measure.MeasureError(f"TEST rose {rises.size} times; once is needed")
+    if toggles.size < 2:
+        raise measure.MeasureError(f"INJ toggled {toggles.size} times; two are needed")
+    start, first, second = rises[0], toggles[0], toggles[1]
+    window = 8
+    initial = values[instants < start][-window:]
+    low = values[instants < first][-window:]
+    high = values[instants < second][-window:]
+    if initial.size < window:
+        raise measure.MeasureError("too few strobes before TEST rises")
+    vref = measure.average(time, data["v(vref)"], first - 20e-6, first)
+    level = vref / 30
+    normal_step = measure.average(time, data["vin"], first - 20e-6, first) - measure.average(time, data["vin"], 0, start)
+    if abs(normal_step) < 1e-3:
+        raise measure.MeasureError("the normal-path step is missing")
+    offset, settled_low, settled_high = initial.mean(), low.mean() - initial.mean(), high.mean() - initial.mean()
+
+    # Separate the two paths
+    test_gain = (settled_high - settled_low) / (2 * level)
+    normal_gain = (settled_high + settled_low) / (2 * normal_step)
+    figures = {"test_gain": test_gain, "normal_gain": normal_gain,
+               "gain_match_pct": 100 * abs(test_gain - normal_gain) / abs(normal_gain)}
+
+    # Compare normalised step responses sample by sample
+    count = 64
+    test_response = (values[instants > first][:count] - offset - settled_low) / (settled_high - settled_low)
+    mixed = values[instants > start][:count] - offset
+    if test_response.size < count or mixed.size < count:
+        raise measure.MeasureError("too few strobes for the sample-by-sample comparison")
+    normal_response = (mixed + level * test_gain * test_response) / (normal_step * normal_gain)
+    figures["step_match_pct"] = 100 * np.max(np.abs(normal_response - test_response))
+    return figures
+
+
+def supply(folder):
+    data = measure.read_wrdata(folder / "supply.txt", ["i(vsupply)"])
+    end = data["time"][-1]
+    current = -measure.average(data["time"], data["i(vsupply)"], end - 20 * PERIOD, end)
+    return {"idd_ua": current * 1e6}
+
+
+def hall(folder):
+    """Full-scale gain from a field reversal, on strobe samples averaged over one ripple period."""
+    data = measure.read_wrdata(folder / "hall.txt", ["vout", "v(clk)", "vhall"])
+    instants, values = strobe_samples(data)
+    reversal = 100e-6
+    end = data["time"][-1]
+    before = values[(instants > reversal - 8 * PERIOD) & (instants < reversal)]
+    after = values[(instants > end - 8 * PERIOD)]
+    if before.size != 8 or after.size != 8:
+        raise measure.MeasureError("expected a whole ripple period of strobes before the reversal and at the end")
+    field_before = measure.average(data["time"], data["vhall"], reversal - 8 * PERIOD, reversal)
+    field_after = measure.average(data["time"], data["vhall"], end - 8 * PERIOD, end)
+    if abs(field_after - field_before) < 1e-3:
+        raise measure.MeasureError("the Hall field does not reverse")
+    return {"gain": (after.mean() - before.mean()) / (field_after - field_before)}
+
+
+BENCHES = {"step": step, "ripple": ripple, "testmode": testmode, "supply": supply, "hall": hall}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    options = parser.parse_args(arguments)
+    print(f"post: {options.bench} from {options.folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[options.bench](Path(options.folder))
+    except measure.MeasureError as error:
+        print(f"error: {options.bench}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* blellip top level
+
+.include aa_filter.spice
+.include nogen.spice
+.include bias.spice
+.include ota.spice
+.include core.spice
+
+.subckt blellip INP INN OUTP OUTN VREF CLK TEST INJ VDD VSS
+xaa INP INN XP XN VSS aa_filter
+xclock CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS nogen
+xbias IB1 IB2 VDD VSS bias
+xota1 VG1P VG1N O1P O1N IB1 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
+xota2 VG2P VG2N OUTP OUTN IB2 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
+xcore XP XN VG1P VG1N O1P O1N VG2P VG2N OUTP OUTN TEST INJ VREF
++ PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS core
+
+* Estimated wire loads between blocks
+* Phase lines run the length of the switch rows; the rest are short hops
+cw1 PHI1 VSS 60f
+cw2 PHI1B VSS 60f
+cw3 PHI1E VSS 40f
+cw4 PHI1EB VSS 40f
+cw5 PHI2 VSS 60f
+cw6 PHI2B VSS 60f
+cw7 PHI2E VSS 40f
+cw8 PHI2EB VSS 40f
+cw9 VG1P VSS 15f
+cw10 VG1N VSS 15f
+cw11 VG2P VSS 15f
+cw12 VG2N VSS 15f
+cw13 O1P VSS 25f
+cw14 O1N VSS 25f
+cw15 OUTP VSS 25f
+cw16 OUTN VSS 25f
+cw17 XP VSS 20f
+cw18 XN VSS 20f
+cw19 IB1 VSS 20f
+cw20 IB2 VSS 20f
+.ends blellip
