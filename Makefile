@@ -3,9 +3,9 @@
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps gmid sim test signoff pytest clean
+.PHONY: all deps gmid rtl sim test signoff pytest clean
 
-all: deps gmid
+all: deps gmid rtl
 
 # Install Python packages
 build/.deps: requirements.txt
@@ -20,6 +20,13 @@ build/gmid/.done: scripts/gmid.py | build/.deps
 	touch $@
 
 gmid: build/gmid/.done
+
+# Compile the sequencer for the co-simulated benches
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/sequencer.vvp
 
 # Run the whole circuit with the Hall-plate bench at tt
 sim: deps

@@ -87,7 +87,7 @@ def testmode(folder):
         raise measure.MeasureError("too few strobes before TEST rises")
     vref = measure.average(time, data["v(vref)"], first - 20e-6, first)
     level = vref / 30
-    normal_step = measure.average(time, data["vin"], first - 20e-6, first) - measure.average(time, data["vin"], 0, start)
+    normal_step = measure.average(time, data["vin"], first - 20e-6, first) - measure.average(time, data["vin"], 0, start - PERIOD)
     if abs(normal_step) < 1e-3:
         raise measure.MeasureError("the normal-path step is missing")
     offset, settled_low, settled_high = initial.mean(), low.mean() - initial.mean(), high.mean() - initial.mean()

@@ -1,0 +1,29 @@
+* blellip test mode against the normal path
+
+.include fixture.spice
+
+* Sequencer RTL in Icarus
+aclockbridge [clk testdrive] [clockdigital testdigital] logicin
+.model logicin adc_bridge in_low=0.7 in_high=1.1 rise_delay=1p fall_delay=1p
+asequencer [clockdigital testdigital] [injdigital strobedigital] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+alogicout [injdigital strobedigital] [injdrive strobe] logicout
+.model logicout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+xstrobeload strobe 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* TEST rises on the falling clock edge at 10.1245 us, with a 30 mV normal-path step
+vtest testdrive 0 pwl(0 0 10.1235u 0 10.1255u {vdd})
+vstepp hp hcm pwl(0 0 10.1235u 0 10.1255u 15m)
+vstepn hn hcm pwl(0 0 10.1235u 0 10.1255u -15m)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(clk) v(test) v(inj) v(vref) v(hp) v(hn) v(strobe)
+tran 5n 204u 0 20n
+let vout = v(outp) - v(outn)
+let vin = v(hp) - v(hn)
+wrdata testmode.txt vout v(clk) v(test) v(inj) v(vref) vin
+.endc
+.end
