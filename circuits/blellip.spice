@@ -11,7 +11,8 @@ xaa INP INN XP XN VSS aa_filter
 xclock CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS nogen
 xbias IB1 IB2 VDD VSS bias
 xota1 VG1P VG1N O1P O1N IB1 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
-xota2 VG2P VG2N OUTP OUTN IB2 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
+* OTA2's CMFB capacitors go across its outputs in phi2, its lighter phase
+xota2 VG2P VG2N OUTP OUTN IB2 VREF PHI2 PHI2B PHI1 PHI1B VDD VSS ota
 xcore XP XN VG1P VG1N O1P O1N VG2P VG2N OUTP OUTN TEST INJ VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS core
 
