@@ -42,121 +42,137 @@ save clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd vvdd#branch
 tran 0.1n 3760n
 
 * Find the 50% level
-meas tran vsup find v(vdd) at=100n
-let vh = vsup / 2
+meas tran supply find v(vdd) at=100n
+let half = supply / 2
 let failed = 0
 
-* Collect switch events after each clock edge from the third period on
+* Collect switch events after each clock edge of periods 3 to 5
 let gaps = vector(6)
-let early = vector(6)
-let highs = vector(5)
+let leads = vector(6)
+let widths = vector(5)
+let skews = vector(24)
+let off = vector(4)
+let on = vector(4)
 let nedge = 0
-let nhigh = 0
-let k = 2
-while k le 4
-  let tr = 10.5n + k * 750n
-  let tf = tr + 375n
-  let tre = tr + 150n
-  let tfe = tf + 150n
+let nwidth = 0
+let period = 2
+while period le 4
+  let clock_rise = 10.5n + period * 750n
+  let clock_fall = clock_rise + 375n
+  let rise_end = clock_rise + 150n
+  let fall_end = clock_fall + 150n
 
-  * Turn phi1 off and phi2 on at the rising edge
-  let a1 = -1
-  let a2 = -1
-  let a3 = -1
-  let a4 = -1
-  let b1 = -1
-  let b2 = -1
-  let b3 = -1
-  let b4 = -1
-  meas tran a1 when v(phi1)=$&vh fall=1 from=$&tr to=$&tre
-  meas tran a2 when v(phi1b)=$&vh rise=1 from=$&tr to=$&tre
-  meas tran a3 when v(phi1e)=$&vh fall=1 from=$&tr to=$&tre
-  meas tran a4 when v(phi1eb)=$&vh rise=1 from=$&tr to=$&tre
-  meas tran b1 when v(phi2)=$&vh rise=1 from=$&tr to=$&tre
-  meas tran b2 when v(phi2b)=$&vh fall=1 from=$&tr to=$&tre
-  meas tran b3 when v(phi2e)=$&vh rise=1 from=$&tr to=$&tre
-  meas tran b4 when v(phi2eb)=$&vh fall=1 from=$&tr to=$&tre
-  let failed = failed + (a1 lt 0) + (a2 lt 0) + (a3 lt 0) + (a4 lt 0)
-  let failed = failed + (b1 lt 0) + (b2 lt 0) + (b3 lt 0) + (b4 lt 0)
-  let off = vector(4)
-  let on = vector(4)
-  let off[0] = a1
-  let off[1] = a2
-  let off[2] = a3
-  let off[3] = a4
-  let on[0] = b1
-  let on[1] = b2
-  let on[2] = b3
-  let on[3] = b4
+  * Measure phi1 opening and phi2 closing after the rising edge
+  let phi1_fall = -1
+  let phi1b_rise = -1
+  let phi1e_fall = -1
+  let phi1eb_rise = -1
+  let phi2_rise = -1
+  let phi2b_fall = -1
+  let phi2e_rise = -1
+  let phi2eb_fall = -1
+  meas tran phi1_fall when v(phi1)=$&half fall=1 from=$&clock_rise to=$&rise_end
+  meas tran phi1b_rise when v(phi1b)=$&half rise=1 from=$&clock_rise to=$&rise_end
+  meas tran phi1e_fall when v(phi1e)=$&half fall=1 from=$&clock_rise to=$&rise_end
+  meas tran phi1eb_rise when v(phi1eb)=$&half rise=1 from=$&clock_rise to=$&rise_end
+  meas tran phi2_rise when v(phi2)=$&half rise=1 from=$&clock_rise to=$&rise_end
+  meas tran phi2b_fall when v(phi2b)=$&half fall=1 from=$&clock_rise to=$&rise_end
+  meas tran phi2e_rise when v(phi2e)=$&half rise=1 from=$&clock_rise to=$&rise_end
+  meas tran phi2eb_fall when v(phi2eb)=$&half fall=1 from=$&clock_rise to=$&rise_end
+  let failed = failed + (phi1_fall lt 0) + (phi1b_rise lt 0) + (phi1e_fall lt 0) + (phi1eb_rise lt 0)
+  let failed = failed + (phi2_rise lt 0) + (phi2b_fall lt 0) + (phi2e_rise lt 0) + (phi2eb_fall lt 0)
+
+  * A switch is off once its NMOS gate is low and its PMOS gate high
+  let off[0] = phi1_fall
+  let off[1] = phi1b_rise
+  let off[2] = phi1e_fall
+  let off[3] = phi1eb_rise
+  let on[0] = phi2_rise
+  let on[1] = phi2b_fall
+  let on[2] = phi2e_rise
+  let on[3] = phi2eb_fall
   let gaps[nedge] = vecmin(on) - vecmax(off)
-  let early[nedge] = a1 - a3
-  let rise2 = b1
-  if k gt 2
-    let highs[nhigh] = a1 - rise1
-    let nhigh = nhigh + 1
+  let leads[nedge] = phi1_fall - phi1e_fall
+  let skews[4 * nedge] = abs(phi1_fall - phi1b_rise)
+  let skews[4 * nedge + 1] = abs(phi1e_fall - phi1eb_rise)
+  let skews[4 * nedge + 2] = abs(phi2_rise - phi2b_fall)
+  let skews[4 * nedge + 3] = abs(phi2e_rise - phi2eb_fall)
+  if period gt 2
+    let widths[nwidth] = phi1_fall - phi1_start
+    let nwidth = nwidth + 1
   end
+  let phi2_start = phi2_rise
   let nedge = nedge + 1
 
-  * Turn phi2 off and phi1 on at the falling edge
-  let c1 = -1
-  let c2 = -1
-  let c3 = -1
-  let c4 = -1
-  let d1 = -1
-  let d2 = -1
-  let d3 = -1
-  let d4 = -1
-  meas tran c1 when v(phi2)=$&vh fall=1 from=$&tf to=$&tfe
-  meas tran c2 when v(phi2b)=$&vh rise=1 from=$&tf to=$&tfe
-  meas tran c3 when v(phi2e)=$&vh fall=1 from=$&tf to=$&tfe
-  meas tran c4 when v(phi2eb)=$&vh rise=1 from=$&tf to=$&tfe
-  meas tran d1 when v(phi1)=$&vh rise=1 from=$&tf to=$&tfe
-  meas tran d2 when v(phi1b)=$&vh fall=1 from=$&tf to=$&tfe
-  meas tran d3 when v(phi1e)=$&vh rise=1 from=$&tf to=$&tfe
-  meas tran d4 when v(phi1eb)=$&vh fall=1 from=$&tf to=$&tfe
-  let failed = failed + (c1 lt 0) + (c2 lt 0) + (c3 lt 0) + (c4 lt 0)
-  let failed = failed + (d1 lt 0) + (d2 lt 0) + (d3 lt 0) + (d4 lt 0)
-  let off[0] = c1
-  let off[1] = c2
-  let off[2] = c3
-  let off[3] = c4
-  let on[0] = d1
-  let on[1] = d2
-  let on[2] = d3
-  let on[3] = d4
+  * Measure phi2 opening and phi1 closing after the falling edge
+  let phi2_fall = -1
+  let phi2b_rise = -1
+  let phi2e_fall = -1
+  let phi2eb_rise = -1
+  let phi1_rise = -1
+  let phi1b_fall = -1
+  let phi1e_rise = -1
+  let phi1eb_fall = -1
+  meas tran phi2_fall when v(phi2)=$&half fall=1 from=$&clock_fall to=$&fall_end
+  meas tran phi2b_rise when v(phi2b)=$&half rise=1 from=$&clock_fall to=$&fall_end
+  meas tran phi2e_fall when v(phi2e)=$&half fall=1 from=$&clock_fall to=$&fall_end
+  meas tran phi2eb_rise when v(phi2eb)=$&half rise=1 from=$&clock_fall to=$&fall_end
+  meas tran phi1_rise when v(phi1)=$&half rise=1 from=$&clock_fall to=$&fall_end
+  meas tran phi1b_fall when v(phi1b)=$&half fall=1 from=$&clock_fall to=$&fall_end
+  meas tran phi1e_rise when v(phi1e)=$&half rise=1 from=$&clock_fall to=$&fall_end
+  meas tran phi1eb_fall when v(phi1eb)=$&half fall=1 from=$&clock_fall to=$&fall_end
+  let failed = failed + (phi2_fall lt 0) + (phi2b_rise lt 0) + (phi2e_fall lt 0) + (phi2eb_rise lt 0)
+  let failed = failed + (phi1_rise lt 0) + (phi1b_fall lt 0) + (phi1e_rise lt 0) + (phi1eb_fall lt 0)
+
+  let off[0] = phi2_fall
+  let off[1] = phi2b_rise
+  let off[2] = phi2e_fall
+  let off[3] = phi2eb_rise
+  let on[0] = phi1_rise
+  let on[1] = phi1b_fall
+  let on[2] = phi1e_rise
+  let on[3] = phi1eb_fall
   let gaps[nedge] = vecmin(on) - vecmax(off)
-  let early[nedge] = c1 - c3
-  let highs[nhigh] = c1 - rise2
-  let nhigh = nhigh + 1
-  let rise1 = d1
+  let leads[nedge] = phi2_fall - phi2e_fall
+  let skews[4 * nedge] = abs(phi2_fall - phi2b_rise)
+  let skews[4 * nedge + 1] = abs(phi2e_fall - phi2eb_rise)
+  let skews[4 * nedge + 2] = abs(phi1_rise - phi1b_fall)
+  let skews[4 * nedge + 3] = abs(phi1e_rise - phi1eb_fall)
+  let widths[nwidth] = phi2_fall - phi2_start
+  let nwidth = nwidth + 1
+  let phi1_start = phi1_rise
   let nedge = nedge + 1
 
-  let gap_r = gaps[nedge-2] * 1e9
-  let gap_f = gaps[nedge-1] * 1e9
-  echo "period $&k: gap after rise $&gap_r ns, after fall $&gap_f ns"
-  let k = k + 1
+  * Report the period
+  let gap_rise_ns = gaps[nedge - 2] * 1e9
+  let gap_fall_ns = gaps[nedge - 1] * 1e9
+  let phi2_width_ns = widths[nwidth - 1] * 1e9
+  let number = period + 1
+  echo "period $&number: gaps $&gap_rise_ns and $&gap_fall_ns ns, phi2 high for $&phi2_width_ns ns"
+  let period = period + 1
 end
 
-* Average supply current over two periods
-let t0 = 10.5n + 2 * 750n
-let t1 = t0 + 1500n
-let iavg = 1
-meas tran iavg avg vvdd#branch from=$&t0 to=$&t1
-let failed = failed + (iavg gt 0)
+* Average the supply current over two periods
+let window_start = 10.5n + 2 * 750n
+let window_end = window_start + 1500n
+let supply_current = 1
+meas tran supply_current avg vvdd#branch from=$&window_start to=$&window_end
+let failed = failed + (supply_current gt 0)
 
-* Print figures only when every measure was found
+* Print the figures only when every measure was found
 if failed gt 0
-  echo "error: $&failed edge measures failed"
+  echo "error: $&failed measures failed"
 else
   let nonoverlap_ns = vecmin(gaps) * 1e9
-  let phase_loss_ns = 375 - vecmin(highs) * 1e9
-  let early_ns = vecmin(early) * 1e9
-  let idd_ua = -iavg * 1e6
-  print highs
+  let phase_loss_ns = 375 - vecmin(widths) * 1e9
+  let early_ns = vecmin(leads) * 1e9
+  let idd_ua = -supply_current * 1e6
+  let skew_ns = vecmax(skews) * 1e9
   print nonoverlap_ns
   print phase_loss_ns
   print early_ns
   print idd_ua
+  print skew_ns
 end
 .endc
 .end

@@ -15,48 +15,55 @@ xmpb S B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.2
 .ends nogen_nor2
 
 * Delay for falling edges, rising edges pass quickly
-* Only the long-channel NMOS discharging the MIM plate sets the delay, because its
-* spread over the corners (about 1.6 times) is half that of a long-channel PMOS.
+* Only a long-channel NMOS discharging a MIM plate sets the delay. Its delay grows with
+* temperature, which offsets process and supply at the sign-off corners (1.65 times from
+* fast_hot to slow_cold, against 2.6 times for a plain inverter chain).
 .subckt nogen_delay A Y VDD VSS l=4 c=4
-xi1 A M1 VDD VSS nogen_inv wn=0.42 wp=0.84
-xmn M2 M1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp M2 M1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi1 A M1 VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, drives one gate
+xmn M2 M1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down sets the delay
+xmp M2 M1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast reset of the plate
 xc M2 VSS sky130_fd_pr__cap_mim_m3_1 w={c} l={c}
-xi3 M2 M3 VDD VSS nogen_inv wn=0.42 wp=0.84
-xi4 M3 Y VDD VSS nogen_inv wn=0.42 wp=0.84
+xi3 M2 M3 VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, squares the slow ramp
+xi4 M3 Y VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, drives one NOR input
 .ends nogen_delay
 
-* Complementary output pair from an active-low node
+* Complementary switch drivers from an active-low node
 .subckt nogen_pair NB P PB VDD VSS
-* PB path: one weak pre-driver, so its delay matches the two stages of the P path
-xib NB XB VDD VSS nogen_inv wn=0.42 wp=0.84
-xdb XB PB VDD VSS nogen_inv wn=2 wp=4
-xi1 NB X1 VDD VSS nogen_inv wn=0.42 wp=0.84
-xi2 X1 X2 VDD VSS nogen_inv wn=0.42 wp=0.84
-xdp X2 P VDD VSS nogen_inv wn=2 wp=4
+xib NB XB VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, fan-out of 5 into the driver
+xdb XB PB VDD VSS nogen_inv wn=2 wp=4 $ drives 0.2 pF in about 1 ns at slow_cold
+xi1 NB X1 VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, fan-out of 1
+xi2 X1 X2 VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, fan-out of 5 into the driver
+xdp X2 P VDD VSS nogen_inv wn=2 wp=4 $ drives 0.16 pF in about 1 ns at slow_cold
 .ends nogen_pair
 
-* One phase: early and late outputs from the phase node N
+* One phase, early and late outputs from the phase node N
 .subckt nogen_phase N P PB PE PEB VDD VSS
-xdl N ND VDD VSS nogen_delay l=4 c=3.6
-xnl N ND LB VDD VSS nogen_nor2
-xne N VSS EB VDD VSS nogen_nor2
+* Hold the late phase high for the lead time after N falls
+xdl N ND VDD VSS nogen_delay l=4 c=3.6 $ 2.5 ns at fast_hot, 4.1 ns at slow_cold
+xnl N ND LB VDD VSS nogen_nor2 wn=0.42 wp=1.68 $ series PMOS four times wider for equal edges
+
+* Tie the second input to VSS so that both phases rise together
+xne N VSS EB VDD VSS nogen_nor2 wn=0.42 wp=1.68 $ copy of the late NOR
+
+* Drive the switches
 xpl LB P PB VDD VSS nogen_pair
 xpe EB PE PEB VDD VSS nogen_pair
 .ends nogen_phase
 
 .subckt nogen CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS
-* Clock input buffer
-xib CLK CKB VDD VSS nogen_inv wn=0.42 wp=0.84
-xic CKB CK VDD VSS nogen_inv wn=0.42 wp=0.84
+* Buffer the clock
+xib CLK CKB VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, light load on the 200 ohm input
+xic CKB CK VDD VSS nogen_inv wn=0.42 wp=0.84 $ minimum, drives one NOR input
 
-* Cross-coupled NOR pair, fed back from the late true outputs
-xn1 CK F2 N1 VDD VSS nogen_nor2
-xn2 CKB F1 N2 VDD VSS nogen_nor2
-xf1 PHI1 F1 VDD VSS nogen_delay l=4 c=5.4
-xf2 PHI2 F2 VDD VSS nogen_delay l=4 c=5.4
+* Cross-couple the phases through the late true outputs
+* The feedback delay also covers the skew of up to 0.2 ns between each true output
+* and its complement, so a phase opens only after the other's switches are all off.
+xn1 CK F2 N1 VDD VSS nogen_nor2 wn=0.42 wp=1.68 $ series PMOS four times wider for equal edges
+xn2 CKB F1 N2 VDD VSS nogen_nor2 wn=0.42 wp=1.68 $ series PMOS four times wider for equal edges
+xf1 PHI1 F1 VDD VSS nogen_delay l=4 c=6.2 $ non-overlap of 3.8 ns at fast, 1.98 V, -40 C
+xf2 PHI2 F2 VDD VSS nogen_delay l=4 c=6.2 $ non-overlap of 3.8 ns at fast, 1.98 V, -40 C
 
-* Phase outputs
+* Build the phases
 xp1 N1 PHI1 PHI1B PHI1E PHI1EB VDD VSS nogen_phase
 xp2 N2 PHI2 PHI2B PHI2E PHI2EB VDD VSS nogen_phase
 .ends nogen
