@@ -1,6 +1,7 @@
 * blellip anti-aliasing filter bench
 
 .include ../circuits/aa_filter.spice
+.include ../circuits/core.spice
 
 * Hall source, 500 ohm a side, common mode at VREF
 vref ref 0 0.9
@@ -10,9 +11,14 @@ rsp sp inp 500
 rsn sn inn 500
 xaa inp inn xp xn 0 aa_filter
 
-* Next stage: the K1 and K3 input capacitors of the core
-xkp xp ref sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xkn xn ref sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* Next stage: the K1 branch through its closed input switch, and K3
+vsupply vdd 0 {vdd}
+xk1gatep xp k1p vdd 0 vdd 0 tgate
+xk1gaten xn k1n vdd 0 vdd 0 tgate
+xk1p k1p ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30
+xk1n k1n ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30
+xk3p xp ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+xk3n xn ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
 
 * Resistance probe: a second copy driven by 10 mV
 vprobe probe 0 0.91

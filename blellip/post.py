@@ -133,7 +133,30 @@ def hall(folder):
     return {"gain": (after.mean() - before.mean()) / (field_after - field_before)}
 
 
-BENCHES = {"step": step, "ripple": ripple, "testmode": testmode, "supply": supply, "hall": hall}
+def startup(folder):
+    """Whole filter: time from the end of the 10 us supply ramp until, at every strobe from then on, both OTA bias pins
+    lie within 1.5 mV (2% of their current at gm/ID 14) of their final value and both integrators' output common modes
+    within 10 mV of VREF."""
+    data = measure.read_wrdata(folder / "startup.txt", ["v(clkw)", "v(xdut.ib1)", "v(xdut.ib2)", "outcm", "firstcm"])
+    ramp_end = 10e-6
+    instants = measure.strobes(data["time"], data["v(clkw)"], HALF_SUPPLY)
+    instants = instants[instants > ramp_end]
+    if instants.size < 8:
+        raise measure.MeasureError("too few strobes after the supply ramp")
+    settled = np.ones(instants.size, dtype=bool)
+    for name, band, target in (("v(xdut.ib1)", 1.5e-3, None), ("v(xdut.ib2)", 1.5e-3, None),
+                               ("outcm", 10e-3, HALF_SUPPLY), ("firstcm", 10e-3, HALF_SUPPLY)):
+        values = measure.sample(data["time"], data[name], instants)
+        reference = values[-1] if target is None else target
+        settled &= np.abs(values - reference) <= band
+    if not settled[-1]:
+        return {"time_us": 1e3}
+    unsettled = np.nonzero(~settled)[0]
+    last = instants[unsettled[-1] + 1] if unsettled.size else instants[0]
+    return {"time_us": max(0.0, (last - ramp_end) * 1e6)}
+
+
+BENCHES = {"step": step, "ripple": ripple, "testmode": testmode, "supply": supply, "hall": hall, "startup": startup}
 
 
 def main(arguments=None):

@@ -181,11 +181,11 @@ def test_supply_current_sign_and_size(tmp_path):
 
 
 def make_testmode_record(path, test_gain, normal_gain, offset=3e-3):
-    """Instantly settling paths: TEST at 10.1245 us, toggles 128 and 256 periods later."""
+    """Instantly settling paths: TEST at 10.4995 us, toggles 128 and 256 periods later."""
     vref = 0.9
     level = vref / 30
     step = 0.03
-    start = 10.1245e-6
+    start = 10.4995e-6
     time = fine_time(start + 257 * PERIOD, 40)
     test_rise = time > start
     first = start + 128 * PERIOD
