@@ -68,7 +68,7 @@ def testmode(folder):
     onto the filter, and applies a normal-path step at the same instant. The sequencer toggles INJ 128 clock periods
     later (+2 VREF/30) and again 128 periods after that. Settled outputs before each toggle give both gains.
     """
-    data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin"])
+    data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin", "v(strobe)"])
     time = data["time"]
     instants, values = strobe_samples(data)
     rises = measure.crossings(time, data["v(test)"], HALF_SUPPLY, True)
@@ -106,7 +106,21 @@ def testmode(folder):
         raise measure.MeasureError("too few strobes for the sample-by-sample comparison")
     normal_response = (mixed + level * test_gain * test_response) / (normal_step * normal_gain)
     figures["step_match_pct"] = 100 * np.max(np.abs(normal_response - test_response))
+
+    # Time STROBE's fall against the end of phi1, and INJ against the start of phi1
+    falls = measure.crossings(time, data["v(strobe)"], HALF_SUPPLY, False)
+    clock_falls = measure.crossings(time, data["v(clk)"], HALF_SUPPLY, False)
+    if falls.size < 1:
+        raise measure.MeasureError("STROBE never falls")
+    figures["strobe_lag_ns"] = 1e9 * max(nearest(fall, instants) for fall in falls)
+    figures["inj_lag_ns"] = 1e9 * max(nearest(toggle, clock_falls) for toggle in toggles)
     return figures
+
+
+def nearest(event, edges):
+    """Delay of an event after the last edge before it; negative if it comes before every edge."""
+    before = edges[edges <= event]
+    return event - before[-1] if before.size else -math.inf
 
 
 def supply(folder):
@@ -150,10 +164,31 @@ def startup(folder):
         reference = values[-1] if target is None else target
         settled &= np.abs(values - reference) <= band
     if not settled[-1]:
-        return {"time_us": 1e3}
-    unsettled = np.nonzero(~settled)[0]
-    last = instants[unsettled[-1] + 1] if unsettled.size else instants[0]
-    return {"time_us": max(0.0, (last - ramp_end) * 1e6)}
+        whole = 1e3
+    else:
+        unsettled = np.nonzero(~settled)[0]
+        whole = max(0.0, ((instants[unsettled[-1] + 1] if unsettled.size else instants[0]) - ramp_end) * 1e6)
+
+    # Keep the bias-alone figures that the deck printed, since these replace its values
+    alone = deck_values(folder / "run.log", "time_us")
+    if len(alone) != 2:
+        raise measure.MeasureError(f"the deck printed {len(alone)} bias start-up times; two are expected")
+    return {"time_us": alone + [whole]}
+
+
+def deck_values(log, name):
+    """Values that the deck printed as 'name = number'."""
+    if not log.is_file():
+        raise measure.MeasureError(f"{log} is missing")
+    found = []
+    for line in log.read_text(errors="replace").split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() == name:
+            try:
+                found.append(float(words[1]))
+            except ValueError:
+                raise measure.MeasureError(f"{log}: unparsed value in '{line.strip()}'") from None
+    return found
 
 
 BENCHES = {"step": step, "ripple": ripple, "testmode": testmode, "supply": supply, "hall": hall, "startup": startup}
@@ -171,7 +206,8 @@ def main(arguments=None):
         print(f"error: {options.bench}: {error}")
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for one in value if isinstance(value, list) else [value]:
+            print(f"{name} = {one:.6g}")
     return 0
 
 

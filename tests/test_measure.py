@@ -180,13 +180,13 @@ def test_supply_current_sign_and_size(tmp_path):
     assert post.supply(tmp_path)["idd_ua"] == pytest.approx(150.0, rel=1e-3)
 
 
-def make_testmode_record(path, test_gain, normal_gain, offset=3e-3):
+def make_testmode_record(path, test_gain, normal_gain, offset=3e-3, strobe_lag=10e-9):
     """Instantly settling paths: TEST at 10.4995 us, toggles 128 and 256 periods later."""
     vref = 0.9
     level = vref / 30
     step = 0.03
-    start = 10.4995e-6
-    time = fine_time(start + 257 * PERIOD, 40)
+    start = 14 * PERIOD + 1e-9
+    time = fine_time(start + 257 * PERIOD, 200)
     test_rise = time > start
     first = start + 128 * PERIOD
     second = start + 256 * PERIOD
@@ -194,8 +194,10 @@ def make_testmode_record(path, test_gain, normal_gain, offset=3e-3):
     test_input = np.where(test_rise, np.where(inj > 0.9, level, -level), 0.0)
     vin = np.where(test_rise, step, 0.0)
     vout = offset + test_gain * test_input + normal_gain * vin
+    strobe = np.where(((time > first - PERIOD / 2 - PERIOD) & (time < first - PERIOD / 2 + strobe_lag))
+                      | ((time > second - PERIOD / 2 - PERIOD) & (time < second - PERIOD / 2 + strobe_lag)), 1.8, 0.0)
     write_wrdata(path / "testmode.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "v(test)": 1.8 * test_rise,
-                                          "v(inj)": inj, "v(vref)": vref + 0 * time, "vin": vin})
+                                          "v(inj)": inj, "v(vref)": vref + 0 * time, "vin": vin, "v(strobe)": strobe})
 
 
 @pytest.mark.parametrize("test_gain, normal_gain", [(4.9, 5.0), (5.0, 4.9)])
@@ -206,12 +208,20 @@ def test_testmode_separates_the_two_paths(tmp_path, test_gain, normal_gain):
     assert figures["normal_gain"] == pytest.approx(normal_gain, rel=1e-3)
     assert figures["gain_match_pct"] == pytest.approx(100 * abs(test_gain - normal_gain) / normal_gain, rel=1e-2)
     assert figures["step_match_pct"] == pytest.approx(0.0, abs=0.2)
+    assert figures["strobe_lag_ns"] == pytest.approx(10.0, abs=3)
+    assert figures["inj_lag_ns"] == pytest.approx(1.0, abs=4)
+
+
+def test_testmode_strobe_on_the_wrong_edge_shows(tmp_path):
+    make_testmode_record(tmp_path, 5.0, 5.0, strobe_lag=PERIOD / 2 + 10e-9)
+    assert post.testmode(tmp_path)["strobe_lag_ns"] == pytest.approx(385.0, abs=3)
 
 
 def test_testmode_without_toggles_fails(tmp_path):
     time = fine_time(50e-6, 40)
     write_wrdata(tmp_path / "testmode.txt", {"time": time, "vout": 0 * time, "v(clk)": clock(time), "v(test)": 1.8 + 0 * time,
-                                              "v(inj)": 0 * time, "v(vref)": 0.9 + 0 * time, "vin": 0 * time})
+                                              "v(inj)": 0 * time, "v(vref)": 0.9 + 0 * time, "vin": 0 * time,
+                                              "v(strobe)": 0 * time})
     with pytest.raises(measure.MeasureError):
         post.testmode(tmp_path)
 
@@ -228,3 +238,32 @@ def test_hall_gain_of_a_known_reversal(tmp_path):
 def test_post_reports_a_missing_record(tmp_path, capsys):
     assert post.main(["step", "--folder", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().out
+
+
+def make_startup_record(path, settle_at, bias_times=("0", "0.25")):
+    time = fine_time(60e-6, 40)
+    late = time < settle_at
+    bias = np.where(late, 0.60, 0.68)
+    common = np.where(late, 0.80, 0.901)
+    write_wrdata(path / "startup.txt", {"time": time, "v(clkw)": clock(time), "v(xdut.ib1)": bias, "v(xdut.ib2)": bias,
+                                         "outcm": common, "firstcm": common, "vout": 0 * time})
+    (path / "run.log").write_text("".join(f"time_us = {value}\n" for value in bias_times))
+
+
+@pytest.mark.parametrize("settle_at", [14e-6, 30e-6])
+def test_startup_time_from_the_ramp_end(tmp_path, settle_at):
+    make_startup_record(tmp_path, settle_at)
+    times = post.startup(tmp_path)["time_us"]
+    assert times[:2] == [0.0, 0.25]
+    assert times[2] == pytest.approx((settle_at - 10e-6) * 1e6, abs=0.8)
+
+
+def test_startup_that_never_settles_fails_the_row(tmp_path):
+    make_startup_record(tmp_path, 70e-6)
+    assert post.startup(tmp_path)["time_us"][2] > 50
+
+
+def test_startup_with_a_garbled_deck_figure_fails(tmp_path):
+    make_startup_record(tmp_path, 14e-6, bias_times=("0", "nonsense"))
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
