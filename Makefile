@@ -34,10 +34,10 @@ sim: deps
 	$(PYTHON) -m blellip.plot hall build/signoff/blellip.sim.hall/spec/hall/tt doc/hall_tt.png
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: all
-	signoff run signoff/blellip.toml
+	signoff run signoff/blellip.toml -j $(JOBS)
 
 # Run what CI runs
 test: all pytest signoff
