@@ -46,7 +46,8 @@ First review
      - The switches sit near threshold at VREF at ss, 1.62 V, -40 C, and a gate sized at tt can reach tens of kohm.
      - serious (estimate)
      - Transmission gates of nfet_01v8_lvt 4/0.15 and pfet_01v8_lvt 8/0.35, sized from a sweep at slow_cold. Width
-       alone holds the budget (3.4 kohm at worst), so no deep n-well is needed.
+       alone holds the budget (3.4 kohm at worst, bench ``switch`` at slow_cold on the schematic), so no deep n-well
+       is needed.
      - Own rows ``switch_ron`` at every corner and ``switch_ron_low_supply`` at 1.62 V at every corner, which covers
        fast and hot at low supply (bench ``switch``).
    * - 6

@@ -1,17 +1,18 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures come from the schematic.
+Each entry gives what failed, its cause and the fix. Figures come from the schematic, run with ``signoff sim`` on the
+bench named in the entry.
 
 Bias start-up deadlock
   The first start-up device injected from ``nb`` into ``na``. While the reference is off, the cascode bias line
   floats high and turns the cascodes off, so ``nb`` had no current to give, and the operating point stuck at
-  ``na`` = ``nb`` = 0.087 V with 3.7 nA at the outputs. The start-up device now injects from VDD straight into ``na``,
+  ``na`` = ``nb`` = 0.087 V with 3.7 nA at the outputs (bench ``startup``, tt). The start-up device now injects from VDD straight into ``na``,
   which turns on the NMOS pair and the cascode bias together.
 
 False zero-current state from ``uic``
   With ``uic`` the kit's MOSFET charges start from zero terminal voltages, so the supply steps under the held bias
-  loop and ``nb`` rose to 2.6 V, above VDD. The start-up bench holds the loop with ``.ic`` and no ``uic``, so the
+  loop and ``nb`` rose to 2.6 V, above VDD (bench ``startup``, tt). The start-up bench holds the loop with ``.ic`` and no ``uic``, so the
   operating point keeps the zero-current state and the transient releases it.
 
 Point-to-point ringing in the start-up bench
@@ -19,7 +20,7 @@ Point-to-point ringing in the start-up bench
   the ramp ended, so it was numerical. The start-up bench uses Gear integration.
 
 OTA1 phase margin in phi1
-  With its feedback factor near 1 and a light load, OTA1 in phi1 had 47 to 51 degrees. A 150 fF capacitor between
+  With its feedback factor near 1 and a light load, OTA1 in phi1 had 47 to 51 degrees (bench ``loop``, three corners). A 150 fF capacitor between
   OUTP and OUTN brought it to 70 degrees or more at every corner, for 1.5 MHz of unity-gain frequency.
 
 Loop probes inside the OTA
@@ -29,17 +30,18 @@ Loop probes inside the OTA
   loop at the CMC pin between the two.
 
 Clock generator lead spread
-  Delay cells of inverters with both devices 1 um long spread the early-phase lead by 2.6 times over the corners,
+  Delay cells of inverters with both devices 1 um long spread the early-phase lead by 2.6 times over the corners (bench ``nogen``),
   because the long PMOS pull-up at ss, 1.62 V and -40 C is limited by its threshold. Only a long-NMOS discharge is
   slow in the present cells, and the reverse edge is fast.
 
 Fastest clock-generator corner
   With NMOS-discharge delays the delay grows with temperature, so the smallest non-overlap is at fast parts and
-  -40 C, not at fast_hot. It was 3.08 ns there with a 5.4 um feedback capacitor, and 3.77 ns with 6.2 um.
+  -40 C, not at fast_hot. It was 3.08 ns there with a 5.4 um feedback capacitor, and 3.77 ns with 6.2 um (bench ``nogen`` at fast_hot
+  with ``--at temp=-40,vdd=1.98``).
 
 Early-phase lead window
   Over the whole range the lead spreads about 3.4 times, from 1.54 ns (fast, 1.98 V, -40 C) to 5.22 ns (slow,
-  1.62 V, 125 C), so no gate delay holds a 2 to 5 ns window everywhere. It stays open. A bias-referenced delay would
+  1.62 V, 125 C) in bench ``nogen`` with ``--at``, so no gate delay holds a 2 to 5 ns window everywhere. It stays open. A bias-referenced delay would
   need a bias input on the clock generator.
 
 Double clock edges in the co-simulated sequencer
@@ -57,7 +59,7 @@ Start-up time read from switching glitches
 
 Slow test-mode transient
   ngspice lowers ``trtol`` to 1 when XSPICE devices are present, which made the test-mode run 2.5 times longer per
-  simulated microsecond than the other benches. The deck sets ``xtrtol=7``.
+  simulated microsecond than the other benches (bench ``testmode``, tt). The deck sets ``xtrtol=7``.
 
 No zero on the test path
   The first test-injection pair fed INT1 only, so the test path had no transmission zero. An unswitched injection
