@@ -16,7 +16,7 @@ xla2 oa2 oa2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 xlc1 lc lc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc2 oc2 oc2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Hold the third copy's loop in its zero-current state
+* Hold the steady copy's loop in its zero-current state
 * The operating point keeps these nodes and the transient releases them at
 * t = 0. With uic instead, the kit's MOSFET charges start from zero terminal
 * voltages, so the supply steps under the loop and kicks nb 0.8 V above VDD.
