@@ -12,11 +12,11 @@ vinjlow injdrive 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clk) v(inp) v(inn)
+save v(outp) v(outn) v(clk) v(hp) v(hn)
 tran 5n 200u 0 20n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
-let vin = v(inp) - v(inn)
+let vin = v(hp) - v(hn)
 wrdata step.txt vout v(clk) vcm vin
 .endc
 .end

@@ -13,23 +13,32 @@ from . import measure
 FCLK = 4e6 / 3
 PERIOD = 1 / FCLK
 RIPPLE = FCLK / 8
-HALF_SUPPLY = 0.9
+VREF = 0.9
 
-STEP_TIME = 100e-6
-STEP_SIZE = 40e-3
+
+def middle(signal):
+    """Half the swing of a logic signal, which follows the corner's supply."""
+    return 0.5 * (signal.min() + signal.max())
 
 
 def strobe_samples(data):
     """The differential output at each rising clock edge, the end of phi1."""
-    instants = measure.strobes(data["time"], data["v(clk)"], HALF_SUPPLY * data["v(clk)"].max() / 1.8)
+    instants = measure.strobes(data["time"], data["v(clk)"], middle(data["v(clk)"]))
     return instants, measure.sample(data["time"], data["vout"], instants)
 
 
 def step(folder):
+    """Gain, overshoot and delay of the step that the deck applies at the source."""
     data = measure.read_wrdata(folder / "step.txt", ["vout", "v(clk)", "vcm", "vin"])
+    time, source = data["time"], data["vin"]
+    edges = measure.crossings(time, source - middle(source), 0.0, rising=source[-1] > source[0])
+    if edges.size != 1 or abs(source[-1] - source[0]) < 1e-3:
+        raise measure.MeasureError(f"expected one input step, found {edges.size}")
+    step_time = edges[0]
+    size = measure.average(time, source, time[-1] - 20e-6, time[-1]) - measure.average(time, source, 0, step_time - 1e-6)
     instants, values = strobe_samples(data)
-    figures = measure.step_response(instants, values, data["time"], data["vout"], STEP_TIME, STEP_SIZE)
-    figures["out_cm_mv"] = 1e3 * measure.average(data["time"], data["vcm"], STEP_TIME - 20e-6, STEP_TIME)
+    figures = measure.step_response(instants, values, time, data["vout"], step_time, size)
+    figures["out_cm_mv"] = 1e3 * measure.average(time, data["vcm"], step_time - 20e-6, step_time)
     return figures
 
 
@@ -71,9 +80,10 @@ def testmode(folder):
     data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin", "v(strobe)"])
     time = data["time"]
     instants, values = strobe_samples(data)
-    rises = measure.crossings(time, data["v(test)"], HALF_SUPPLY, True)
-    toggles = np.sort(np.concatenate([measure.crossings(time, data["v(inj)"], HALF_SUPPLY, True),
-                                      measure.crossings(time, data["v(inj)"], HALF_SUPPLY, False)]))
+    rises = measure.crossings(time, data["v(test)"], middle(data["v(test)"]), True)
+    inj_level = middle(data["v(inj)"])
+    toggles = np.sort(np.concatenate([measure.crossings(time, data["v(inj)"], inj_level, True),
+                                      measure.crossings(time, data["v(inj)"], inj_level, False)]))
     if rises.size != 1:
         raise measure.MeasureError(f"TEST rose {rises.size} times; once is needed")
     if toggles.size < 2:
@@ -108,8 +118,8 @@ def testmode(folder):
     figures["step_match_pct"] = 100 * np.max(np.abs(normal_response - test_response))
 
     # Time STROBE's fall against the end of phi1, and INJ against the start of phi1
-    falls = measure.crossings(time, data["v(strobe)"], HALF_SUPPLY, False)
-    clock_falls = measure.crossings(time, data["v(clk)"], HALF_SUPPLY, False)
+    falls = measure.crossings(time, data["v(strobe)"], middle(data["v(strobe)"]), False)
+    clock_falls = measure.crossings(time, data["v(clk)"], middle(data["v(clk)"]), False)
     if falls.size < 1:
         raise measure.MeasureError("STROBE never falls")
     figures["strobe_lag_ns"] = 1e9 * max(nearest(fall, instants) for fall in falls)
@@ -153,13 +163,13 @@ def startup(folder):
     within 10 mV of VREF."""
     data = measure.read_wrdata(folder / "startup.txt", ["v(clkw)", "v(xdut.ib1)", "v(xdut.ib2)", "outcm", "firstcm"])
     ramp_end = 10e-6
-    instants = measure.strobes(data["time"], data["v(clkw)"], HALF_SUPPLY)
+    instants = measure.strobes(data["time"], data["v(clkw)"], middle(data["v(clkw)"]))
     instants = instants[instants > ramp_end]
     if instants.size < 8:
         raise measure.MeasureError("too few strobes after the supply ramp")
     settled = np.ones(instants.size, dtype=bool)
     for name, band, target in (("v(xdut.ib1)", 1.5e-3, None), ("v(xdut.ib2)", 1.5e-3, None),
-                               ("outcm", 10e-3, HALF_SUPPLY), ("firstcm", 10e-3, HALF_SUPPLY)):
+                               ("outcm", 10e-3, VREF), ("firstcm", 10e-3, VREF)):
         values = measure.sample(data["time"], data[name], instants)
         reference = values[-1] if target is None else target
         settled &= np.abs(values - reference) <= band

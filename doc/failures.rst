@@ -57,6 +57,16 @@ Start-up time read from switching glitches
   for a few nanoseconds at every phase edge, so the circuit never seemed settled. The measure now reads them at the
   strobes.
 
+Anti-aliasing bench without a supply
+  The first anti-aliasing bench loaded the filter with bare capacitors and used no ``vdd``, so it could not run at
+  slow_cold or fast_hot. It now loads the filter with the K1 branch through its closed transmission gate, fed from
+  the corner's supply, and with K3.
+
+Start-up figures lost to the post script
+  The start-up post script printed the whole-filter time under ``time_us``, which replaced the two bias-alone times
+  that the deck had printed under the same name, so only one of the three runs was judged (bench ``startup``, tt).
+  The script now reads the deck's two figures back from its log and prints all three.
+
 Slow test-mode transient
   ngspice lowers ``trtol`` to 1 when XSPICE devices are present, which made the test-mode run 2.5 times longer per
   simulated microsecond than the other benches (bench ``testmode``, tt). The deck sets ``xtrtol=7``.

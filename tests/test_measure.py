@@ -115,6 +115,27 @@ def test_step_overshoot_of_a_known_peak():
     assert figures["delay_us"] == pytest.approx(10 * 0.5 / 0.52, rel=1e-2)
 
 
+@pytest.mark.parametrize("size", [0.04, -0.02])
+def test_step_bench_reads_its_step_from_the_source(tmp_path, size):
+    time = fine_time(200e-6, 40)
+    source = np.where(time > 100e-6, size, 0.0)
+    vout = 0.002 + first_order(time, 100e-6, 4.95, size, 8e-6)
+    write_wrdata(tmp_path / "step.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vcm": 0.9 + 0 * time,
+                                          "vin": source})
+    figures = post.step(tmp_path)
+    assert figures["gain"] == pytest.approx(4.95, rel=1e-3)
+    assert figures["delay_us"] == pytest.approx(8 * math.log(2), rel=3e-2)
+    assert figures["out_cm_mv"] == pytest.approx(900, rel=1e-6)
+
+
+def test_step_bench_without_a_step_fails(tmp_path):
+    time = fine_time(200e-6, 40)
+    write_wrdata(tmp_path / "step.txt", {"time": time, "vout": 0 * time, "v(clk)": clock(time), "vcm": 0.9 + 0 * time,
+                                          "vin": 0.04 + 0 * time})
+    with pytest.raises(measure.MeasureError):
+        post.step(tmp_path)
+
+
 def test_step_without_samples_after_fails():
     time = fine_time(101e-6, 40)
     signal = first_order(time, 100e-6, 5.0, 0.04, 10e-6)
