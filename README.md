@@ -44,19 +44,19 @@ Sample the output on the falling edge of STROBE, which is the rising edge of CLK
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and comes from one whole `signoff run signoff/blellip.toml` (the CI run, `make test`) of the commit that added this table; its record is `build/signoff/blellip/spec/values.csv`. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
+Every figure below is from the schematic, with estimated wire loads, and comes from one whole `signoff run signoff/blellip.toml`, the CI run (`make test`) of commit a919036; its record is `build/signoff/blellip/spec/values.csv`. The core is not drawn yet, so no figure comes from an extracted layout, and the model does not exist yet.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | DC gain from a 40 mV step | 4.90 to 5.10 | 4.983 | 4.974 | 4.982 | step |
 | Step overshoot | at most 5% | 2.32% | 2.28% | 2.31% | step |
-| 50% step delay with the anti-aliasing filter (stretch) | at most 20 us | 14.38 us | 14.81 us | 14.38 us | step |
+| 50% step delay with the anti-aliasing filter (stretch) | at most 20 us | 14.37 us | 14.81 us | 14.37 us | step |
 | Attenuation at 166.7 kHz, continuous output | at least 60 dB | 66.7 dB | 63.4 dB | 67.7 dB | ripple |
 | Attenuation at 166.7 kHz, strobe samples | not a row | 67.1 dB | 66.2 dB | 69.8 dB | ripple |
 | Full-scale gain from the spinning Hall-plate bench | 4.90 to 5.10 | 4.978 | 4.976 | 4.978 | hall |
 | Test-mode gain against the normal path | at most 2% | 0.29% | 0.61% | 0.12% | testmode |
 | Test-mode step response against the normal path, largest difference over 64 strobes | at most 2% (own row) | 0.87% | 1.19% | 0.65% | testmode |
-| STROBE fall after the end of phi1 | 0 to 20 ns (own row) | 1.57 ns | 1.65 ns | 1.60 ns | testmode |
+| STROBE fall after the end of phi1 | 0 to 20 ns (own row) | 1.57 ns | 1.70 ns | 1.56 ns | testmode |
 | Supply current | at most 300 uA at tt | 155.6 uA | | | supply |
 | Worst differential phase margin of the OTAs | at least 60 deg | 77.4 deg | 70.5 deg | 74.5 deg | loop |
 | Worst common-mode phase margin of the OTAs | at least 45 deg | 69.4 deg | 72.7 deg | 72.0 deg | loop |
