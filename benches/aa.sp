@@ -15,10 +15,10 @@ xaa inp inn xp xn 0 aa_filter
 vsupply vdd 0 {vdd}
 xk1gatep xp k1p vdd 0 vdd 0 tgate
 xk1gaten xn k1n vdd 0 vdd 0 tgate
-xk1p k1p ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30
-xk1n k1n ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30
-xk3p xp ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
-xk3n xn ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+xk1p k1p ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
+xk1n k1n ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
+xk3p xp ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
+xk3n xn ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 
 * Resistance probe: a second copy driven by 10 mV
 vprobe probe 0 0.91

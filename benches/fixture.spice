@@ -38,4 +38,4 @@ xp2 Y mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 * Start the integrators at their common mode
 * Their summing nodes float in the operating point, so it would leave them at ground.
 .ic v(xdut.vg1p)=0.9 v(xdut.vg1n)=0.9 v(xdut.vg2p)=0.9 v(xdut.vg2n)=0.9
-.ic v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(outp)=0.9 v(outn)=0.9
+.ic v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.o2p)=0.9 v(xdut.o2n)=0.9 v(outp)=0.9 v(outn)=0.9

@@ -5,16 +5,18 @@
 .include bias.spice
 .include ota.spice
 .include core.spice
+.include inject.spice
 
 .subckt blellip INP INN OUTP OUTN VREF CLK TEST INJ VDD VSS
 xaa INP INN XP XN VSS aa_filter
 xclock CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS nogen
 xbias IB1 IB2 VDD VSS bias
 xota1 VG1P VG1N O1P O1N IB1 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
-* OTA2's CMFB capacitors go across its outputs in phi2, its lighter phase
-xota2 VG2P VG2N OUTP OUTN IB2 VREF PHI2 PHI2B PHI1 PHI1B VDD VSS ota
-xcore XP XN VG1P VG1N O1P O1N VG2P VG2N OUTP OUTN TEST INJ VREF
+* OTA2's CMFB capacitors go across its outputs in phi1, while the output hold is open
+xota2 VG2P VG2N O2P O2N IB2 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
+xcore XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS core
+xinject TEST INJ LEVP LEVN VREF VDD VSS inject
 
 * Estimated wire loads between blocks
 * Phase lines run the length of the switch rows; the rest are short hops
@@ -32,8 +34,12 @@ cw11 VG2P VSS 15f
 cw12 VG2N VSS 15f
 cw13 O1P VSS 25f
 cw14 O1N VSS 25f
-cw15 OUTP VSS 25f
-cw16 OUTN VSS 25f
+cw15 O2P VSS 25f
+cw16 O2N VSS 25f
+cw21 OUTP VSS 25f
+cw22 OUTN VSS 25f
+cw23 LEVP VSS 15f
+cw24 LEVN VSS 15f
 cw17 XP VSS 20f
 cw18 XN VSS 20f
 cw19 IB1 VSS 20f

@@ -7,50 +7,47 @@ xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58
 xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends tgate
 
-* Logic gates for the injection levels
-* Minimum-length gates, PMOS twice as wide for equal edges; they switch only when INJ or TEST moves
-.subckt inv A Y VDD VSS
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends inv
+* Output hold gate
+* Its channel charge at opening follows the output level, so it is a gain error. A 2 um PMOS gave 0.19% at
+* fast_hot; 1 um gives 0.05 to 0.11% into 2 pF (bench hold). Up to 28 kohm at ss, 1.62 V, -40 C over
+* VREF +- 0.2 V, which the hold may have because INT2 is frozen while it tracks.
+.subckt holdgate A B G GB VDD VSS
+xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends holdgate
 
-.subckt nor2 A B Y VDD VSS
-xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpb Y B mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-.ends nor2
-
-.subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N TEST INJ VREF
+.subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS
 * Unit capacitor: cap_mim_m3_1 5 um x 5 um, 53 fF at tt
 * INT1: C_A 118, K1 30, K4 6, injection 1; INT2: C_B 125, K5 16, K6 16, K3 7 (unit counts)
 * K1/K4 = 30/6 sets the gain to exactly 5; K5 = K6 gives equal swing at both integrator outputs
 * a = 2 - (30/118)(16/7) = 1.4190 places the zero pair at 0.1246 fclk
+* The top plate (first terminal) faces the summing node or the switched node that joins it.
+* mult equals m on every group, because the kit scales a MIM's mismatch by mult.
 
 * INT1 integrating capacitors
-xcap VG1N O1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118
-xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118
+xcap VG1N O1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
 
 * K1 input branches: sample XP/XN in phi1, dump into INT1 in phi2
-xk1p K1LP S1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30
-xk1n K1LN S1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30
+xk1p S1P K1LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
+xk1n S1N K1LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
 xsk1pi XP K1LP PHI1 PHI1B VDD VSS tgate
 xsk1ni XN K1LN PHI1 PHI1B VDD VSS tgate
 xsk1pr K1LP VREF PHI2 PHI2B VDD VSS tgate
 xsk1nr K1LN VREF PHI2 PHI2B VDD VSS tgate
 
 * K4 feedback branches: sample the crossed INT2 outputs in phi1, dump into INT1 in phi2
-xk4p K4LP S1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6
-xk4n K4LN S1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6
+xk4p S1P K4LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
+xk4n S1N K4LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xsk4pi O2N K4LP PHI1 PHI1B VDD VSS tgate
 xsk4ni O2P K4LN PHI1 PHI1B VDD VSS tgate
 xsk4pr K4LP VREF PHI2 PHI2B VDD VSS tgate
 xsk4nr K4LN VREF PHI2 PHI2B VDD VSS tgate
 
 * Test injection into INT1, switched like K1
-xcip IJLP S1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
-xcin IJLN S1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1
+xcip S1P IJLP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcin S1N IJLN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsipi LEVP IJLP PHI1 PHI1B VDD VSS tgate
 xsini LEVN IJLN PHI1 PHI1B VDD VSS tgate
 xsipr IJLP VREF PHI2 PHI2B VDD VSS tgate
@@ -64,29 +61,36 @@ xs1pv S1P VG1N PHI2E PHI2EB VDD VSS tgate
 xs1nv S1N VG1P PHI2E PHI2EB VDD VSS tgate
 
 * INT2 integrating capacitors
-xcbp VG2N O2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125
-xcbn VG2P O2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125
+xcbp VG2N O2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125 mult=125
+xcbn VG2P O2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125 mult=125
 
-* K3 unswitched input, crossed for a non-inverting path
-xk3p XN VG2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
-xk3n XP VG2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7
+* K3 input, crossed for a non-inverting path
+* Its left plate follows the input, and its right plate joins INT2 only in phi1. In phi2 the right plate
+* floats, so INT2 is frozen for the hold, and the charge over a period is still K3 (x(k) - x(k-1)).
+xk3p S3P XN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
+xk3n S3N XP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 
-* Test injection into INT2, unswitched like K3
+* Test injection into INT2, switched like K3
 * One cap of 7/30 unit keeps the test path's zero pair on the unit circle; its ratio error only moves that pair
-xcj3p LEVN VG2N sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1
-xcj3n LEVP VG2P sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 m=1
+xcj3p S3P LEVN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xcj3n S3N LEVP sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+
+* K3 right plates to INT2
+* The early phase opens them, on the summing-node side, so their charge does not follow the input
+xs3pv S3P VG2N PHI1E PHI1EB VDD VSS tgate
+xs3nv S3N VG2P PHI1E PHI1EB VDD VSS tgate
 
 * K5 branches: sample INT1 outputs in phi2, dump into INT2 at the start of phi1
-xk5p K5LP S2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16
-xk5n K5LN S2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16
+xk5p S2P K5LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
+xk5n S2N K5LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xsk5pi O1P K5LP PHI2 PHI2B VDD VSS tgate
 xsk5ni O1N K5LN PHI2 PHI2B VDD VSS tgate
 xsk5pr K5LP VREF PHI1 PHI1B VDD VSS tgate
 xsk5nr K5LN VREF PHI1 PHI1B VDD VSS tgate
 
 * K6 damping: across INT2 in phi1, discharged in phi2
-xk6p K6LP S2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16
-xk6n K6LN S2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16
+xk6p S2P K6LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
+xk6n S2N K6LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xsk6po O2P K6LP PHI1 PHI1B VDD VSS tgate
 xsk6no O2N K6LN PHI1 PHI1B VDD VSS tgate
 xsk6pr K6LP VREF PHI2 PHI2B VDD VSS tgate
@@ -98,20 +102,14 @@ xs2nr S2N VREF PHI2E PHI2EB VDD VSS tgate
 xs2pv S2P VG2N PHI1E PHI1EB VDD VSS tgate
 xs2nv S2N VG2P PHI1E PHI1EB VDD VSS tgate
 
-* Injection levels: VREF, or VSS on one side while TEST is high
-* LEVP goes low for INJ low and LEVN for INJ high, so the step is (1/30) VREF at the input
-xitest TEST TESTB VDD VSS inv
-xiinj INJ INJB VDD VSS inv
-xselp TESTB INJ SELP VDD VSS nor2
-xseln TESTB INJB SELN VDD VSS nor2
-xiselp SELP SELPB VDD VSS inv
-xiseln SELN SELNB VDD VSS inv
-xlpr LEVP VREF SELPB SELP VDD VSS tgate
-xlnr LEVN VREF SELNB SELN VDD VSS tgate
-xlpl LEVP SELP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlnl LEVN SELN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Output track-and-hold, closed in phi2 while INT2 is frozen
+* 2 pF against the hold gate's charge; the comparator load sits beside it on OUTP/OUTN
+xshp O2P OUTP PHI2 PHI2B VDD VSS holdgate
+xshn O2N OUTN PHI2 PHI2B VDD VSS holdgate
+xchp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xchn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * VREF decoupling, 10 pF
 * The bench feeds VREF through 1 kohm, and each phase draws common-mode charge from it
-xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m=1
+xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .ends core
