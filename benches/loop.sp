@@ -1,6 +1,7 @@
 * blellip OTA loop-gain bench
 
 .include ../circuits/ota.spice
+.include ../circuits/core.spice
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -80,10 +81,10 @@ bcm2 cmdc2 0 v = v(ib2) + 0.5*(v(loadp2)+v(loadn2)) - v(vref)
 rcm2 cmdc2 cmfb2 1e8
 
 * Case 3, OTA2 in phi1
-* OTA2 has its phase pins swapped in the filter, so its CMFB switches are in their PHI2 state here.
+* OTA2's CMFB moves its switched capacitors across the outputs in phi1.
 ib3 vdd ib3 10u
 xamp3 inp3 inn3 outp3 outn3 cmc3 ib3 vdd 0 ota_amp
-xcmfb3 loadp3 loadn3 cmfb3 ib3 vref 0 vdd vdd 0 vdd 0 cmfb
+xcmfb3 loadp3 loadn3 cmfb3 ib3 vref vdd 0 0 vdd vdd 0 cmfb
 
 * Break both loops
 vdmp3 outp3 loadp3 dc 0 ac {dv}
@@ -99,15 +100,13 @@ xf3n loadn3 inp3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=141 mult=141
 rf3p loadp3 inn3 1e9
 rf3n loadn3 inp3 1e9
 
-* Switched input, 16 + 7 Cu
+* Switched input, K5 and K3, 16 + 7 Cu
 xci3p inp3 vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=23 mult=23
 xci3n inn3 vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=23 mult=23
 
-* Sampling capacitor and comparator
+* K4 sampling capacitor; the output hold is open
 xco3p loadp3 vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xco3n loadn3 vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
-ccmp3p loadp3 vref 200f
-ccmp3n loadn3 vref 200f
 
 * Wire, 30 fF a node
 cwi3p inp3 vref 30f
@@ -120,10 +119,10 @@ bcm3 cmdc3 0 v = v(ib3) + 0.5*(v(loadp3)+v(loadn3)) - v(vref)
 rcm3 cmdc3 cmfb3 1e8
 
 * Case 4, OTA2 in phi2
-* The swapped phase pins put OTA2's CMFB switches in their PHI1 state here.
+* K3 floats, so the feedback factor is near 1, and the output hold loads the outputs through its gate.
 ib4 vdd ib4 10u
 xamp4 inp4 inn4 outp4 outn4 cmc4 ib4 vdd 0 ota_amp
-xcmfb4 loadp4 loadn4 cmfb4 ib4 vref vdd 0 0 vdd vdd 0 cmfb
+xcmfb4 loadp4 loadn4 cmfb4 ib4 vref 0 vdd vdd 0 vdd 0 cmfb
 
 * Break both loops
 vdmp4 outp4 loadp4 dc 0 ac {dv}
@@ -139,13 +138,13 @@ xf4n loadn4 inp4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125 mult=125
 rf4p loadp4 inn4 1e9
 rf4n loadn4 inp4 1e9
 
-* Switched input, 7 Cu
-xci4p inp4 vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
-xci4n inn4 vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
-
-* Comparator
-ccmp4p loadp4 vref 200f
-ccmp4n loadn4 vref 200f
+* Output hold, closed, with the comparator
+xsh4p loadp4 hold4p vdd 0 vdd 0 holdgate
+xsh4n loadn4 hold4n vdd 0 vdd 0 holdgate
+xch4p hold4p 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xch4n hold4n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcmp4p hold4p 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcmp4n hold4n 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * Wire, 30 fF a node
 cwi4p inp4 vref 30f

@@ -21,13 +21,13 @@ vstepn hn hcm pwl(0 0 10.4985u 0 10.5005u -15m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clk) v(test) v(inj) v(vref) v(hp) v(hn) v(strobe)
+save v(outp) v(outn) v(clk) v(test) v(inj) v(vref) v(hp) v(hn) v(strobe) v(xdut.phi2)
 * Keep the analog step control of the other benches
 * ngspice lowers trtol to 1 when XSPICE devices are present, which costs 2.5 times the run time here.
 option xtrtol=7
 tran 5n 204u 0 20n
 let vout = v(outp) - v(outn)
 let vin = v(hp) - v(hn)
-wrdata testmode.txt vout v(clk) v(test) v(inj) v(vref) vin v(strobe)
+wrdata testmode.txt vout v(clk) v(test) v(inj) v(vref) vin v(strobe) v(xdut.phi2)
 .endc
 .end

@@ -29,7 +29,27 @@ def hall(folder, out):
     print(f"plot: wrote {out}")
 
 
-PLOTS = {"hall": hall}
+def periods(folder, out):
+    """The settled step response over the last two clock periods, with the phases marked."""
+    data = measure.read_wrdata(Path(folder) / "step.txt", ["vout", "v(clk)", "vcm", "vin"])
+    time = data["time"]
+    window = time > time[-1] - 2 * post.PERIOD
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 3.6), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    upper.plot(time[window] * 1e6, data["vout"][window] * 1e3, linewidth=0.8)
+    upper.set_ylabel("OUTP - OUTN (mV)")
+    upper.set_title("Settled output over two clock periods")
+    upper.grid(True, linewidth=0.3)
+    lower.plot(time[window] * 1e6, data["v(clk)"][window], linewidth=0.8, color="gray")
+    lower.set_ylabel("CLK (V)")
+    lower.set_xlabel("time (us); phi1 while CLK is low")
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot: wrote {out}")
+
+
+PLOTS = {"hall": hall, "periods": periods}
 
 
 def main(arguments=None):

@@ -42,31 +42,50 @@ def step(folder):
     return figures
 
 
-def ripple(folder):
-    """Attenuation at fclk/8 of the continuous output over 96 clock periods from 100 us, against the same run's DC gain."""
-    data = measure.read_wrdata(folder / "ripple.txt", ["vout", "v(clk)", "vin"])
-    start = 100e-6
-    periods = 96
+RIPPLE_CASES = ("sine", "strobe_edge", "phi2_edge")
+
+
+def ripple_case(folder, case, start=100e-6, periods=96):
+    """Mean and fclk/8 phasor of the continuous output and of the source, and the same on the strobe samples."""
+    data = measure.read_wrdata(folder / f"ripple_{case}.txt", ["vout", "v(clk)", "vin"])
     cycles = periods // 8
     out_mean, out_tone = measure.tone(data["time"], data["vout"], RIPPLE, start, cycles)
     in_mean, in_tone = measure.tone(data["time"], data["vin"], RIPPLE, start, cycles)
     if abs(in_mean) < 1e-3 or abs(in_tone) < 1e-3:
-        raise measure.MeasureError("the input carries no DC or no ripple")
-    dc_gain = out_mean / in_mean
-    ripple_gain = abs(out_tone) / abs(in_tone)
-    figures = {"dc_gain": dc_gain, "atten_db": 20 * math.log10(abs(dc_gain) / max(ripple_gain, 1e-12))}
+        raise measure.MeasureError(f"the {case} input carries no DC or no ripple")
 
-    # Strobe samples over the same window
+    # Take the strobe samples over the same window
     instants, values = strobe_samples(data)
-    chosen = values[(instants > start) & (instants < start + periods * PERIOD)]
-    if chosen.size != periods:
-        raise measure.MeasureError(f"expected {periods} strobes in the window, found {chosen.size}")
-    instants_in = instants[(instants > start) & (instants < start + periods * PERIOD)]
-    inputs = measure.sample(data["time"], data["vin"], instants_in)
-    mean, phasor = measure.sampled_tone(chosen, cycles)
-    in_mean_s, in_phasor = measure.sampled_tone(inputs, cycles)
-    strobe_gain = mean / in_mean_s
-    figures["atten_strobe_db"] = 20 * math.log10(abs(strobe_gain) / max(abs(phasor) / abs(in_phasor), 1e-12))
+    inside = (instants > start) & (instants < start + periods * PERIOD)
+    if np.count_nonzero(inside) != periods:
+        raise measure.MeasureError(f"expected {periods} strobes in the {case} window, found {np.count_nonzero(inside)}")
+    strobe_mean, strobe_tone = measure.sampled_tone(values[inside], cycles)
+    strobe_in_mean, strobe_in_tone = measure.sampled_tone(measure.sample(data["time"], data["vin"], instants[inside]), cycles)
+    return {"out": (out_mean, out_tone), "in": (in_mean, in_tone),
+            "strobe_out": (strobe_mean, strobe_tone), "strobe_in": (strobe_in_mean, strobe_in_tone)}
+
+
+def ripple(folder):
+    """Attenuation at fclk/8 of the continuous output over 96 clock periods from 100 us, for each ripple case.
+
+    The DC gain comes from the two cases of opposite DC input, so the filter's own offset drops out of it.
+    """
+    cases = {case: ripple_case(folder, case) for case in RIPPLE_CASES}
+    figures = {}
+    for kind in ("out", "strobe_out"):
+        source = "in" if kind == "out" else "strobe_in"
+        positive, negative = cases["sine"], cases["strobe_edge"]
+        span = positive[source][0] - negative[source][0]
+        if abs(span) < 1e-3:
+            raise measure.MeasureError("the sine and strobe-edge cases have the same DC input")
+        dc_gain = (positive[kind][0] - negative[kind][0]) / span
+        name = "atten_db" if kind == "out" else "atten_strobe_db"
+        for case in RIPPLE_CASES:
+            ripple_gain = abs(cases[case][kind][1]) / abs(cases[case][source][1])
+            figures.setdefault(name, []).append(20 * math.log10(abs(dc_gain) / max(ripple_gain, 1e-12)))
+        figures["dc_gain" if kind == "out" else "dc_gain_strobe"] = dc_gain
+    for case, value in zip(RIPPLE_CASES, figures["atten_db"]):
+        figures[f"atten_{case}_db"] = value
     return figures
 
 
@@ -77,7 +96,8 @@ def testmode(folder):
     onto the filter, and applies a normal-path step at the same instant. The sequencer toggles INJ 128 clock periods
     later (+2 VREF/30) and again 128 periods after that. Settled outputs before each toggle give both gains.
     """
-    data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin", "v(strobe)"])
+    data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin", "v(strobe)",
+                                                         "v(xdut.phi2)"])
     time = data["time"]
     instants, values = strobe_samples(data)
     rises = measure.crossings(time, data["v(test)"], middle(data["v(test)"]), True)
@@ -123,8 +143,19 @@ def testmode(folder):
     if falls.size < 1:
         raise measure.MeasureError("STROBE never falls")
     figures["strobe_lag_ns"] = 1e9 * max(nearest(fall, instants) for fall in falls)
+
+    # Time the nearest rise of phi2, which closes the output hold, against each STROBE fall
+    phi2_rises = measure.crossings(time, data["v(xdut.phi2)"], middle(data["v(xdut.phi2)"]), True)
+    if phi2_rises.size < 1:
+        raise measure.MeasureError("phi2 never rises")
+    figures["strobe_lead_ns"] = 1e9 * min(closest(fall, phi2_rises) for fall in falls)
     figures["inj_lag_ns"] = 1e9 * max(nearest(toggle, clock_falls) for toggle in toggles)
     return figures
+
+
+def closest(event, edges):
+    """Time of the edge nearest to an event, from the event; negative if that edge comes first."""
+    return edges[np.argmin(np.abs(edges - event))] - event
 
 
 def nearest(event, edges):

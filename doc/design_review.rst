@@ -89,3 +89,69 @@ Second review
      - phi1 is high while CLK is low. STROBE falls on the CLK rising edge that ends phi1, where the tester samples,
        and INJ toggles on the next CLK falling edge, which starts phi1.
      - Bench ``testmode`` prints ``strobe_lag_ns`` and ``inj_lag_ns``, the delays after those clock edges.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a design review, its blocks were run at five crossing corners, and an ideal charge
+model of its core was built from the unit counts. The fix for the two serious ripple findings changed the
+architecture, so the change was reviewed again by a reviewer with no part in it (findings 11 and 12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7
+     - The notch held for a sine ripple but not for the Hall plate's square ripple. The unswitched K3 passed the
+       input to the output between strobes, and the square's 7th and 9th harmonics folded onto 166.7 kHz: 54.9 dB
+       with the square's edges on the strobe in an ideal charge model of the first core.
+     - serious
+     - K3 and the INT2 injection capacitor join INT2 through a gate closed in phi1 and opened by the early phase, on
+       the summing-node side. A track-and-hold closed in phi2 drives OUTP/OUTN, with the comparator load on the held
+       node.
+     - Row ``atten_166k``: bench ``ripple`` prints ``atten_db`` for the sine, the square with its edges on the strobe
+       and the square with its edges in mid-phi2, every corner. The crossings table (``make crossings``).
+   * - 8
+     - The output fell about halfway to zero for 80 ns at the start of every phi1, which a continuous comparator
+       with hysteresis would see, and the continuous DC gain read 1% under the strobe gain.
+     - serious
+     - The output hold of finding 7 keeps OUTP/OUTN through phi1. OTA2's CMFB transfers in phi1, while the hold is
+       open, so its charge sharing does not reach the output either.
+     - ``ripple.dc_gain`` (continuous, free of the filter's offset) against ``step.gain`` (strobes), printed at every
+       corner. The settled output over two clock periods is plotted from the step bench.
+   * - 9
+     - Multi-unit MIM instances carried ``m`` and no ``mult``, so a group of 118 units varied with the sigma of one
+       unit in the kit's models.
+     - moderate (pessimistic)
+     - Every multi-unit MIM instance carries ``mult`` equal to ``m``. The drawn core keeps each unit as its own
+       device.
+     - Rows on the spread of one unit and of a 118-unit group over 30 seeds (bench ``mimscale``), and the mismatch
+       bench on the extracted core.
+   * - 10
+     - The clock generator's bench loaded the complementary phases with about 211 fF against about 360 fF in the
+       circuit.
+     - minor
+     - The bench loads the phases with the core itself, which is the extracted core once drawn, and the top
+       level's wire loads on the phase lines.
+     - Rows ``nonoverlap`` and ``phase_loss`` (bench ``nogen``).
+   * - 11
+     - The hold gate's channel charge is a gain error of about 1% with the core's 4/0.15 and 8/0.35 gate into
+       1 pF.
+     - serious
+     - A hold gate of nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 1/0.35 into 2 pF: +0.054 to +0.106% at tt, slow_cold
+       and fast_hot (bench ``hold``, schematic). The hold is exempt from the 9 tau rule, because INT2 is frozen
+       while it tracks.
+     - Own row ``hold_charge`` (at most 0.15% either way, bench ``hold``) at every corner, and row ``gain``.
+   * - 12
+     - The tester reads the previous sample at the strobe, and a STROBE fall anywhere up to 20 ns passed the old row
+       while landing in the hold's charge sharing.
+     - minor
+     - The read at strobe k is y(k-1), as the README says. STROBE must fall before phi2 rises.
+     - Own row ``strobe_timing`` tightened to at most 3 ns after the CLK rising edge, inside the 3 ns least
+       non-overlap (row ``nonoverlap``). Bench ``testmode`` also prints ``strobe_lead_ns``, phi2's rise after each
+       STROBE fall.

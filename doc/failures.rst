@@ -74,3 +74,40 @@ Slow test-mode transient
 No zero on the test path
   The first test-injection pair fed INT1 only, so the test path had no transmission zero. An unswitched injection
   pair into INT2, 7/30 of a unit and driven from the same levels, gives it the normal numerator.
+
+Square ripple through the continuous K3
+  The first core joined K3 to INT2 at all times, so OUTP/OUTN carried the input between strobes. The Hall plate's
+  ripple is a clock-locked square, whose 7th and 9th harmonics pass the anti-aliasing filter almost whole and fold
+  onto 166.7 kHz: an ideal charge model of that core gave 54.9 dB with the square's edges on the strobe. K3 and the
+  INT2 injection capacitor now join INT2 through a gate closed in phi1 and opened by the early phase, and a
+  track-and-hold closed in phi2 drives OUTP/OUTN. Bench ``ripple`` gives 81.1 to 86.2 dB for the sine and both
+  square cases at tt, slow_cold and fast_hot on the schematic.
+
+Output dip at the start of phi1
+  In the first core the discharged K6 and K5's dump pulled OUTP/OUTN about halfway to zero for 80 ns at the start of
+  every phi1. The output hold keeps OUTP/OUTN through phi1, so the dip stays on OTA2's own output.
+
+Differential dip from OTA2's common-mode feedback
+  With the output hold in place, OTA2's CMFB still moved its switched capacitors across the outputs in phi2, as in
+  the first core. They hold the same voltage on both sides, so joining the outputs shares charge with the
+  differential signal: the tracking hold passed an 8.5 mV dip (4% of a 200 mV output) for about 50 ns at the start
+  of every phi2 (bench ``step``, tt). OTA2's CMFB now transfers in phi1, while the hold is open and OTA2 settles
+  K5's charge anyway. The held output then moves by 0.5 mV between the phases.
+
+Hold gate charge over budget
+  A hold gate of nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 2/0.35 into 2 pF gave +0.152% of gain at tt and +0.186%
+  at fast_hot (bench ``hold``), over the 0.15% budget. The signal-dependent channel charge of both devices has the
+  same sign, and the longer PMOS carries most of it. A 1/0.35 PMOS gives +0.054 to +0.106% at the three corners,
+  for up to 28 kohm at slow_cold, which the hold may have because INT2 is frozen while it tracks.
+
+Strobe notch limited by OTA2's tracking at the strobe
+  The first core's strobe samples gave 64.6 to 72.0 dB at 166.7 kHz. In the present core, OTA2's own output read
+  at the strobe, while K3 still follows the input, gives 67.2 dB for the sine at tt, and 62.0 dB read 40 ns
+  earlier, against 83.8 dB for the held output of the same run (bench ``ripple`` with OTA2's output saved, sine case
+  only, schematic). The term was therefore OTA2's lag behind the input that K3 feeds it in phi1. With K3 isolated
+  in phi2, INT2 settles fully on the charge taken at the early phase, and the hold reads the settled value.
+
+MIM groups that varied as one unit
+  The core's multi-unit capacitors carried ``m`` only. The kit's combined models scale a MIM's mismatch by its
+  ``mult`` parameter, so a group of 118 units varied with the sigma of one unit. Every multi-unit MIM instance now
+  carries ``mult`` equal to ``m``.

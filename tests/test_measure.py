@@ -177,21 +177,51 @@ def test_average_of_a_ramp():
 
 # Bench figures
 
-def test_ripple_attenuation_of_a_known_output(tmp_path):
-    time = fine_time(175e-6, 400)
-    ripple_in = 0.02 * np.sin(2 * math.pi * post.RIPPLE * time)
-    vin = 0.04 + ripple_in
-    vout = 5 * 0.04 + 5e-3 * ripple_in
-    write_wrdata(tmp_path / "ripple.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vin": vin})
+def write_ripple_case(folder, case, dc, shape, ripple_gain, offset=3e-3, stop=175e-6):
+    """One ripple case: a filter of DC gain 5 with an output offset, and a given gain at fclk/8."""
+    time = fine_time(stop, 400)
+    phase = 2 * math.pi * post.RIPPLE * time
+    ripple_in = 0.02 * (np.sin(phase) if shape == "sine" else np.sign(np.sin(phase)))
+    vout = 5 * dc + offset + ripple_gain * ripple_in
+    write_wrdata(folder / f"ripple_{case}.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vin": dc + ripple_in})
+
+
+@pytest.mark.parametrize("gains", [(60, 66, 72), (72, 66, 60)])
+def test_ripple_attenuation_of_each_case(tmp_path, gains):
+    for case, dc, shape, atten in zip(post.RIPPLE_CASES, (0.04, -0.04, 0.04), ("sine", "square", "square"), gains):
+        write_ripple_case(tmp_path, case, dc, shape, 5 * 10 ** (-atten / 20))
     figures = post.ripple(tmp_path)
-    assert figures["atten_db"] == pytest.approx(60.0, abs=0.05)
     assert figures["dc_gain"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["atten_db"] == pytest.approx(list(gains), abs=0.05)
+    assert figures["atten_phi2_edge_db"] == pytest.approx(gains[2], abs=0.05)
+
+
+def test_ripple_dc_gain_is_free_of_the_offset(tmp_path):
+    for case, dc, shape in zip(post.RIPPLE_CASES, (0.04, -0.04, 0.04), ("sine", "square", "square")):
+        write_ripple_case(tmp_path, case, dc, shape, 5e-3, offset=0.02)
+    assert post.ripple(tmp_path)["dc_gain"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_ripple_cases_of_equal_dc_fail(tmp_path):
+    for case, shape in zip(post.RIPPLE_CASES, ("sine", "square", "square")):
+        write_ripple_case(tmp_path, case, 0.04, shape, 5e-3)
+    with pytest.raises(measure.MeasureError, match="same DC"):
+        post.ripple(tmp_path)
+
+
+def test_ripple_with_a_case_missing_fails(tmp_path):
+    for case, dc in zip(post.RIPPLE_CASES[:2], (0.04, -0.04)):
+        write_ripple_case(tmp_path, case, dc, "sine", 5e-3)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        post.ripple(tmp_path)
 
 
 def test_ripple_without_a_tone_at_the_input_fails(tmp_path):
+    for case, dc in zip(post.RIPPLE_CASES, (0.04, -0.04, 0.04)):
+        write_ripple_case(tmp_path, case, dc, "sine", 5e-3)
     time = fine_time(175e-6, 100)
-    write_wrdata(tmp_path / "ripple.txt", {"time": time, "vout": 0.2 + 0 * time, "v(clk)": clock(time), "vin": 0.04 + 0 * time})
-    with pytest.raises(measure.MeasureError):
+    write_wrdata(tmp_path / "ripple_sine.txt", {"time": time, "vout": 0.2 + 0 * time, "v(clk)": clock(time), "vin": 0.04 + 0 * time})
+    with pytest.raises(measure.MeasureError, match="no DC or no ripple"):
         post.ripple(tmp_path)
 
 
@@ -201,13 +231,13 @@ def test_supply_current_sign_and_size(tmp_path):
     assert post.supply(tmp_path)["idd_ua"] == pytest.approx(150.0, rel=1e-3)
 
 
-def make_testmode_record(path, test_gain, normal_gain, offset=3e-3, strobe_lag=10e-9):
+def make_testmode_record(path, test_gain, normal_gain, offset=3e-3, strobe_lag=2e-9, phi2_delay=6e-9):
     """Instantly settling paths: TEST at 10.4995 us, toggles 128 and 256 periods later."""
     vref = 0.9
     level = vref / 30
     step = 0.03
     start = 14 * PERIOD + 1e-9
-    time = fine_time(start + 257 * PERIOD, 200)
+    time = fine_time(start + 257 * PERIOD, 1500)
     test_rise = time > start
     first = start + 128 * PERIOD
     second = start + 256 * PERIOD
@@ -218,7 +248,8 @@ def make_testmode_record(path, test_gain, normal_gain, offset=3e-3, strobe_lag=1
     strobe = np.where(((time > first - PERIOD / 2 - PERIOD) & (time < first - PERIOD / 2 + strobe_lag))
                       | ((time > second - PERIOD / 2 - PERIOD) & (time < second - PERIOD / 2 + strobe_lag)), 1.8, 0.0)
     write_wrdata(path / "testmode.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "v(test)": 1.8 * test_rise,
-                                          "v(inj)": inj, "v(vref)": vref + 0 * time, "vin": vin, "v(strobe)": strobe})
+                                          "v(inj)": inj, "v(vref)": vref + 0 * time, "vin": vin, "v(strobe)": strobe,
+                                          "v(xdut.phi2)": clock(time - phi2_delay)})
 
 
 @pytest.mark.parametrize("test_gain, normal_gain", [(4.9, 5.0), (5.0, 4.9)])
@@ -229,8 +260,15 @@ def test_testmode_separates_the_two_paths(tmp_path, test_gain, normal_gain):
     assert figures["normal_gain"] == pytest.approx(normal_gain, rel=1e-3)
     assert figures["gain_match_pct"] == pytest.approx(100 * abs(test_gain - normal_gain) / normal_gain, rel=1e-2)
     assert figures["step_match_pct"] == pytest.approx(0.0, abs=0.2)
-    assert figures["strobe_lag_ns"] == pytest.approx(10.0, abs=3)
+    # The record drops STROBE 1 ns plus strobe_lag after the rising clock edge
+    assert figures["strobe_lag_ns"] == pytest.approx(3.0, abs=0.3)
+    assert figures["strobe_lead_ns"] == pytest.approx(3.0, abs=0.3)
     assert figures["inj_lag_ns"] == pytest.approx(1.0, abs=4)
+
+
+def test_testmode_strobe_after_phi2_shows_a_negative_lead(tmp_path):
+    make_testmode_record(tmp_path, 5.0, 5.0, strobe_lag=10e-9)
+    assert post.testmode(tmp_path)["strobe_lead_ns"] == pytest.approx(-5.0, abs=0.3)
 
 
 def test_testmode_strobe_on_the_wrong_edge_shows(tmp_path):
@@ -242,7 +280,7 @@ def test_testmode_without_toggles_fails(tmp_path):
     time = fine_time(50e-6, 40)
     write_wrdata(tmp_path / "testmode.txt", {"time": time, "vout": 0 * time, "v(clk)": clock(time), "v(test)": 1.8 + 0 * time,
                                               "v(inj)": 0 * time, "v(vref)": 0.9 + 0 * time, "vin": 0 * time,
-                                              "v(strobe)": 0 * time})
+                                              "v(strobe)": 0 * time, "v(xdut.phi2)": clock(time)})
     with pytest.raises(measure.MeasureError):
         post.testmode(tmp_path)
 
