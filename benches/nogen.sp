@@ -1,6 +1,8 @@
 * blellip clock generator bench
 
 .include ../circuits/nogen.spice
+.include ../circuits/ota.spice
+.include ../circuits/core.spice
 
 * Supply and clock
 vvdd vdd 0 {vdd}
@@ -10,31 +12,28 @@ vmid mid 0 0.9
 
 xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 nogen
 
-* Output loads: 150 fF of MIM plus four transmission-gate gates
-.subckt load_true out mid vss
-xc out vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xg1 mid out mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg2 mid out mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg3 mid out mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xg4 mid out mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends load_true
+* Core on the phase lines, every signal node at VREF
+* Sources hold the signal nodes, so every gate loads its phase line with its whole
+* capacitance. The real summing nodes and branch plates would put part of it in series.
+xcore mid mid mid mid mid mid mid mid mid mid mid mid mid mid vref
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 core
+vrefsource vrefs 0 0.9
+rref vrefs vref 1k
 
-.subckt load_bar out mid vss vdd
-xc out vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xg1 mid out mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg2 mid out mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg3 mid out mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg4 mid out mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends load_bar
+* CMFB switches of both OTAs
+xcmfb1 mid mid mid mid vref phi1 phi1b phi2 phi2b vdd 0 cmfb
+xcmfb2 mid mid mid mid vref phi1 phi1b phi2 phi2b vdd 0 cmfb
 
-xl1 phi1 mid 0 load_true
-xl1e phi1e mid 0 load_true
-xl2 phi2 mid 0 load_true
-xl2e phi2e mid 0 load_true
-xl1b phi1b mid 0 vdd load_bar
-xl1eb phi1eb mid 0 vdd load_bar
-xl2b phi2b mid 0 vdd load_bar
-xl2eb phi2eb mid 0 vdd load_bar
+* Phase wire, as estimated on the top level
+* These stand for wiring inside the core, so they go when the extracted core carries it.
+cw1 phi1 0 60f
+cw2 phi1b 0 60f
+cw3 phi1e 0 40f
+cw4 phi1eb 0 40f
+cw5 phi2 0 60f
+cw6 phi2b 0 60f
+cw7 phi2e 0 40f
+cw8 phi2eb 0 40f
 
 .control
 set num_threads=1
