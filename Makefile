@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps gmid rtl sim test signoff pytest clean
+.PHONY: all deps gmid rtl sim test signoff pytest crossings clean
 
 all: deps gmid rtl
 
@@ -38,6 +38,11 @@ pytest: deps
 
 signoff: all
 	signoff run signoff/blellip.toml -j $(JOBS)
+
+# Run each block's shortest bench at the crossing corners, outside CI
+# Writes doc/crossings.rst, which is committed with its generator.
+crossings: deps
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # Run what CI runs
 test: all pytest signoff
