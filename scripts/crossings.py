@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import re
 import subprocess
 import sys
@@ -31,6 +32,8 @@ BLOCKS = [
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)=(\S+)$")
+PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+STOPPED = re.compile(r"error|abort|timestep too small", re.IGNORECASE)
 
 
 class CrossingError(Exception):
@@ -155,6 +158,33 @@ def parse_summary(text, chosen, corner):
     return found
 
 
+def voided_figures(log):
+    """Figures that a deck printed as 'name = number' before its run was voided, marked as such.
+
+    Reading stops at the first error, because a failed measure keeps an old value and prints it as new.
+    """
+    log = Path(log)
+    if not log.is_file():
+        raise CrossingError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if STOPPED.search(line):
+            break
+        match = PRINTED.match(line.strip())
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                continue
+            found.setdefault(match[1], []).append(value)
+    shown = {}
+    for name, values in found.items():
+        low, high = min(values), max(values)
+        text = f"{low:.5g}" if low == high else f"{low:.5g}..{high:.5g}"
+        shown[name] = f"{text} (voided run)"
+    return shown
+
+
 def read_rows(folder):
     """Worst value and status of each row from signoff's spec/table.md and spec/values.csv."""
     folder = Path(folder)
@@ -250,8 +280,11 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
             if not entry["status"].startswith("met"):
                 about = abouts[row["name"]].get("about", row["figure"])
                 value = f"{entry['worst']} {unit}".strip() if entry["worst"] else "no value"
+                bench, figure = row["figure"].split(".", 1)
+                voided = results[name][bench][0].get(figure) if results[name][bench][1] else None
+                note = f" Its voided run printed {figure} = {voided.split()[0]} before the error." if voided else ""
                 misses.append(f"Row ``{row['name']}`` ({about}) is {entry['status']} at {name}: "
-                              f"{value} against {limit}.")
+                              f"{value} against {limit}.{note}")
         table.append(cells)
     lines += rst_table(["Row", "Limit"] + names, table)
     lines.append("")
@@ -271,7 +304,7 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
         for bench in members:
             if bench not in chosen:
                 continue
-            lines += [f"{block.capitalize()}: bench ``{bench}``", "~" * (len(block) + len(bench) + 13), ""]
+            lines += [f"{block[0].upper() + block[1:]}: bench ``{bench}``", "~" * (len(block) + len(bench) + 13), ""]
             figures = []
             for name in names:
                 for figure in results[name][bench][0]:
@@ -288,7 +321,8 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
                 lines.append("")
             failed = [name for name in names if results[name][bench][1]]
             if failed:
-                lines += [f"The bench gave no figures at {', '.join(failed)} (see the list of misses).", ""]
+                lines += [f"The run at {', '.join(failed)} was voided (see the list of misses). The values marked "
+                          "as voided are those that its log printed before the error.", ""]
 
     # Misses
     lines += ["Misses", "------", ""]
@@ -301,7 +335,7 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
 
 
 def run(crossing, chosen, config, jobs, logs):
-    """signoff sim at one crossing; returns its output and the folder of its table."""
+    """signoff sim at one crossing; returns its output."""
     out = Path("build/signoff") / f"crossings.{crossing}"
     command = ["signoff", "sim", str(config), *chosen, "--corner", crossing, "-j", str(jobs), "--out", str(out)]
     print(f"crossings: {' '.join(command)}", flush=True)
@@ -311,7 +345,7 @@ def run(crossing, chosen, config, jobs, logs):
     print(done.stdout, end="", flush=True)
     if done.returncode not in (0, 1):
         raise CrossingError(f"signoff sim ended with {done.returncode} at {crossing}; see {log}")
-    return done.stdout, ROOT / out / "spec"
+    return done.stdout
 
 
 def main(argv=None):
@@ -321,6 +355,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--benches", nargs="+", default=benches())
     parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("--reuse", action="store_true", help="rewrite the table from the last run's outputs")
     args = parser.parse_args(argv)
 
     try:
@@ -329,25 +364,47 @@ def main(argv=None):
             raise CrossingError(f"{', '.join(unknown)} is no block's shortest bench")
         project = load_toml(ROOT / args.config)
         limits = load_toml(ROOT / args.limits)
-
-        # Write the crossing configuration
         folder = ROOT / "build/crossings"
-        folder.mkdir(parents=True, exist_ok=True)
-        config = folder / "crossings.toml"
-        config.write_text(to_toml(crossing_config(project, limits, args.benches)))
-        print(f"crossings: wrote {config.relative_to(ROOT)}", flush=True)
-        revision, changed = commit()
+        record = folder / "run.json"
 
-        # Run each crossing
+        # Write the crossing configuration and note the commit
+        if not args.reuse:
+            folder.mkdir(parents=True, exist_ok=True)
+            config = folder / "crossings.toml"
+            config.write_text(to_toml(crossing_config(project, limits, args.benches)))
+            print(f"crossings: wrote {config.relative_to(ROOT)}", flush=True)
+            revision, changed = commit()
+            record.write_text(json.dumps({"commit": revision, "changed": changed, "benches": args.benches}))
+        elif not record.is_file():
+            raise CrossingError(f"{record} is missing: run the crossings first")
+        run_record = json.loads(record.read_text())
+        if run_record["benches"] != args.benches:
+            raise CrossingError(f"the last run had the benches {' '.join(run_record['benches'])}")
+
+        # Run each crossing, or read its outputs back
         results, rows = {}, {}
         for crossing in CROSSINGS:
             name = crossing["name"]
-            output, spec = run(name, args.benches, config.relative_to(ROOT), args.jobs, folder)
+            spec = ROOT / "build/signoff" / f"crossings.{name}" / "spec"
+            if args.reuse:
+                log = folder / f"{name}.log"
+                if not log.is_file():
+                    raise CrossingError(f"{log} is missing")
+                output = log.read_text()
+                print(f"crossings: read {log.relative_to(ROOT)}", flush=True)
+            else:
+                output = run(name, args.benches, (folder / "crossings.toml").relative_to(ROOT), args.jobs, folder)
             results[name] = parse_summary(output, args.benches, name)
             rows[name] = read_rows(spec)
 
+            # Keep what a voided run printed
+            for bench, (figures, failure) in results[name].items():
+                if failure:
+                    results[name][bench] = (voided_figures(spec / bench / name / "run.log"), failure)
+
         # Write the table
-        text, misses, failures = write_table(results, rows, project, limits, args.benches, revision, changed)
+        text, misses, failures = write_table(results, rows, project, limits, args.benches, run_record["commit"],
+                                             run_record["changed"])
         (ROOT / args.out).write_text(text)
         print(f"crossings: wrote {args.out} with {len(misses)} missed rows and {len(failures)} failed runs")
     except CrossingError as error:

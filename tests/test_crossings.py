@@ -172,10 +172,13 @@ def test_table_lists_a_miss_at_any_crossing(missed_at):
 
 def test_table_lists_a_failed_run():
     results, rows, own, limits = table_inputs(None)
-    results[NAMES[2]]["switch"] = ({}, "ngspice: Error: timestep too small")
+    results[NAMES[2]]["switch"] = ({"ron_kohm": "6.1 (voided run)"}, "ngspice: Error: timestep too small")
+    rows[NAMES[2]]["switch_ron"] = {"limit": "at most 5", "worst": "", "unit": "kohm", "status": "not measured"}
     text, misses, failures = crossings.write_table(results, rows, own, limits, ["switch"], "abc1234", [])
     assert failures == [f"Bench ``switch`` gave no figures at {NAMES[2]}: ngspice: Error: timestep too small"]
-    assert misses == []
+    assert misses == [f"Row ``switch_ron`` (Transmission-gate on-resistance) is not measured at {NAMES[2]}: "
+                      "no value against at most 5. Its voided run printed ron_kohm = 6.1 before the error."]
+    assert "6.1 (voided run)" in text
 
 
 def test_table_needs_every_row_at_every_crossing():
@@ -183,3 +186,16 @@ def test_table_needs_every_row_at_every_crossing():
     del rows[NAMES[1]]["switch_ron"]
     with pytest.raises(crossings.CrossingError, match="no row switch_ron"):
         crossings.write_table(results, rows, own, limits, ["switch"], "abc1234", [])
+
+
+# Voided runs
+
+def test_voided_run_keeps_figures_printed_before_the_error():
+    shown = crossings.voided_figures(CASES / "voided_run.log")
+    assert shown == {"vocm_mv": "1.1176 (voided run)", "a0_db": "74.781 (voided run)",
+                     "gbw_mhz": "9.1346 (voided run)", "swing_outp_v": "0.55124..0.56 (voided run)"}
+
+
+def test_voided_run_without_its_log_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.voided_figures(tmp_path / "run.log")
