@@ -74,26 +74,31 @@ xcsn OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2 mult=2
 xcrp rpa rpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4 mult=4
 xcrn rna rnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4 mult=4
 
+* Switches
+* LVT transmission gates, NMOS 0.5/0.15 and PMOS 1/0.35 on the VREF and output side.
+* On the IBIAS and CMC side, NMOS 1/0.15 and PMOS 0.42/0.35: their channel charges nearly cancel near
+* 0.7 V, so the charge left on CMC when the transfer ends moves the output common mode by at most
+* about 6 mV in the other phase (12 mV with the output side's sizes, bench startup).
+
 * Refresh in PHI2
-* LVT transmission gates, NMOS 0.5/0.15 and PMOS 1/0.35
 xs1n rpa PHI2 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs1p rpa PHI2B VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n rpb PHI2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2p rpb PHI2B IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2n rpb PHI2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2p rpb PHI2B IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs3n rna PHI2 VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs3p rna PHI2B VREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4n rnb PHI2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs4p rnb PHI2B IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4n rnb PHI2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4p rnb PHI2B IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Transfer in PHI1
 xs5n rpa PHI1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs5p rpa PHI1B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs6n rpb PHI1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs6p rpb PHI1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6n rpb PHI1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs6p rpb PHI1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs7n rna PHI1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs7p rna PHI1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs8n rnb PHI1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs8p rnb PHI1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs8n rnb PHI1 CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs8p rnb PHI1B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cmfb
 
 .subckt ota INP INN OUTP OUTN IBIAS VREF PHI1 PHI1B PHI2 PHI2B VDD VSS

@@ -111,3 +111,13 @@ MIM groups that varied as one unit
   The core's multi-unit capacitors carried ``m`` only. The kit's combined models scale a MIM's mismatch by its
   ``mult`` parameter, so a group of 118 units varied with the sigma of one unit. Every multi-unit MIM instance now
   carries ``mult`` equal to ``m``.
+
+Output common mode off in the refresh phase
+  Once the output hold tracked OTA2 in phi2, OTA2's output common mode in its CMFB's refresh phase reached OUTP/OUTN.
+  At ff, 1.62 V, 125 C with passives low it sat at 888 mV against 898 mV in phi1, outside the start-up bench's
+  10 mV band (bench ``startup`` through ``make crossings``, schematic). When the transfer switches open, their
+  channel charge lands on CMC, and the common-mode loop, which pins CMC, converts it into an output shift of that
+  charge over the two 2 Cu sense capacitors. The PMOS at CMC carried most of it. The switches on the IBIAS and CMC
+  side are now NMOS 1/0.15 and PMOS 0.42/0.35, whose charges nearly cancel there: phi2 minus phi1 is -2.0 mV at that
+  crossing, +5.5 mV at tt, +4.2 mV at slow_cold and +2.8 mV at fast_hot (bench ``startup``, OTA2's outputs saved).
+  Doubling the sense capacitors halved the shift but loads the outputs.
