@@ -2,6 +2,7 @@
 
 .include ../circuits/ota.spice
 .include ../circuits/core.spice
+.include ../circuits/bias.spice
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -10,8 +11,11 @@ vref vref 0 0.9
 * Injection amplitudes, set for each AC run
 .param dv=0 di=0 cv=0 ci=0
 
+* Bias from the filter's own reference, one output a case
+xbias12 ib1 ib2 vdd 0 bias
+xbias34 ib3 ib4 vdd 0 bias
+
 * Case 1, OTA1 in phi1
-ib1 vdd ib1 10u
 xamp1 inp1 inn1 outp1 outn1 cmc1 ib1 vdd 0 ota_amp
 xcmfb1 loadp1 loadn1 cmfb1 ib1 vref vdd 0 0 vdd vdd 0 cmfb
 
@@ -44,7 +48,6 @@ bcm1 cmdc1 0 v = v(ib1) + 0.5*(v(loadp1)+v(loadn1)) - v(vref)
 rcm1 cmdc1 cmfb1 1e8
 
 * Case 2, OTA1 in phi2
-ib2 vdd ib2 10u
 xamp2 inp2 inn2 outp2 outn2 cmc2 ib2 vdd 0 ota_amp
 xcmfb2 loadp2 loadn2 cmfb2 ib2 vref 0 vdd vdd 0 vdd 0 cmfb
 
@@ -82,7 +85,6 @@ rcm2 cmdc2 cmfb2 1e8
 
 * Case 3, OTA2 in phi1
 * OTA2's CMFB moves its switched capacitors across the outputs in phi1.
-ib3 vdd ib3 10u
 xamp3 inp3 inn3 outp3 outn3 cmc3 ib3 vdd 0 ota_amp
 xcmfb3 loadp3 loadn3 cmfb3 ib3 vref vdd 0 0 vdd vdd 0 cmfb
 
@@ -120,7 +122,6 @@ rcm3 cmdc3 cmfb3 1e8
 
 * Case 4, OTA2 in phi2
 * K3 floats, so the feedback factor is near 1, and the output hold loads the outputs through its gate.
-ib4 vdd ib4 10u
 xamp4 inp4 inn4 outp4 outn4 cmc4 ib4 vdd 0 ota_amp
 xcmfb4 loadp4 loadn4 cmfb4 ib4 vref 0 vdd vdd 0 vdd 0 cmfb
 

@@ -1,11 +1,16 @@
 * blellip OTA open-loop bench
 
 .include ../circuits/ota.spice
+.include ../circuits/bias.spice
 
-* Supply, reference and bias
+* Supply and reference
 vdd vdd 0 {vdd}
 vref vref 0 0.9
-ibias vdd ibias 10u
+
+* Bias from the filter's own reference
+* Its current follows the corner (about 7 uA at slow_cold, 15 uA at fast_hot), so the figures are the filter's.
+xbias ibias ib2 vdd 0 bias
+xother ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Clock phases, held in phi2 at t = 0
 vphi1  phi1  0 pulse(0 {vdd} 375n 1n 1n 369n 750n)
@@ -84,7 +89,7 @@ alter vshp dc = 0
 alter vshn dc = 0
 
 * Measure supply current with the CMFB switching
-* Average over the third and fourth clock periods, including the 10 uA of IBIAS.
+* Average over the third and fourth clock periods, including the bias block.
 tran 0.5n 3u
 meas tran iavg avg i(vdd) from=1.5u to=3u
 let idd_ua = -iavg*1e6

@@ -1,61 +1,62 @@
 * blellip folded-cascode OTA
 
 .subckt ota_amp INP INN OUTP OUTN CMC IBIAS VDD VSS
-* IBIAS diode, 5 units of 2 uA
-* gm/ID 14. The bias block sources 10 uA into IBIAS, and V(IBIAS) is also the CMFB reference.
-xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* IBIAS diode, 4 units of 2.5 uA
+* gm/ID 13. The bias block sources 10 uA into IBIAS at tt but only 7 uA at slow_cold, where 5 units
+* left 9.0 MHz of unity-gain frequency. V(IBIAS) is also the CMFB reference.
+xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS source bias, 4 uA
-* gm/ID 14, one sink unit
+* PMOS source bias, 5 uA
+* gm/ID 13, one sink unit
 xmb1 vbp1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm/ID 12, one source unit
+* gm/ID 11, one source unit
 xpb1 vbp1 vbp1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* PMOS cascode bias, 4 uA
+* PMOS cascode bias, 5 uA
 * A diode at the cascode density over a triode device (Sooch cell) holds the sources about 0.1 V above saturation at every corner.
-* gm/ID 14, one sink unit
+* gm/ID 13, one sink unit
 xmb2 vbp2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gm/ID 14, one cascode unit
+* gm/ID 13, one cascode unit
 xpb2 vbp2 vbp2 ps2 VDD sky130_fd_pr__pfet_01v8 w=10.6 l=1 ad=3.074 as=3.074 pd=21.78 ps=21.78
 * Triode, 0.23 V under the diode
 xpb3 ps2 vbp2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
-* NMOS cascode bias, 4 uA
+* NMOS cascode bias, 5 uA
 * Same Sooch cell, for the bottom sinks
-* gm/ID 12, one source unit
+* gm/ID 11, one source unit
 xpb4 vbn2 vbp1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* gm/ID 14, one cascode unit
+* gm/ID 13, one cascode unit
 xmb3 vbn2 vbn2 ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Triode, 0.28 V under the diode
 xmb4 ns2 vbn2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Tail, 24 uA
-* gm/ID 14, 12 sink units
+* Tail, 30 uA
+* gm/ID 13, 12 sink units
 xmt tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input pair
-* gm/ID 20. LVT gives the tail 0.1 V more headroom at VREF common mode.
+* gm/ID 19. LVT gives the tail 0.1 V more headroom at VREF common mode.
 * INP drives the fold node of OUTN, so OUTP = +A (INP - INN).
 xm1 fn INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2 fp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* PMOS sources, 24 uA a side
-* gm/ID 12, 6 source units
+* PMOS sources, 30 uA a side
+* gm/ID 11, 6 source units
 xmp1a fp vbp1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=6 mult=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp1b fn vbp1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=6 mult=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* PMOS cascodes, 12 uA a side
-* gm/ID 14, 3 cascode units
+* PMOS cascodes, 15 uA a side
+* gm/ID 13, 3 cascode units
 xmp2a OUTP vbp2 fp VDD sky130_fd_pr__pfet_01v8 w=10.6 l=1 m=3 mult=3 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmp2b OUTN vbp2 fn VDD sky130_fd_pr__pfet_01v8 w=10.6 l=1 m=3 mult=3 ad=3.074 as=3.074 pd=21.78 ps=21.78
 
-* NMOS cascodes, 12 uA a side
-* gm/ID 14, 3 cascode units
+* NMOS cascodes, 15 uA a side
+* gm/ID 13, 3 cascode units
 xmn2a OUTP vbn2 sp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2b OUTN vbn2 sn VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Bottom sinks, 12 uA a side
-* gm/ID 14, 6 sink units, gates on CMC from the CMFB
+* Bottom sinks, 15 uA a side
+* gm/ID 13, 6 sink units, gates on CMC from the CMFB
 xmn1a sp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1b sn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
