@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps gmid rtl sim test signoff pytest clean
+.PHONY: all deps gmid rtl layout layout-png sim test signoff pytest clean
 
 all: deps gmid rtl
 
@@ -28,6 +28,20 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 
 rtl: build/rtl/sequencer.vvp
 
+# Draw the core
+build/layout/core.gds: layout/core.py circuits/core.spice | build/.deps
+	$(PYTHON) layout/core.py --spice circuits/core.spice --out $@
+
+layout: build/layout/core.gds
+
+# Picture of the drawn core, made with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/core.gds $@ --width 1200
+
+layout-png: doc/core_layout.png
+
 # Run the whole circuit with the Hall-plate bench at tt
 sim: deps
 	signoff sim signoff/blellip.toml hall --corner tt
@@ -36,8 +50,13 @@ sim: deps
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: all
-	signoff run signoff/blellip.toml -j $(JOBS)
+# Run every configuration, and fail at the end if any failed
+signoff: all layout
+	status=0; \
+	for config in signoff/core.toml signoff/blellip.toml; do \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
 
 # Run what CI runs
 test: all pytest signoff

@@ -1,0 +1,72 @@
+Core layout
+===========
+
+The core is drawn by ``layout/core.py`` from ``circuits/core.spice`` as it stands. The script reads every device of
+subcircuit ``core``, places it, and stops with an error if a capacitor group is drawn with a unit count other than
+the netlist's or if a device has no drawing. ``make layout`` writes ``build/layout/core.gds``, and ``make layout-png``
+writes ``doc/core_layout.png`` from it with ``scripts/layout_png.py`` (KLayout's Python module). No GDS is committed.
+
+.. image:: core_layout.png
+
+Floorplan
+---------
+
+Each integrator has its own array of 5 um x 5 um ``cap_mim_m3_1`` units, INT1 on the left and INT2 on the right, on
+a pitch of 6.84 um by 6.5 um. Every 5 um unit has the same plate, via3 pattern and met4, so the area-to-perimeter
+ratio is the same for all. A ring of dummy units, with both plates on VSS, surrounds each array, and the few spare
+positions inside it are dummies joined to the ring.
+
+The rows alternate P N N P, so the P rows are symmetric about the centre of the array and each N row is the mirror
+image of the P row beside it. Each group's P units are placed in pairs that are point mirrors through the centre,
+so every group of an even count has its centroid at the centre. The groups of an odd count (the injection unit of
+INT1, C_B, K3 and the 2.3 um test capacitor of INT2) keep one unit off its mirror. The units of K1 and K4 are spread
+three or four to a row and never side by side.
+
+The top plate of each unit (capm, via3 to met4) reaches a met5 track over its row through a via4, and its bottom
+plate (met3) reaches a met2 track under its row through a via2 on the plate's tab. A row carries one summing-node
+track and one track of the switched node. The bottom-plate tracks of the switched groups lie under the
+summing-node track. P rows leave the array on the left and N rows on the right, where each net has a vertical spine.
+The spines of the top-plate nets lie outermost, beside the top of their switch column, and a met4 shield on VREF
+covers the bottom-plate spines where the met5 tracks cross them.
+
+The transmission gates of each side sit in a column below its spines, NMOS on a p-tap and PMOS in its own n-well
+with an n-tap, with gate and supply lines to the phase spines on the outer side. A horizontal met1 bus below the
+columns carries the phases, supplies, VREF and the nets that join the two integrators. The output track-and-hold
+gates and their 31.5 um plates sit below the bus under INT2, and the 70 um VREF decoupling plate under INT1. All
+three are single plates, since no rule asks for a split.
+
+Ports are labelled on metal in the top cell: the summing nodes on their met4 spines, OUTP and OUTN on the hold
+plates, and every other port on its bus track.
+
+Checks
+------
+
+You check the drawn core with ``signoff run signoff/core.toml``, which runs KLayout's and Magic's DRC, the netgen
+match and Magic's capacitance extraction. While you edit the script, ``signoff extract signoff/core.toml core`` runs
+the match alone and writes ``build/extracted/core.spice`` in seconds.
+
+The extracted netlist keeps every unit as its own ``sky130_fd_pr__cap_mim_m3_1`` instance of w = l = 5, so a group
+varies in mismatch as the square root of its unit count. It holds 817 capacitor instances, of which 166 are dummies
+with both plates on VSS, and the 64 transistors.
+
+The table gives the step bench at tt, run with ``signoff sim signoff/blellip.toml step --corner tt`` on the extracted
+core and with ``--schematic`` on the core's schematic. Both runs keep the top level's estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted core
+     - Schematic
+   * - DC gain
+     - 4.9805
+     - 4.9872
+   * - Step overshoot
+     - 2.305%
+     - 2.297%
+   * - 50% step delay
+     - 15.13 us
+     - 15.13 us
+   * - Run time on one thread
+     - 2 min 6 s
+     - 2 min 13 s
