@@ -25,15 +25,15 @@ xcmfb1 mid mid mid mid vref phi1 phi1b phi2 phi2b vdd 0 cmfb
 xcmfb2 mid mid mid mid vref phi1 phi1b phi2 phi2b vdd 0 cmfb
 
 * Phase wire, as estimated on the top level
-* These stand for wiring inside the core, so they go when the extracted core carries it.
-cw1 phi1 0 60f
-cw2 phi1b 0 60f
-cw3 phi1e 0 40f
-cw4 phi1eb 0 40f
-cw5 phi2 0 60f
-cw6 phi2b 0 60f
-cw7 phi2e 0 40f
-cw8 phi2eb 0 40f
+* The core's own phase wiring is in its extracted netlist.
+cw1 phi1 0 20f
+cw2 phi1b 0 20f
+cw3 phi1e 0 10f
+cw4 phi1eb 0 10f
+cw5 phi2 0 20f
+cw6 phi2b 0 20f
+cw7 phi2e 0 10f
+cw8 phi2eb 0 10f
 
 .control
 set num_threads=1

@@ -19,15 +19,16 @@ xcore XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN VREF
 xinject TEST INJ LEVP LEVN VREF VDD VSS inject
 
 * Estimated wire loads between blocks
-* Phase lines run the length of the switch rows; the rest are short hops
-cw1 PHI1 VSS 60f
-cw2 PHI1B VSS 60f
-cw3 PHI1E VSS 40f
-cw4 PHI1EB VSS 40f
-cw5 PHI2 VSS 60f
-cw6 PHI2B VSS 60f
-cw7 PHI2E VSS 40f
-cw8 PHI2EB VSS 40f
+* The phase lines inside the core are in its extracted netlist; these are the hops from the clock
+* generator to the core and, for PHI1, PHI2 and their complements, on to both CMFBs.
+cw1 PHI1 VSS 20f
+cw2 PHI1B VSS 20f
+cw3 PHI1E VSS 10f
+cw4 PHI1EB VSS 10f
+cw5 PHI2 VSS 20f
+cw6 PHI2B VSS 20f
+cw7 PHI2E VSS 10f
+cw8 PHI2EB VSS 10f
 cw9 VG1P VSS 15f
 cw10 VG1N VSS 15f
 cw11 VG2P VSS 15f
