@@ -90,24 +90,25 @@ def check_gain(a0):
     return a0
 
 
-def polynomials(coefficients, a0=math.inf):
+def polynomials(coefficients, a0=math.inf, a0_second=None):
     """Numerator and denominator of H(z) = Y/X in descending powers of z, for the strobe samples.
 
     INT1 takes K1 x(k) and -K4 y(k) in phi2 of period k; INT2 takes K5 v1(k) and K3 (x(k+1) - x(k)) in phi1 of
-    period k+1, with K6 across it. The OTA gain a0 leaves each summing node at -v/a0, so every capacitor on a node
-    adds its ratio over a0 to that integrator's gain and leak terms.
+    period k+1, with K6 across it. An OTA gain leaves its summing node at -v/a0, so every capacitor on that node
+    adds its ratio over a0 to the integrator's gain and leak terms. a0 is OTA1's gain and also OTA2's unless
+    a0_second is given.
     """
     c = coefficients
-    a0 = check_gain(a0)
-    leak = 1 / a0
+    leak1 = 1 / check_gain(a0)
+    leak2 = leak1 if a0_second is None else 1 / check_gain(a0_second)
 
     # INT1: g1 v1(k) = h1 v1(k-1) + K1 x(k) - K4 y(k)
-    g1 = 1 + (1 + c.k1 + c.k4 + c.inj1) * leak
-    h1 = 1 + leak
+    g1 = 1 + (1 + c.k1 + c.k4 + c.inj1) * leak1
+    h1 = 1 + leak1
 
     # INT2: g2 y(k+1) = h2 y(k) + K5 v1(k) + K3 (x(k+1) - x(k))
-    g2 = (1 + c.k6) * (1 + leak) + (c.k5 + c.k3 + c.inj2) * leak
-    h2 = 1 + (1 + c.k3 + c.inj2) * leak
+    g2 = (1 + c.k6) * (1 + leak2) + (c.k5 + c.k3 + c.inj2) * leak2
+    h2 = 1 + (1 + c.k3 + c.inj2) * leak2
 
     # D(z) = (g2 z - h2)(g1 z - h1) + K4 K5 z, N(z) = K1 K5 z + K3 (z - 1)(g1 z - h1)
     denominator = np.polymul([g2, -h2], [g1, -h1]) + np.array([0, c.k4 * c.k5, 0])
@@ -115,20 +116,21 @@ def polynomials(coefficients, a0=math.inf):
     return numerator, denominator
 
 
-def response(coefficients, frequency, a0=math.inf):
+def response(coefficients, frequency, a0=math.inf, a0_second=None):
     """H at a frequency in Hz."""
-    numerator, denominator = polynomials(coefficients, a0)
+    numerator, denominator = polynomials(coefficients, a0, a0_second)
     z = cmath.exp(2j * math.pi * frequency / FCLK)
     return np.polyval(numerator, z) / np.polyval(denominator, z)
 
 
-def dc_gain(coefficients, a0=math.inf):
-    return response(coefficients, 0.0, a0).real
+def dc_gain(coefficients, a0=math.inf, a0_second=None):
+    return response(coefficients, 0.0, a0, a0_second).real
 
 
-def attenuation_db(coefficients, a0=math.inf, frequency=RIPPLE):
+def attenuation_db(coefficients, a0=math.inf, a0_second=None, frequency=RIPPLE):
     """Attenuation at a frequency, fclk/8 unless given, relative to DC."""
-    return 20 * math.log10(abs(dc_gain(coefficients, a0)) / abs(response(coefficients, frequency, a0)))
+    dc = abs(dc_gain(coefficients, a0, a0_second))
+    return 20 * math.log10(dc / abs(response(coefficients, frequency, a0, a0_second)))
 
 
 def normalised_denominator(coefficients, a0=math.inf):

@@ -137,3 +137,14 @@ def test_garbled_gain_fails(value):
     print(f"garbled A0: {value!r}")
     with pytest.raises(model.ModelError, match="OTA gain"):
         model.dc_gain(model.Coefficients.ideal(), value)
+
+
+def test_dc_gain_error_follows_ota1():
+    # D(1) = K4 K5 + (K1 + K4 + K_inj1)/a0_1 (K6 (1 + 1/a0_2) + K5/a0_2), so OTA2 acts only to second order
+    print("A0 halved in one OTA at a time")
+    c = model.Coefficients.ideal()
+    both = model.dc_gain(c, A0_70DB)
+    first = model.dc_gain(c, A0_70DB / 2, A0_70DB)
+    second = model.dc_gain(c, A0_70DB, A0_70DB / 2)
+    assert (5 - first) / (5 - both) == pytest.approx(2, rel=0.01)
+    assert (5 - second) / (5 - both) == pytest.approx(1, abs=0.01)

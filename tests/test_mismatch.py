@@ -1,0 +1,186 @@
+"""Mismatch bench: deck building, log reading and figures"""
+
+import math
+import os
+import stat
+from pathlib import Path
+
+import pytest
+
+from blellip import mismatch, model
+
+CASES = Path(__file__).parent / "cases" / "mismatch"
+A0_70DB = 10 ** (70 / 20)
+
+
+def read_case(name, names):
+    return mismatch.printed_values((CASES / name).read_text(), names)
+
+
+def case_figures():
+    capacitances = read_case("charges.log", mismatch.CAPACITANCES)
+    ota = read_case("ota_gain.log", mismatch.OTA_FIGURES)
+    return capacitances, ota
+
+
+# Decks
+
+def test_deck_takes_the_cells_from_signoff():
+    print("charges deck on the sign-off header and cells")
+    text = mismatch.deck_text(mismatch.CHARGES, "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[0] == "* blellip core branch charges"
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "../circuits/" not in text
+    assert "xcore xp xn" in text and text.rstrip().endswith(".end")
+
+
+def test_ota_deck_takes_the_cells_from_signoff():
+    print("OTA deck on the sign-off header and cells")
+    text = mismatch.deck_text(mismatch.OTA_GAIN, "h.spice", "c.spice")
+    assert "../circuits/" not in text
+    copies = [line for line in text.splitlines() if line.startswith("x") and line.endswith(" openloop")]
+    assert len(copies) == 2
+
+
+def test_deck_without_title_fails(tmp_path):
+    print("deck without a title line")
+    deck = tmp_path / "bad.sp"
+    deck.write_text(".include ../circuits/core.spice\n.end\n")
+    with pytest.raises(mismatch.BenchError, match="title"):
+        mismatch.deck_text(deck, "h", "c")
+
+
+def test_missing_deck_fails(tmp_path):
+    print("missing deck")
+    with pytest.raises(mismatch.BenchError, match="missing"):
+        mismatch.deck_text(tmp_path / "none.sp", "h", "c")
+
+
+# Logs
+
+def test_case_logs_read():
+    print("case logs")
+    capacitances, ota = case_figures()
+    assert capacitances["k4p_ff"] == 318.0
+    assert capacitances["inj2n_ff"] == pytest.approx(12.36667)
+    assert ota["first_cm_mv"] == pytest.approx(-5.294039539)
+
+
+def test_missing_figure_fails():
+    print("figure missing from the log")
+    text = (CASES / "charges.log").read_text().replace("k6n_ff = 8.480000e+02\n", "")
+    with pytest.raises(mismatch.BenchError, match="k6n_ff"):
+        mismatch.printed_values(text, mismatch.CAPACITANCES)
+
+
+def test_garbled_figure_fails():
+    print("garbled figure")
+    text = (CASES / "charges.log").read_text().replace("k6n_ff = 8.480000e+02", "k6n_ff = 8.48000e+0x2")
+    with pytest.raises(mismatch.BenchError, match="unparsed value of k6n_ff"):
+        mismatch.printed_values(text, mismatch.CAPACITANCES)
+
+
+def test_repeated_figure_fails():
+    print("figure printed twice")
+    text = (CASES / "charges.log").read_text() + "k1p_ff = 1.6e+03\n"
+    with pytest.raises(mismatch.BenchError, match="twice|2 times"):
+        mismatch.printed_values(text, mismatch.CAPACITANCES)
+
+
+def test_not_a_number_fails():
+    print("figure that is not a number")
+    text = (CASES / "ota_gain.log").read_text().replace("7.0000000000e+01\na0_second", "nan\na0_second")
+    with pytest.raises(mismatch.BenchError, match="a0_first_db is nan"):
+        mismatch.printed_values(text, mismatch.OTA_FIGURES)
+
+
+@pytest.mark.parametrize("line", ["error: 3 checks of the charge runs failed", "Error: argument out of range for divide"])
+def test_reported_error_fails(line):
+    print(f"log reports '{line}'")
+    text = (CASES / "charges.log").read_text() + line + "\n"
+    with pytest.raises(mismatch.BenchError, match="reported"):
+        mismatch.printed_values(text, mismatch.CAPACITANCES)
+
+
+# Figures
+
+def test_case_figures():
+    # 70 dB in both OTAs takes 0.195% off the ideal gain of 5; a gain read as power (10^(dB/10)) would take 0.006%
+    print("figures of the case logs")
+    capacitances, ota = case_figures()
+    results = mismatch.figures(capacitances, ota)
+    expected = model.dc_gain(model.Coefficients.ideal(), A0_70DB)
+    assert results["gain"] == pytest.approx(expected, rel=1e-6)
+    assert results["gain"] == pytest.approx(4.99026, abs=1e-4)
+    assert results["atten_db"] == pytest.approx(model.attenuation_db(model.Coefficients.ideal(), A0_70DB), abs=1e-3)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_k4_side_lowers_gain(side):
+    # 2% more K4 on one side is 1% on the differential path, whichever side it is. The finite-gain term also
+    # follows K4, so the ratio holds to 1e-4 only.
+    print(f"K4 2% larger on side {side}")
+    capacitances, ota = case_figures()
+    reference = mismatch.figures(capacitances, ota)["gain"]
+    capacitances[f"k4{side}_ff"] *= 1.02
+    assert mismatch.figures(capacitances, ota)["gain"] == pytest.approx(reference / 1.01, rel=1e-4)
+
+
+def test_wrong_common_mode_fails():
+    print("OTA output common mode 80 mV off")
+    capacitances, ota = case_figures()
+    ota["second_cm_mv"] = -80.0
+    with pytest.raises(mismatch.BenchError, match="second_cm_mv"):
+        mismatch.figures(capacitances, ota)
+
+
+def test_negative_capacitance_fails():
+    # A branch wired with the wrong crossing prints a negative capacitance
+    print("negative K3")
+    capacitances, ota = case_figures()
+    capacitances["k3p_ff"] = -371.0
+    with pytest.raises(model.ModelError, match="k3p_ff"):
+        mismatch.figures(capacitances, ota)
+
+
+# Command
+
+def fake_ngspice(folder, script):
+    """An ngspice stand-in on PATH that runs the given shell lines."""
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+
+
+def signoff_environment(monkeypatch, folder):
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    print("command with both logs")
+    fake_ngspice(tmp_path, f'case "$2" in charges.sp) cat {CASES}/charges.log;; *) cat {CASES}/ota_gain.log;; esac')
+    signoff_environment(monkeypatch, tmp_path)
+    assert mismatch.main() == 0
+    printed = mismatch.printed_values(capsys.readouterr().out, ["gain", "atten_db", "k1_k4"])
+    assert printed["gain"] == pytest.approx(4.99026, abs=1e-4)
+    assert (tmp_path / "charges.sp").read_text().startswith("* blellip core branch charges\n")
+    assert (tmp_path / "charges.log").is_file()
+
+
+def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
+    print("command with ngspice stopping on an error")
+    fake_ngspice(tmp_path, f"cat {CASES}/charges.log; exit 1")
+    signoff_environment(monkeypatch, tmp_path)
+    assert mismatch.main() == 1
+    assert "error: mismatch: ngspice stopped with code 1" in capsys.readouterr().out
+
+
+def test_command_fails_without_environment(monkeypatch, capsys):
+    print("command outside sign-off")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert mismatch.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().out
