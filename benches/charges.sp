@@ -73,6 +73,13 @@ cw6 phi2b 0 60f
 cw7 phi2e 0 40f
 cw8 phi2eb 0 40f
 
+* Tighten the tolerance
+* At the default reltol of 1e-3 one side's charges were up to 1% off at slow_cold (K1, K3 and the injections), from
+* switch charge that varied from period to period. At 1e-4 with steps of at most 2 ns, K1 to K6 and the integrating
+* capacitors lie within 0.01% of a run at 1e-5 with 0.5 ns steps, and the INT2 injection within 0.2%, in 40% of its
+* time.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 
@@ -129,8 +136,7 @@ foreach pair 1 2 3 4
   end
   reset
 
-  * Limit steps to 1 ns, which keeps every figure within 0.01% of a 0.5 ns run in 60% of its time
-  tran 0.5n 3600n 0 1n
+  tran 0.5n 3600n 0 2n
   linearize v(q1p) v(q1n) v(q2p) v(q2n) v(xp) v(xn) v(o1p) v(o1n) v(o2p) v(o2n) v(levp) v(levn)
   let failed = failed + (length(v(q1p)) ne 7201)
 
