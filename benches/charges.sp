@@ -104,10 +104,9 @@ let cb_p_ff = 0
 let cb_n_ff = 0
 let failed = 0
 
-* Window edges of one period each, on a 0.5 ns grid
+* Window edges of one period each, as indices of the 0.5 ns grid
 * INT1 takes its charge in phi2, so its windows start in mid-phi1 (937.5 ns). INT2 takes its charge at the
 * start of phi1, so its windows start in mid-phi2 (1312.5 ns). The step falls in the second window of each.
-let grid = 0.5n
 let int1_start = 1875
 let int2_start = 2625
 let period = 1500
