@@ -21,7 +21,7 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.5
 * Unit capacitor: cap_mim_m3_1 5 um x 5 um, 53 fF at tt
 * INT1: C_A 118, K1 30, K4 6, injection 1; INT2: C_B 125, K5 16, K6 16, K3 7 (unit counts)
 * K1/K4 = 30/6 sets the gain to exactly 5; K5 = K6 gives equal swing at both integrator outputs
-* a = 2 - (30/118)(16/7) = 1.4190 places the zero pair at 0.1246 fclk
+* a = 2 - (30/118)(16/7) = 1.4189 places the zero pair at 0.1245 fclk (166.0 kHz)
 * The top plate (first terminal) faces the summing node or the switched node that joins it.
 * mult equals m on every group, because the kit scales a MIM's mismatch by mult.
 
