@@ -121,3 +121,14 @@ Output common mode off in the refresh phase
   side are now NMOS 1/0.15 and PMOS 0.42/0.35, whose charges nearly cancel there: phi2 minus phi1 is -2.0 mV at that
   crossing, +5.5 mV at tt, +4.2 mV at slow_cold and +2.8 mV at fast_hot (bench ``startup``, OTA2's outputs saved).
   Doubling the sense capacitors halved the shift but loads the outputs.
+
+K3's floating node coupled to INT2's summing node
+  On the first drawn core the notch fell from 82 to 86 dB on the schematic to 64.4 dB (square with its edges on the
+  strobe), 70.3 dB (square in mid-phi2) and 71.0 dB (sine) on the extracted core (bench ``ripple``, tt). K3's right
+  plate floats in phi2 and follows the input, and the extracted netlist coupled it to INT2's summing node by 69.7 fF
+  on the same side against 7.1 fF crossed, so about 50 fF of K3's 371 fF reached INT2 while the hold tracked. K3's
+  units were spread along their rows, so K3's met5 track crossed the plates of C_B, and K3's spine ran beside the
+  summing node's spine. K3 and the small test capacitor now sit at the spine end of their rows, and the spine of
+  K5 and K6's node, which is held at VREF in phi2, lies between the two. The coupling fell to 21.2 fF against 3.4 fF
+  crossed, and the notch rose to 74.0, 80.0 and 83.4 dB at tt. Most of what is left is the summing node's track,
+  which crosses K3's plates on its way to the C_B units of the same rows (14 fF in an extraction without it).

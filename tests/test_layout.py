@@ -43,6 +43,11 @@ def test_every_position_is_used_once(name):
     assert len(places) == len(set(places)) == array.cols * array.rows * 2
 
 
+# K3 and the small test capacitor sit at their spine's end of rows without C_B, so that no track of INT2's
+# summing node crosses their floating node's plates; only their rows are centred
+SPINE_END = {"K3", "J3"}
+
+
 @pytest.mark.parametrize("name", ["int1", "int2"])
 def test_groups_share_the_centre(name):
     found, _ = arrays()
@@ -55,8 +60,27 @@ def test_groups_share_the_centre(name):
             cy = sum(row for _, row in units) / len(units)
             # A group of an odd count keeps one unit off its mirror, which moves the centroid
             tolerance = 1e-9 if len(units) % 2 == 0 else 20 / len(units)
-            assert abs(cx - centre[0]) <= tolerance, (group, side, cx)
+            if group not in SPINE_END:
+                assert abs(cx - centre[0]) <= tolerance, (group, side, cx)
             assert abs(cy - centre[1]) <= tolerance, (group, side, cy)
+
+
+def test_rows_of_k3_hold_no_c_b():
+    found, _ = arrays()
+    array = found["int2"]
+    rows = {row for c, row, s, g in array.units() if g in SPINE_END}
+    for c, row, s, g in array.units():
+        assert not (row in rows and g == "CB"), (c, row, s)
+
+
+@pytest.mark.parametrize("side", ["P", "N"])
+def test_k3_lies_at_its_spine_end(side):
+    found, _ = arrays()
+    array = found["int2"]
+    spine_column = 0 if side == "P" else array.cols - 1
+    for group in SPINE_END:
+        for c, _ in positions(array, side, group):
+            assert abs(c - spine_column) <= 3, (group, side, c)
 
 
 @pytest.mark.parametrize("name", ["int1", "int2"])
