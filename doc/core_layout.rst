@@ -17,17 +17,25 @@ ratio is the same for all. A ring of dummy units, with both plates on VSS, surro
 positions inside it are dummies joined to the ring.
 
 The rows alternate P N N P, so the P rows are symmetric about the centre of the array and each N row is the mirror
-image of the P row beside it. Each group's P units are placed in pairs that are point mirrors through the centre,
-so every group of an even count has its centroid at the centre. The groups of an odd count (the injection unit of
-INT1, C_B, K3 and the 2.3 um test capacitor of INT2) keep one unit off its mirror. The units of K1 and K4 are spread
-three or four to a row and never side by side.
+image of the P row beside it. In INT1 each group's P units are placed in pairs that are point mirrors through the
+centre, so every group of an even count has its centroid at the centre, and the units of K1 and K4 are spread three
+or four to a row and never side by side. The injection unit keeps one unit off its mirror.
+
+In INT2, K3 and the 2.3 um test capacitor sit at the spine end of the middle pair of rows, and K5 and K6 fill the
+rest of those two rows, so that these rows carry no track of the summing node. K3's right plate floats in phi2 and
+follows the input, and any coupling from it to the summing node passes the input to INT2 while the output hold
+tracks. K5 and K6 are placed so that both groups have their centroid at the centre. C_B fills the other rows, with
+its centroid within 0.1 column of the centre. K3's centroid lies 6.7 columns (46 um) from the centre, which a
+linear gradient of 1% per mm turns into a ratio error of 0.05%; a ratio error of 1% in K3 still leaves about 80 dB
+at fclk/8.
 
 The top plate of each unit (capm, via3 to met4) reaches a met5 track over its row through a via4, and its bottom
 plate (met3) reaches a met2 track under its row through a via2 on the plate's tab. A row carries one summing-node
 track and one track of the switched node. The bottom-plate tracks of the switched groups lie under the
 summing-node track. P rows leave the array on the left and N rows on the right, where each net has a vertical spine.
 The spines of the top-plate nets lie outermost, beside the top of their switch column, and a met4 shield on VREF
-covers the bottom-plate spines where the met5 tracks cross them.
+covers the bottom-plate spines where the met5 tracks cross them. The spine of K5 and K6's switched node, which
+is held at VREF in phi2, lies between those of the summing node and of K3's node.
 
 The transmission gates of each side sit in a column below its spines, NMOS on a p-tap and PMOS in its own n-well
 with an n-tap, with gate and supply lines to the phase spines on the outer side. A horizontal met1 bus below the
@@ -46,7 +54,7 @@ match and Magic's capacitance extraction. While you edit the script, ``signoff e
 the match alone and writes ``build/extracted/core.spice`` in seconds.
 
 The extracted netlist keeps every unit as its own ``sky130_fd_pr__cap_mim_m3_1`` instance of w = l = 5, so a group
-varies in mismatch as the square root of its unit count. It holds 817 capacitor instances, of which 166 are dummies
+varies in mismatch as the square root of its unit count. It holds 817 capacitor instances, of which 174 are dummies
 with both plates on VSS, and the 64 transistors.
 
 The table gives the step bench at tt, run with ``signoff sim signoff/blellip.toml step --corner tt`` on the extracted

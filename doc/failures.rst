@@ -127,8 +127,10 @@ K3's floating node coupled to INT2's summing node
   strobe), 70.3 dB (square in mid-phi2) and 71.0 dB (sine) on the extracted core (bench ``ripple``, tt). K3's right
   plate floats in phi2 and follows the input, and the extracted netlist coupled it to INT2's summing node by 69.7 fF
   on the same side against 7.1 fF crossed, so about 50 fF of K3's 371 fF reached INT2 while the hold tracked. K3's
-  units were spread along their rows, so K3's met5 track crossed the plates of C_B, and K3's spine ran beside the
-  summing node's spine. K3 and the small test capacitor now sit at the spine end of their rows, and the spine of
-  K5 and K6's node, which is held at VREF in phi2, lies between the two. The coupling fell to 21.2 fF against 3.4 fF
-  crossed, and the notch rose to 74.0, 80.0 and 83.4 dB at tt. Most of what is left is the summing node's track,
-  which crosses K3's plates on its way to the C_B units of the same rows (14 fF in an extraction without it).
+  units were spread along rows of C_B, so K3's met5 track crossed the plates of C_B, and K3's spine ran beside the
+  summing node's spine. With K3 moved to the spine end of its rows and the spine of K5 and K6's node (held at VREF
+  in phi2) between the two spines, the coupling fell to 21.2 fF against 3.4 fF crossed, and the worst case rose to
+  71.4 dB at fast_hot. Most of the rest came from the summing node's own track, which still crossed K3's plates on
+  its way to the C_B units of the same rows (14 fF, from an extraction with those tracks removed). K3 and the small
+  test capacitor now share their rows with K5 and K6 only, so those rows carry no summing-node track, and the
+  coupling is 4.5 fF on the P side and 2.8 fF on the N side.
