@@ -21,13 +21,11 @@ image of the P row beside it. In INT1 each group's P units are placed in pairs t
 centre, so every group of an even count has its centroid at the centre, and the units of K1 and K4 are spread three
 or four to a row and never side by side. The injection unit keeps one unit off its mirror.
 
-In INT2, K3 and the 2.3 um test capacitor sit at the spine end of the middle pair of rows, and K5 and K6 fill the
-rest of those two rows, so that these rows carry no track of the summing node. K3's right plate floats in phi2 and
-follows the input, and any coupling from it to the summing node passes the input to INT2 while the output hold
-tracks. K5 and K6 are placed so that both groups have their centroid at the centre. C_B fills the other rows, with
-its centroid within 0.1 column of the centre. K3's centroid lies 6.7 columns (46 um) from the centre, which a
-linear gradient of 1% per mm turns into a ratio error of 0.05%; a ratio error of 1% in K3 still leaves about 80 dB
-at fclk/8.
+In INT2, K3 and the 2.3 um test capacitor sit at the spine end of the middle pair of rows, so that their track,
+whose node floats in phi2 and follows the input, crosses no plate of the summing node. K5 and K6 alternate in
+the outer rows with their centroids at the centre. C_B fills the rest, which puts its centroid 0.35 column
+(2.4 um) off the centre. K3's centroid lies 6.7 columns (46 um) from the centre, which a linear gradient of 1% per
+mm turns into a ratio error of 0.05%; a ratio error of 1% in K3 still leaves about 80 dB at fclk/8.
 
 The top plate of each unit (capm, via3 to met4) reaches a met5 track over its row through a via4, and its bottom
 plate (met3) reaches a met2 track under its row through a via2 on the plate's tab. A row carries one summing-node

@@ -127,10 +127,18 @@ K3's floating node coupled to INT2's summing node
   strobe), 70.3 dB (square in mid-phi2) and 71.0 dB (sine) on the extracted core (bench ``ripple``, tt). K3's right
   plate floats in phi2 and follows the input, and the extracted netlist coupled it to INT2's summing node by 69.7 fF
   on the same side against 7.1 fF crossed, so about 50 fF of K3's 371 fF reached INT2 while the hold tracked. K3's
-  units were spread along rows of C_B, so K3's met5 track crossed the plates of C_B, and K3's spine ran beside the
-  summing node's spine. With K3 moved to the spine end of its rows and the spine of K5 and K6's node (held at VREF
-  in phi2) between the two spines, the coupling fell to 21.2 fF against 3.4 fF crossed, and the worst case rose to
-  71.4 dB at fast_hot. Most of the rest came from the summing node's own track, which still crossed K3's plates on
-  its way to the C_B units of the same rows (14 fF, from an extraction with those tracks removed). K3 and the small
-  test capacitor now share their rows with K5 and K6 only, so those rows carry no summing-node track, and the
-  coupling is 4.5 fF on the P side and 2.8 fF on the N side.
+  units were spread along their rows, so K3's met5 track crossed the plates of C_B, and K3's spine ran beside the
+  summing node's spine. K3 and the small test capacitor now sit at the spine end of their rows, and the spine of
+  K5 and K6's node lies between the two spines. The coupling fell to 21.2 fF against 3.4 fF crossed, and the notch
+  is 71.4 to 80.0 dB at fast_hot, 76.4 to 79.5 dB at slow_cold and 74.0 to 83.4 dB at tt. Most of the rest is the
+  summing node's own track, which crosses K3's plates on its way to the C_B units of the same rows (14 fF, from an
+  extraction with those tracks removed).
+
+Rows of K3 with K5 and K6
+  To take the summing node's track off K3's plates, K3 shared its rows with K5 and K6 only. The coupling to the
+  summing node fell to 4.5 fF, but the notch fell to 67.6 dB at fast_hot and 69.4 dB at tt (bench ``ripple``,
+  extracted core). K5 and K6's track then crossed K3's plates and coupled them to that switched node by 25 fF.
+  That node is held at VREF in phi2, so VREF supplies the charge that K3's moving plate couples onto it, and the
+  node hands it to INT2 at the start of phi1: the charge model of the extracted core put the zero pair at 169.8 kHz
+  instead of 166.0 kHz (bench ``mismatch``, slow_cold). Any node that joins INT2 in either phase and is driven in
+  phi2 must keep off K3's plates, so the layout went back to K3 at the spine end of rows of C_B.

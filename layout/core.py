@@ -75,8 +75,8 @@ GROUPS = {
         "CB": {"cap": {"P": "xcbp", "N": "xcbn"}, "top": "vg", "slot": 1.5},
         "K5": {"cap": {"P": "xk5p", "N": "xk5n"}, "top": "s", "slot": -1.0},
         "K6": {"cap": {"P": "xk6p", "N": "xk6n"}, "top": "s", "slot": -2.0},
-        "K3": {"cap": {"P": "xk3p", "N": "xk3n"}, "top": "s", "track": "vg", "slot": 1.5},
-        "J3": {"cap": {"P": "xcj3p", "N": "xcj3n"}, "top": "s", "track": "vg", "slot": 0.0},
+        "K3": {"cap": {"P": "xk3p", "N": "xk3n"}, "top": "s", "slot": -1.0},
+        "J3": {"cap": {"P": "xcj3p", "N": "xcj3n"}, "top": "s", "slot": 0.0},
     },
 }
 
@@ -243,28 +243,24 @@ def int1_pattern():
 def int2_pattern():
     rows, cols = 10, 17
     grid = {}
-    # K3 and the small test capacitor at the spine end of the middle pair of rows, with K5 and K6 after them
-    # K3's node floats in phi2, so no track of the summing node may cross its plates: these rows hold no C_B.
-    for c in range(4):
-        grid[(4, c)] = "K3"
-    for c in range(3):
-        grid[(5, c)] = "K3"
-    grid[(5, 3)] = "J3"
-    for c in range(4, cols - 1):
-        grid[(4, c)] = ("K5", "K6")[c % 2]
-        grid[(5, c)] = ("K6", "K5")[c % 2]
+    # K5 and K6 alternate in the outer rows
+    special = {0: [2, 6, 10, 14], 1: [4, 8, 12, 16], 2: [1, 5, 9, 13], 3: [3, 7, 11, 15]}
+    for pr, columns in special.items():
+        for k, c in enumerate(columns):
+            grid[(pr, c)] = ("K5", "K6")[(k + pr) % 2]
 
-    # The rest of K5 and K6 in mirrored pairs of rows, which centres both groups
-    for position in ((1, 2), (8, 5), (2, 5), (7, 2)):
-        grid[position] = "K5"
-    for position in ((0, 3), (9, 4), (3, 4), (6, 3)):
-        grid[position] = "K6"
-    for pr in (0, 4, 5, 8, 9):
-        grid[(pr, cols - 1)] = "spare"
-    for pr in range(rows):
-        for c in range(cols):
-            grid.setdefault((pr, c), "CB")
-    return grid
+    # K3 and the small test capacitor at the spine end of the middle pair
+    # Their node floats in phi2, so its track must not cross the summing node's plates: spread over
+    # the row, it coupled 70 fF to INT2's summing node and passed the input to the held output.
+    placed = [(4, 0), (4, 1), (4, 2), (4, 3), (5, 0), (5, 1), (5, 2)]
+    for position in placed:
+        grid[position] = "K3"
+    grid[(5, 3)] = "J3"
+    grid[(0, 0)] = "CB"
+    grid[(rows - 1, cols - 1)] = "spare"
+    for pr in (1, 3):
+        grid[(pr, 0)] = "spare"
+    return complete(grid, rows, cols, "CB", skip={(0, 0), (5, 3), *placed})
 
 
 def complete(grid, rows, cols, fill, skip):
@@ -378,7 +374,7 @@ class Array:
             top_net = SIDES[self.name][side]["vg"] if info["top"] == "vg" else cap["top"]
             if cap["top"] != top_net:
                 raise ValueError(f"{info['cap'][side]}: top plate {cap['top']} is not on {top_net}")
-            top_y = TOP_TRACK[info.get("track", info["top"])]
+            top_y = TOP_TRACK[info["top"]]
             draw_unit(draw, x, y, flip, top_y, info["slot"], size=cap["w"])
             counts[info["cap"][side]] = counts.get(info["cap"][side], 0) + 1
             for net, ty, layer in ((top_net, top_y, MET5), (cap["bottom"], info["slot"], MET2)):
@@ -702,7 +698,7 @@ def array_rows(array, side, net):
         y = array.tile(c, row)[1]
         top_net = SIDES[array.name][side]["vg"] if info["top"] == "vg" else cap["top"]
         if top_net == net:
-            ys.append(y + TOP_TRACK[info.get("track", info["top"])])
+            ys.append(y + TOP_TRACK[info["top"]])
         if cap["bottom"] == net:
             ys.append(y + info["slot"])
     return ys
