@@ -253,8 +253,9 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
         lines += ["The run on the extracted core is still to come, because the core is not drawn yet.", ""]
     lines += ["Each block's shortest bench runs once at each crossing of the specification's ranges of process, "
               "supply, temperature and passives, with ``signoff sim`` on a configuration that the script generates "
-              "under ``build/crossings/``. The crossings are outside CI. Every figure is from the "
-              f"{view}, and each row's status is signoff's own verdict at that crossing.", ""]
+              "under ``build/crossings/``. The crossings are outside CI. The other blocks are their schematics, "
+              f"the core is its {view} wherever a bench contains it, and each row's status is signoff's own verdict "
+              "at that crossing.", ""]
 
     # Crossings
     lines += ["Crossings", "---------", ""]
