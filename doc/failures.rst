@@ -142,3 +142,32 @@ Rows of K3 with K5 and K6
   node hands it to INT2 at the start of phi1: the charge model of the extracted core put the zero pair at 169.8 kHz
   instead of 166.0 kHz (bench ``mismatch``, slow_cold). Any node that joins INT2 in either phase and is driven in
   phi2 must keep off K3's plates, so the layout went back to K3 at the spine end of rows of C_B.
+
+OTA speed judged on an ideal bias current
+  The OTA and loop benches fed each OTA from an ideal 10 uA source, which gave 12.4 MHz of unity-gain frequency at
+  slow_cold. The constant-gm reference gives only 6.9 uA there (bench ``bias``), and with the reference itself as
+  the source the OTA reached 9.0 MHz, under the 10 MHz budget (bench ``ota``, slow_cold). At ss, 1.62 V, 125 C with
+  resistors high the ideal source gave 9.1 MHz (``make crossings``). Both benches now take their bias from the bias
+  block, and the OTA's IBIAS diode is four units instead of five, so every mirror carries 25% more current: 11.0 MHz
+  at slow_cold and 11.6 MHz at that crossing, with the worst phase margin at 73.5 degrees.
+
+OTA bench stopped at ss, 1.62 V, 125 C
+  The OTA bench's supply-current transient stopped with a time step too small at 33 ns at ss, 1.62 V, 125 C with
+  passives high, which voided the run (``make crossings``, schematic). The cause was not found. After the CMFB gate
+  change and with the bias block as the OTA's source, the same bench completes at that crossing.
+
+Charge meters that missed charge
+  The first branch-charge bench integrated each summing-node current with ``meas integ``, which missed the charge of
+  the simulator's first-order steps after each edge, so the coefficients came out 0.15 to 0.9% off (bench
+  ``charges``, tt). Each current is now integrated on a 1 pF capacitor, held at zero through the operating point.
+  At the default reltol of 1e-3 one side's charges were still up to 1% off at slow_cold, from switch charge that
+  varied from period to period; the bench runs at reltol 1e-4 with steps of at most 2 ns.
+
+Layout slips found by the checks
+  While the core was drawn, LVS found PHI1 shorted to PHI2 and PHI1B to PHI2B, where two switch columns shared phase
+  spines at equal heights; each column now has its own. Magic's DRC widens a via3 on capm into a 0.32 um contact,
+  which touched the via4 above it and came within 0.1 um of a via2; the vias were moved apart. Via pads of 0.4 um
+  broke the met3 minimum area (0.5 um now), and the met4 spines did not enclose the via4 of the end rows. In the first
+  extraction K4 carried 0.05 fF more parasitic per unit than K1 (K1/K4 = 4.995), because K4's tracks crossed under
+  the spine of the switched node; the top-plate spines now lie outermost, with a met4 VREF shield over the
+  bottom-plate spines.
