@@ -26,7 +26,7 @@ xchn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* Loads of the other phases, as in the nogen bench
+* Estimated loads of the phase lines
 cphi1 phi1 0 300f
 cphi1b phi1b 0 300f
 cphi1e phi1e 0 200f

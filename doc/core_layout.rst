@@ -55,8 +55,9 @@ The extracted netlist keeps every unit as its own ``sky130_fd_pr__cap_mim_m3_1``
 varies in mismatch as the square root of its unit count. It holds 817 capacitor instances, of which 174 are dummies
 with both plates on VSS, and the 64 transistors.
 
-The table gives the step bench at tt, run with ``signoff sim signoff/blellip.toml step --corner tt`` on the extracted
-core and with ``--schematic`` on the core's schematic. Both runs keep the top level's estimated wire loads.
+The table compares the step bench at tt on the extracted core, from the CI run of commit b110acc, with the same
+bench on the core's schematic (``signoff sim signoff/blellip.toml step --corner tt --schematic``, run on the same
+circuits). Both keep the top level's estimated wire loads between blocks.
 
 .. list-table::
    :header-rows: 1
@@ -65,14 +66,14 @@ core and with ``--schematic`` on the core's schematic. Both runs keep the top le
      - Extracted core
      - Schematic
    * - DC gain
-     - 4.9805
-     - 4.9872
+     - 4.9807
+     - 4.9883
    * - Step overshoot
-     - 2.305%
-     - 2.297%
+     - 2.303%
+     - 2.296%
    * - 50% step delay
      - 15.13 us
      - 15.13 us
-   * - Run time on one thread
-     - 2 min 6 s
-     - 2 min 13 s
+
+The extracted core gives 0.15% less gain. The cause has not been traced: the K1/K4 charge ratio of the extracted
+core alone is 4.9993 at tt (row ``k1_k4`` of ``signoff/core.toml``).

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Figures come from the schematic, run with ``signoff sim`` on the
-bench named in the entry.
+bench named in the entry, unless the entry names the extracted core or ``make crossings``.
 
 Bias start-up deadlock
   The first start-up device injected from ``nb`` into ``na``. While the reference is off, the cascode bias line
