@@ -171,3 +171,11 @@ Layout slips found by the checks
   extraction K4 carried 0.05 fF more parasitic per unit than K1 (K1/K4 = 4.995), because K4's tracks crossed under
   the spine of the switched node; the top-plate spines now lie outermost, with a met4 VREF shield over the
   bottom-plate spines.
+
+Mismatch bench's OTA on the bias block
+  With the bias block in place of the ideal 10 uA source in the mismatch bench's open-loop OTA deck, the operating
+  point of seed 8 at slow_cold did not converge by gmin or source stepping and fell to a transient operating point,
+  which left both OTAs' output common modes 137 and 144 mV above VREF, and the bench stopped on its 50 mV check
+  (CI run of commit daefb6f). The 1e12 H chokes and the common-mode tie of that deck leave the constant-gm loop
+  without a start-up path in the operating point. The deck is back on the ideal source, which the open-loop gain
+  bench ``ota`` does not use; it stays in ``signoff/pending``.
