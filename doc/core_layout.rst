@@ -55,7 +55,7 @@ The extracted netlist keeps every unit as its own ``sky130_fd_pr__cap_mim_m3_1``
 varies in mismatch as the square root of its unit count. It holds 817 capacitor instances, of which 174 are dummies
 with both plates on VSS, and the 64 transistors.
 
-The table compares the step bench at tt on the extracted core, from the CI run of commit b110acc, with the same
+The table compares the step bench at tt on the extracted core, from the CI runs of commits b110acc and 9cd55b8, which gave the same figures, with the same
 bench on the core's schematic (``signoff sim signoff/blellip.toml step --corner tt --schematic``, run on the same
 circuits). Both keep the top level's estimated wire loads between blocks.
 
