@@ -178,4 +178,4 @@ Mismatch bench's OTA on the bias block
   which left both OTAs' output common modes 137 and 144 mV above VREF, and the bench stopped on its 50 mV check
   (CI run of commit daefb6f). The 1e12 H chokes and the common-mode tie of that deck leave the constant-gm loop
   without a start-up path in the operating point. The deck is back on the ideal source, which the open-loop gain
-  bench ``ota`` does not use; it stays in ``signoff/pending``.
+  bench ``ota`` does not use; it stays on the pending list.
