@@ -1,6 +1,7 @@
 * blellip OTA DC gain at VREF common mode
 
 .include ../circuits/ota.spice
+.include ../circuits/bias.spice
 
 * Supply, reference and phases
 * phi2 is held high, as at the start of the open-loop bench of the OTA
@@ -11,10 +12,9 @@ vphi1b phi1b 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 
-* One open-loop OTA with its CMFB, bias and phi2 load
+* One open-loop OTA with its CMFB and phi2 load
 * The 1e12 H chokes close the loop at DC only, and the 1 F capacitors carry the AC drive.
-.subckt openloop VDD VREF PHI1 PHI1B PHI2 PHI2B
-ibias VDD ibias 10u
+.subckt openloop VDD VREF PHI1 PHI1B PHI2 PHI2B ibias
 xamp inp inn outp outn cmc ibias VDD 0 ota_amp
 xcmfb outp outn cmc ibias VREF PHI1 PHI1B PHI2 PHI2B VDD 0 cmfb
 lfp outp inn 1e12
@@ -46,9 +46,15 @@ bcm cmdc 0 v = v(ibias) + 0.5*(v(outp)+v(outn)) - v(VREF)
 rcm cmdc cmc 1e8
 .ends openloop
 
-* OTA1 and OTA2, separate mismatch samples
-xfirst vdd vref phi1 phi1b phi2 phi2b openloop
-xsecond vdd vref phi1 phi1b phi2 phi2b openloop
+* OTA1 and OTA2, separate mismatch samples, biased from the filter's own reference
+xbias ib1 ib2 vdd 0 bias
+xfirst vdd vref phi1 phi1b phi2 phi2b ib1 openloop
+xsecond vdd vref phi1 phi1b phi2 phi2b ib2 openloop
+
+* Allow more operating-point iterations
+* With the default 100, one mismatch seed at slow_cold ran out of gmin and source steps and fell back to a
+* transient operating point, which the 1e12 H chokes leave unsettled.
+.options itl1=500
 
 .control
 set num_threads=1

@@ -49,6 +49,8 @@ def printed_values(text, names):
     for line in text.splitlines():
         if line.lstrip().lower().startswith("error"):
             raise BenchError(f"the run reported '{line.strip()}'")
+        if "transient op started" in line.lower():
+            raise BenchError("the operating point did not converge and fell back to a transient one")
     found = {}
     for line in text.splitlines():
         match = PRINTED.match(line)

@@ -177,5 +177,8 @@ Mismatch bench's OTA on the bias block
   point of seed 8 at slow_cold did not converge by gmin or source stepping and fell to a transient operating point,
   which left both OTAs' output common modes 137 and 144 mV above VREF, and the bench stopped on its 50 mV check
   (CI run of commit daefb6f). The 1e12 H chokes and the common-mode tie of that deck leave the constant-gm loop
-  without a start-up path in the operating point. The deck is back on the ideal source, which the open-loop gain
-  bench ``ota`` does not use; it stays on the pending list.
+  without a start-up path in the operating point. The deck went back on the ideal source for that run.
+  The operating point of seed 8 converges with 500 Newton iterations in place of ngspice's default 100
+  (``.options itl1=500``), and all 30 seeds then leave both output common modes within 11 mV of VREF, so the deck
+  is on the bias block again. The bench now fails any run whose log shows a fallback to a transient operating
+  point.

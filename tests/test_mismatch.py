@@ -103,6 +103,13 @@ def test_reported_error_fails(line):
         mismatch.printed_values(text, mismatch.CAPACITANCES)
 
 
+def test_transient_operating_point_fails():
+    print("operating point that fell back to a transient one")
+    text = "Note: Transient op started\nNote: Transient op finished successfully\n" + (CASES / "ota_gain.log").read_text()
+    with pytest.raises(mismatch.BenchError, match="transient"):
+        mismatch.printed_values(text, mismatch.OTA_FIGURES)
+
+
 # Figures
 
 def test_case_figures():
