@@ -3,14 +3,17 @@
 .include fixture.spice
 
 * Sequencer RTL in Icarus
-aclockbridge [clk testdrive] [clockdigital testdigital] logicin
+aclockbridge [clk testdrive pordrive] [clockdigital testdigital pordigital] logicin
 * One threshold: a band between in_low and in_high gives an unknown state, and 0 to x to 1 is two rising edges in Verilog
 .model logicin adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
-asequencer [clockdigital testdigital] [injdigital strobedigital] sequencer
+asequencer [clockdigital testdigital pordigital] [injdigital strobedigital] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 alogicout [injdigital strobedigital] [injdrive strobe] logicout
 .model logicout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xstrobeload strobe 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Release the power-on reset after 1 us
+vpor pordrive 0 pwl(0 0 1u 0 1.001u {vdd})
 
 * TEST rises on the falling clock edge at 10.4995 us, with a 30 mV normal-path step
 vtest testdrive 0 pwl(0 0 10.4985u 0 10.5005u {vdd})

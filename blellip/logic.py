@@ -16,7 +16,9 @@ COCOTB_RUNNER = TESTS / "run_cocotb.py"
 RESET_BENCH = TESTS / "sequencer_reset_tb.sv"
 PENDING = ROOT / "signoff" / "pending"
 
-RESET_CASES = ["test_low_at_power_up", "test_high_at_power_up", "test_high_then_cleared", "test_falls"]
+RESET_CASES = [
+    "test_low_at_power_up", "test_high_at_power_up", "test_high_then_cleared", "test_falls", "reset_while_counting",
+]
 
 # Failing cases that signoff/pending lists, under this prefix and the case's name
 MISS_PREFIX = "logic_miss_"

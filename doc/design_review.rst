@@ -155,3 +155,12 @@ architecture, so the change was reviewed again by a reviewer with no part in it 
      - Own row ``strobe_timing`` tightened to at most 3 ns after the CLK rising edge, inside the 3 ns least
        non-overlap (row ``nonoverlap``). Bench ``testmode`` also prints ``strobe_lead_ns``, phi2's rise after each
        STROBE fall.
+   * - 13
+     - A tester that powers the part with TEST already high and CLK running finds INJ and STROBE unknown for as long
+       as TEST stays high, because TEST low was the sequencer's only clear. The count corrects itself within 128
+       clocks, but INJ's polarity stays undefined.
+     - moderate
+     - The sequencer takes an active-low power-on reset, ``por_n``, from the chip's power-on reset, and is cleared
+       while TEST is low or ``por_n`` is low.
+     - Bench ``logic`` (row ``logic_bench``): reset cases ``test_high_at_power_up`` and ``reset_while_counting``
+       in Icarus, and the cocotb test ``power_on_reset_while_counting``.

@@ -182,3 +182,17 @@ Mismatch bench's OTA on the bias block
   (``.options itl1=500``), and all 30 seeds then leave both output common modes within 11 mV of VREF, so the deck
   is on the bias block again. The bench now fails any run whose log shows a fallback to a transient operating
   point.
+
+Sequencer unknown with TEST high at power-up
+  With TEST high from power-up and CLK running, INJ and STROBE stayed unknown through all 300 clocks of the reset
+  test (bench ``logic``), because TEST low was the only clear of the sequencer's flip-flops. The sequencer now has
+  a power-on reset input, ``por_n``, and is cleared while either it or TEST is low.
+
+Delay buffer on the sequencer's ports
+  Left to choose, the flow's resizer buffered the ports with a delay cell (``clkdlybuf4s15_1``), which spent 1.1 ns
+  of STROBE's 3 ns at the slow corner and left 0.30 ns of setup slack (bench ``flow``). The flow now buffers the
+  ports with ``buf_2``.
+
+Unknown test of a concatenation in Icarus 13
+  ``$isunknown({inj, strobe})`` returned 1 in Icarus 13 with both bits known, so the reset test flagged known
+  outputs. The test checks each output alone.

@@ -2,12 +2,12 @@
 
 set period 750.0
 create_clock -name clk -period $period [get_ports clk]
-set_input_transition 1.0 [get_ports {clk test}]
+set_input_transition 1.0 [get_ports {clk test por_n}]
 
-# TEST is asynchronous to CLK
-# Its release at any point of the period is safe, because the count then starts one clock early or late
+# TEST and the power-on reset are asynchronous to CLK
+# Their release at any point of the period is safe, because the count then starts one clock early or late
 # with STROBE and the toggle enable still low.
-set_false_path -from [get_ports test]
+set_false_path -from [get_ports {test por_n}]
 
 # STROBE within 3 ns of the rising edge, INJ within 20 ns of the falling edge
 set_load 0.05 [get_ports {inj strobe}]

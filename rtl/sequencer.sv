@@ -5,16 +5,21 @@
 module sequencer (
     input  logic clk,
     input  logic test,
+    input  logic por_n,
     output logic inj,
     output logic strobe
 );
 
   logic [6:0] count;
   logic       wrap;
+  logic       clear_n;
+
+  // Clear while TEST is low or the power-on reset is asserted
+  assign clear_n = test & por_n;
 
   // Count cycles while TEST is high
-  always_ff @(posedge clk or negedge test) begin
-    if (!test) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       count  <= '0;
       strobe <= 1'b0;
       wrap   <= 1'b0;
@@ -27,8 +32,8 @@ module sequencer (
 
   // Toggle INJ on the falling edge after the strobe falls
   // The falling clock edge starts phi1, so the injected step is sampled a whole phase later.
-  always_ff @(negedge clk or negedge test) begin
-    if (!test) inj <= 1'b0;
+  always_ff @(negedge clk or negedge clear_n) begin
+    if (!clear_n) inj <= 1'b0;
     else if (wrap) inj <= ~inj;
   end
 

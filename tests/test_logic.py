@@ -51,11 +51,11 @@ def test_reset_verdicts():
     print("reset test with one failing case")
     verdicts = logic.reset_results(case("reset.log"))
     assert verdicts == {"test_high_at_power_up": "fail", "test_low_at_power_up": "pass",
-                        "test_high_then_cleared": "pass", "test_falls": "pass"}
+                        "test_high_then_cleared": "pass", "test_falls": "pass", "reset_while_counting": "pass"}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("reset_cut_short.log", "no verdict for reset case test_high_at_power_up, test_falls"),
+    ("reset_cut_short.log", "no verdict for reset case test_high_at_power_up, test_falls, reset_while_counting"),
     ("reset_no_summary.log", "did not finish"),
     ("reset_garbled.log", "unparsed reset case line"),
 ])

@@ -29,6 +29,7 @@ class Bench:
     async def start(self):
         self.dut.clk.value = 0
         self.dut.test.value = 0
+        self.dut.por_n.value = 1
         self.model.set_test(0)
         await Timer(HALF_PERIOD_NS, "ns")
         self.check("start")
@@ -175,4 +176,27 @@ async def random_test_changes(dut):
         await bench.clocks(generator.randint(0, 8))
         if segment % 25 == 24:
             dut._log.info(f"{segment + 1} segments, {bench.half_periods // 2} clocks")
+    bench.verdict()
+
+
+@cocotb.test()
+async def power_on_reset_while_counting(dut):
+    """The power-on reset pulses low mid-count with TEST high, as after a supply dip"""
+    bench = await cleared_start(dut)
+    await bench.set_test(1, clk_level=0)
+    for count in (5, 127, 200):
+        await bench.clocks(count)
+        await Timer(HALF_PERIOD_NS // 2, "ns")
+        dut.por_n.value = 0
+        bench.model.set_power_on_reset(True)
+        await Timer(SETTLE_NS, "ns")
+        bench.check("reset asserted")
+        await bench.clocks(1)
+        dut.por_n.value = 1
+        bench.model.set_power_on_reset(False)
+        await Timer(SETTLE_NS, "ns")
+        bench.check("reset released")
+        await Timer(HALF_PERIOD_NS // 2 - 2 * SETTLE_NS, "ns")
+        await bench.clocks(PERIOD_CLOCKS + 10)
+        dut._log.info(f"reset pulsed after {count} clocks")
     bench.verdict()

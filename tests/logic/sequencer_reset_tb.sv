@@ -10,12 +10,14 @@ module reset_case #(
   localparam int TEST_HIGH_AT_POWER_UP = 1;
   localparam int TEST_HIGH_THEN_CLEARED = 2;
   localparam int TEST_FALLS = 3;
+  localparam int RESET_WHILE_COUNTING = 4;
 
   localparam realtime HALF_PERIOD = 375.0;
   localparam realtime MID_PHASE = 187.0;
 
   logic clk;
   logic test;
+  logic por_n;
   logic inj;
   logic strobe;
 
@@ -30,6 +32,7 @@ module reset_case #(
   sequencer dut (
       .clk(clk),
       .test(test),
+      .por_n(por_n),
       .inj(inj),
       .strobe(strobe)
   );
@@ -39,7 +42,8 @@ module reset_case #(
       TEST_LOW_AT_POWER_UP: return "test_low_at_power_up";
       TEST_HIGH_AT_POWER_UP: return "test_high_at_power_up";
       TEST_HIGH_THEN_CLEARED: return "test_high_then_cleared";
-      default: return "test_falls";
+      TEST_FALLS: return "test_falls";
+      default: return "reset_while_counting";
     endcase
   endfunction
 
@@ -51,7 +55,7 @@ module reset_case #(
       if (first == "") first = $sformatf("%s at %0.1f ns: INJ=%b STROBE=%b", where, $realtime, inj, strobe);
     end else if (expect_clear && (inj || strobe)) begin
       uncleared++;
-      if (first == "") first = $sformatf("%s at %0.1f ns: INJ=%b STROBE=%b with TEST low", where, $realtime, inj, strobe);
+      if (first == "") first = $sformatf("%s at %0.1f ns: INJ=%b STROBE=%b while cleared", where, $realtime, inj, strobe);
     end
   endtask
 
@@ -59,6 +63,13 @@ module reset_case #(
   initial begin
     clk = 1'b0;
     forever #HALF_PERIOD clk = ~clk;
+  end
+
+  // Assert the power-on reset for the first three clocks
+  initial begin
+    por_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #MID_PHASE por_n = 1'b1;
   end
 
   // Check after every CLK edge and on every output change
@@ -110,7 +121,10 @@ module reset_case #(
       TEST_HIGH_AT_POWER_UP: begin
         test = 1'b1;
         checking = 1'b1;
+        expect_clear = 1'b1;
         #1 check("power-up");
+        @(posedge por_n);
+        expect_clear = 1'b0;
         repeat (300) @(posedge clk);
       end
 
@@ -147,6 +161,25 @@ module reset_case #(
         drop_test(1'b0);
         repeat (3) @(posedge clk);
       end
+
+      // The power-on reset pulses low with TEST high, as after a supply dip
+      RESET_WHILE_COUNTING: begin
+        test = 1'b1;
+        checking = 1'b1;
+        @(posedge por_n);
+        repeat (127) @(posedge clk);
+        #MID_PHASE por_n = 1'b0;
+        expect_clear = 1'b1;
+        #1 check("reset asserted with STROBE high");
+        repeat (2) @(posedge clk);
+        #MID_PHASE por_n = 1'b1;
+        expect_clear = 1'b0;
+        repeat (200) @(posedge clk);
+        #MID_PHASE por_n = 1'b0;
+        expect_clear = 1'b1;
+        #1 check("reset asserted with INJ high");
+        repeat (2) @(posedge clk);
+      end
     endcase
     finish();
   end
@@ -159,11 +192,12 @@ module sequencer_reset_tb;
   reset_case #(.MODE(1)) test_high_at_power_up ();
   reset_case #(.MODE(2)) test_high_then_cleared ();
   reset_case #(.MODE(3)) test_falls ();
+  reset_case #(.MODE(4)) reset_while_counting ();
 
   initial begin
     wait (test_low_at_power_up.done && test_high_at_power_up.done && test_high_then_cleared.done
-          && test_falls.done);
-    $display("reset cases: 4 run");
+          && test_falls.done && reset_while_counting.done);
+    $display("reset cases: 5 run");
     $finish;
   end
 

@@ -1,0 +1,189 @@
+blellip datasheet
+=================
+
+blellip is the switched-capacitor read-out filter of a chopper-stabilised Hall switch, on SKY130 1.8 V devices. It
+takes the demodulated, fully differential Hall signal, amplifies it by an untrimmed 5, limits the band with a
+second-order low-pass at 15 kHz, and places a transmission zero at fclk/8 = 166.7 kHz, where the spinning-current
+offset ripple sits. Its held differential output drives the comparator that follows.
+
+The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-cascode OTAs with switched-capacitor
+common-mode feedback. Every capacitor of the biquad is a whole number of 5 um x 5 um MIM units, so the gain
+(K1/K4 = 30/6) and the angle of the zero pair are ratios of unit counts. The input branch K3 reaches the second
+integrator only in phi1, and a track-and-hold closed in phi2 drives OUTP and OUTN, so the output is a zero-order
+hold of the filter's samples whatever the shape of the ripple.
+
+Block diagram
+-------------
+
+::
+
+   Hall signal        blellip
+   500 ohm a side  +---------------------------------------------------------------------+
+   --INP/INN------>| aa_filter --XP/XN--> core: K1, K3 --> INT1 --> INT2 --> track-and-  |--OUTP/OUTN-->
+                   | 805 ohm,             switches,        OTA1     OTA2     hold (phi2) |   comparator
+                   | 100 pF               unit capacitors  (core drawn and extracted)    |   200 fF a side
+   --CLK---------->| nogen: phi1, phi2, early phases and their complements               |
+   --TEST, INJ---->| inject: injection levels into both integrators                      |
+   --VREF--------->| bias: constant-gm reference for both OTAs                           |
+                   +---------------------------------------------------------------------+
+   sequencer (logic): CLK, TEST, POR_N --> INJ, STROBE
+
+The design target is
+
+.. math::
+
+   H(z) = G \cdot \frac{z^2 - a z + 1}{2 - a} \cdot \frac{D(1)}{D(z)}, \qquad
+   G = 5,\; a = 2\cos(\pi/4),\; D(z) = z^2 - 1.8807 z + 0.8865,
+
+an analog pole pair at 16.6 kHz with a Q of 0.65, mapped by z = exp(sT). The unit counts (C_A 118, K1 30, K4 6,
+C_B 125, K5 16, K6 16, K3 7) put the zero pair at 0.1245 fclk (166.0 kHz). The DC gain is (K1/K4)(1 - L), where L
+is the designed input loss of the anti-aliasing filter, about 0.16%.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - Differential input with its common mode at VREF, from a source of up to 500 ohm a side. Full scale is
+       +-80 mV differential with up to 20 mV of clock-locked ripple.
+   * - OUTP, OUTN
+     - out
+     - Held differential output, common mode near VREF, for a comparator of about 200 fF a side.
+   * - VREF
+     - in
+     - 0.9 V reference, through up to 1 kohm.
+   * - CLK
+     - in
+     - 1.333 MHz, 50% duty. phi1 is high while CLK is low.
+   * - TEST
+     - in
+     - High for test mode. Low clears the sequencer and holds the injection levels at VREF.
+   * - INJ
+     - in
+     - Injection polarity, from the sequencer.
+   * - POR_N
+     - in (sequencer)
+     - Active-low power-on reset from the chip. Low clears the sequencer like TEST low.
+   * - STROBE
+     - out (sequencer)
+     - High for the last clock period before each INJ toggle in test mode.
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Clock frequency
+     -
+     - 1.333 MHz
+     -
+   * - Clock edges (through 200 ohm)
+     -
+     - 1 ns
+     -
+   * - Differential input
+     - -80 mV
+     -
+     - +80 mV
+   * - Input source resistance a side
+     -
+     - 500 ohm
+     - 500 ohm
+   * - Load a side
+     -
+     - 200 fF
+     -
+
+Clocking and reading the output
+-------------------------------
+
+Drive CLK with a 50% duty square wave. The clock generator makes two non-overlapping phases, phi1 while CLK is low
+and phi2 while CLK is high, each with an early copy that opens the summing-node switches first.
+
+Every input branch samples the input at the end of phi1, at the rising edge of CLK. The second integrator settles to
+sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after that edge, and hold it until the
+next phi2. You sample the output on the falling edge of STROBE, which follows the CLK rising edge that ends phi1 by
+at most 3 ns, before phi2 rises. The value you read at strobe k is y(k-1), so the output lags the filter by one
+clock period. Between phi2's rise and the end of its tracking, the output moves by about 0.5 mV and then stays flat
+through phi1.
+
+.. image:: output_periods.png
+
+Test mode
+---------
+
+Set TEST high to start the sequencer. It counts CLK rising edges, toggles INJ every 128 clocks (fclk/256), and
+raises STROBE for the last clock before each toggle. INJ toggles on the CLK falling edge after STROBE falls, which
+starts phi1. The injection pairs then put a step of VREF/30 a side, 30 mV referred to the input, onto both
+integrators in the same ratio as the signal's K1 and K3 branches, so a tester sees the normal transfer, zero pair
+included. Normal inputs stay connected and add to the injected step. Setting TEST low, or asserting POR_N,
+clears the sequencer asynchronously and returns both injection plates to VREF.
+
+Results
+-------
+
+The tables below are generated by ``scripts/datasheet.py`` from the records of one whole sign-off run, which their
+titles name. Each figure is the worst at its corner: the greatest against an upper limit, the least against a lower
+one, and both ends of a band. The Source column says where it comes from:
+
+- *extracted core*: transistors, with the core simulated as its extracted layout (Magic, capacitance only) and the
+  other blocks as schematics with estimated wire loads;
+- *schematic*: the block's schematic alone;
+- *devices*: a bench of single devices (the transmission gate);
+- *model*: the z-domain model of ``blellip/model.py``, fed with parameters that block benches measured at the same
+  corner in the same command.
+
+.. include:: results.rst
+
+Frequency response
+------------------
+
+.. image:: response.png
+
+Step response
+-------------
+
+.. image:: step.png
+
+Ripple
+------
+
+.. image:: ripple_tt.png
+
+Mismatch
+--------
+
+.. image:: mismatch.png
+
+Layout
+------
+
+The core (capacitor arrays, transmission gates, K3's gate and the output track-and-hold) is drawn by
+``layout/core.py`` and described in the core layout notes. KLayout's and Magic's DRC and netgen's LVS are run on it
+by ``signoff run signoff/core.toml``.
+
+.. image:: core_layout.png
