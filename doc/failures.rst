@@ -196,3 +196,12 @@ Delay buffer on the sequencer's ports
 Unknown test of a concatenation in Icarus 13
   ``$isunknown({inj, strobe})`` returned 1 in Icarus 13 with both bits known, so the reset test flagged known
   outputs. The test checks each output alone.
+
+Noise sweep short of its band
+  A ``dec`` noise sweep stops at the last point of its grid below the stop frequency, so a 1 Hz to 15 kHz run at 20
+  points a decade ended at 14.1 kHz and lost 6% of the band (bench ``noise``). The decks put every stop on the
+  grid, and the bench checks each run's last frequency.
+
+Noise figures lost to a new plot
+  A ``let`` after an analysis lands in that analysis's new plot, so later lines of the noise decks could not find it
+  by name (bench ``noise``). The decks print each figure as soon as it is made.
