@@ -68,3 +68,10 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# Passband gain of the whole filter at tt against the model, outside CI
+# Writes doc/response_tt.csv, which is committed with its generator.
+.PHONY: response
+response: deps layout
+	signoff sim signoff/blellip.toml model --corner tt --out build/signoff/response
+	$(PYTHON) -m blellip.response --folder build/signoff/response/spec/model/tt --out doc/response_tt.csv --jobs 2

@@ -1,0 +1,227 @@
+"""Model bench: decks, log reading and figures"""
+
+import math
+import os
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from blellip import decks, model, modelbench
+
+CASES = Path(__file__).parent / "cases" / "model"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CELLS = ["core", "ota_amp", "cmfb", "nogen", "aa_filter", "bias", "inject"]
+
+
+def case_figures():
+    return {name: decks.printed_values((CASES / f"{name}.log").read_text(), names)
+            for name, (_, names) in modelbench.DECKS.items()}
+
+
+def cells_file(folder):
+    """A stand-in for the sign-off cells: one empty subcircuit of each name."""
+    path = folder / "cells.spice"
+    path.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in CELLS))
+    return path
+
+
+# Decks
+
+def test_step_deck_takes_the_fixture_in_line():
+    print("step deck with its fixture")
+    text = decks.deck_text(BENCHES / "step.sp", "h.spice", "c.spice")
+    assert text.splitlines()[0] == "* blellip step response"
+    assert "xdut inp inn outp outn vref clk test inj vdd 0 blellip" in text
+    assert ".include fixture.spice" not in text and "../circuits/" not in text
+
+
+def test_step_deck_gets_the_blocks_that_the_cells_lack(tmp_path):
+    print("blocks of the step deck outside the cells")
+    blocks = decks.missing_blocks(BENCHES / "step.sp", cells_file(tmp_path))
+    names = [line.split()[1] for line in blocks.splitlines() if line.lower().startswith(".subckt")]
+    assert "blellip" in names and "ota" in names and "tgate" in names
+    assert not set(names) & set(CELLS)
+
+
+def test_switch_deck_gets_its_gate(tmp_path):
+    print("switch deck: the gate comes from the schematic")
+    text = decks.deck_text(BENCHES / "switch.sp", "h", "c", decks.missing_blocks(BENCHES / "switch.sp", cells_file(tmp_path)))
+    assert ".subckt tgate" in text and ".subckt core" not in text
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("cells file missing")
+    with pytest.raises(decks.BenchError, match="missing"):
+        decks.missing_blocks(BENCHES / "step.sp", tmp_path / "none.spice")
+
+
+# Logs
+
+def test_case_parameters():
+    # tt, extracted core: unit = (6564.3 + 6564.6)/236 fF; node = 1/(2 pi 593.26 kHz x 1303.85 ohm) - 1.666 pF;
+    # phase = 375 - 7.06 ns; hold ratio = 1 + 0.08655%
+    print("parameters of the case logs")
+    corner = modelbench.parameters(case_figures())
+    assert corner.unit_ff == pytest.approx(55.631, abs=1e-3)
+    assert corner.node_pf == pytest.approx(1e12 / (2 * math.pi * 593.2584e3 * 1303.849) - 1.666044, rel=1e-5)
+    assert corner.node_pf == pytest.approx(204.09, abs=0.01)
+    assert corner.phase_ns == pytest.approx(367.94, abs=0.01)
+    assert corner.hold_ratio == pytest.approx(1.0008655, rel=1e-9)
+    assert corner.a0_db == pytest.approx(78.12775)
+    assert corner.gbw_mhz == pytest.approx(15.36166)
+    assert corner.ron_kohm == pytest.approx(0.9624747, rel=1e-6)
+
+
+def test_case_results():
+    # The step of the tt run gave 4.98068
+    print("figures of the case logs")
+    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068)
+    assert values["model_gain"] == pytest.approx(4.98891, abs=1e-4)
+    assert values["gain_error_pct"] == pytest.approx(100 * (values["model_gain"] / 4.98068 - 1), rel=1e-9)
+    assert values["f3db_khz"] == pytest.approx(14.961, abs=0.005)
+    assert values["peaking_db"] == 0.0
+    assert values["input_loss_pct"] == pytest.approx(0.2185, abs=1e-3)
+
+
+@pytest.mark.parametrize("step_gain", [4.9, 5.1])
+def test_gain_error_is_a_magnitude(step_gain):
+    print(f"step gain {step_gain}, on either side of the model")
+    values = modelbench.results(modelbench.parameters(case_figures()), step_gain)
+    assert values["gain_error_pct"] == pytest.approx(100 * abs(values["model_gain"] - step_gain) / step_gain, rel=1e-9)
+    assert values["gain_error_pct"] > 1.5
+
+
+def test_ota_gain_printed_twice_counts_once():
+    # The OTA deck's meas line and its print both carry a0_db
+    print("a0_db from a measure and a print")
+    text = (CASES / "ota.log").read_text()
+    assert text.count("a0_db ") + text.count("a0_db=") >= 2
+    assert decks.printed_values(text, ["a0_db"])["a0_db"] == pytest.approx(78.12775)
+
+
+def test_missing_figure_fails():
+    print("phase_loss_ns missing from the clock log")
+    text = (CASES / "nogen.log").read_text().replace("phase_loss_ns", "phase_loss")
+    with pytest.raises(decks.BenchError, match="phase_loss_ns"):
+        decks.printed_values(text, ["phase_loss_ns"])
+
+
+def test_garbled_figure_fails():
+    print("garbled f3db_khz")
+    text = (CASES / "aa.log").read_text().replace("f3db_khz = 5.9325840000e+02", "f3db_khz = 5.93258x0e+02")
+    with pytest.raises(decks.BenchError, match="unparsed value of f3db_khz"):
+        decks.printed_values(text, ["f3db_khz"])
+
+
+def test_disagreeing_repeat_fails():
+    print("a0_db printed twice with different values")
+    text = (CASES / "ota.log").read_text().replace("a0_db = 7.8127750000e+01", "a0_db = 7.9e+01")
+    with pytest.raises(decks.BenchError, match="2 times with different values"):
+        decks.printed_values(text, ["a0_db"])
+
+
+def test_clock_error_fails():
+    print("clock deck reports failed measures")
+    text = (CASES / "nogen.log").read_text() + "error: 2 measures failed\n"
+    with pytest.raises(decks.BenchError, match="reported"):
+        decks.printed_values(text, ["phase_loss_ns"])
+
+
+def test_off_common_mode_fails():
+    print("OTA output common mode 80 mV off")
+    figures = case_figures()
+    figures["ota"]["vocm_mv"] = 80.0
+    with pytest.raises(decks.BenchError, match="common mode"):
+        modelbench.parameters(figures)
+
+
+def test_phase_loss_beyond_half_period_fails():
+    print("phase loss of 400 ns")
+    figures = case_figures()
+    figures["nogen"]["phase_loss_ns"] = 400.0
+    with pytest.raises(model.ModelError, match="phase_ns"):
+        modelbench.parameters(figures)
+
+
+# Command
+
+def step_record(path, gain):
+    """A step record as the step deck writes it: the output moves to gain times the 40 mV step over 200 us."""
+    time = np.arange(0, 200e-6, 25e-9)
+    clock = np.where((time % model.PERIOD) >= 0.5 * model.PERIOD, 1.8, 0.0)
+    source = np.where(time > 100e-6, 0.04, 0.0)
+    output = np.where(time > 100e-6, gain * 0.04 * (1 - np.exp(-(time - 100e-6) / 10e-6)), 0.0)
+    rows = np.column_stack([time, output, clock, np.full(time.size, 0.9), source])
+    lines = [" time vout v(clk) vcm vin"] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fake_ngspice(folder, script):
+    """An ngspice stand-in on PATH that runs the given shell lines."""
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+
+
+def signoff_environment(monkeypatch, folder):
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells_file(folder)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
+def logs(record):
+    """Shell lines that answer each deck with its case log, and the step deck with a record."""
+    return f'case "$2" in step.sp) cp {record} step.txt;; *) cat {CASES}/"${{2%.sp}}".log;; esac'
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    # The record settles near 4.95 x 40 mV, and the model of the case logs gives 4.98891
+    print("command with every log and a step record")
+    step_record(tmp_path / "record.txt", 4.95)
+    fake_ngspice(tmp_path, logs(tmp_path / "record.txt"))
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 0
+    names = ["f3db_khz", "peaking_db", "gain_error_pct", "step_gain", "model_gain"]
+    printed = decks.printed_values(capsys.readouterr().out, names)
+    assert printed["step_gain"] == pytest.approx(4.95, rel=1e-3)
+    assert printed["model_gain"] == pytest.approx(4.98891, abs=1e-4)
+    assert printed["gain_error_pct"] == pytest.approx(100 * (printed["model_gain"] / printed["step_gain"] - 1), rel=1e-4)
+    assert printed["f3db_khz"] == pytest.approx(14.961, abs=0.005)
+    assert (tmp_path / "step.sp").read_text().startswith("* blellip step response\n")
+
+
+def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
+    print("command with ngspice stopping on the hold deck")
+    step_record(tmp_path / "record.txt", 4.95)
+    fake_ngspice(tmp_path, logs(tmp_path / "record.txt") + '\n[ "$2" = hold.sp ] && exit 1\nexit 0')
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 1
+    assert "error: model: ngspice stopped with code 1 on hold.sp" in capsys.readouterr().out
+
+
+def test_command_fails_without_step_record(tmp_path, monkeypatch, capsys):
+    print("command whose step run writes no record")
+    fake_ngspice(tmp_path, f'case "$2" in step.sp) echo no record;; *) cat {CASES}/"${{2%.sp}}".log;; esac')
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 1
+    assert "error: model: step:" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_garbled_log(tmp_path, monkeypatch, capsys):
+    print("command with a garbled switch log")
+    (tmp_path / "switch.log.case").write_text("ron_kohm = 0.9x6\n")
+    fake_ngspice(tmp_path, f'case "$2" in switch.sp) cat {tmp_path}/switch.log.case;; *) cat {CASES}/"${{2%.sp}}".log;; esac')
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 1
+    assert "error: model: switch: unparsed value of ron_kohm" in capsys.readouterr().out
+
+
+def test_command_fails_without_environment(monkeypatch, capsys):
+    print("command outside sign-off")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert modelbench.main() == 1
+    assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().out
