@@ -27,7 +27,8 @@ def periods(frequency):
 
 def tone_deck(text, frequency):
     """A response deck's text set to one frequency, long enough to settle and hold the window."""
-    stop = SETTLE + periods(frequency) / frequency
+    # Run one clock period past the window, so that rounding of the length never cuts it
+    stop = SETTLE + periods(frequency) / frequency + model.PERIOD
     text, frequencies = re.subn(r"(?m)^\.param freq=\S+$", f".param freq={frequency:.9g}", text)
     text, lengths = re.subn(r"(?m)^let stop = \S+$", f"let stop = {stop:.9g}", text)
     if frequencies != 1 or lengths != 1:

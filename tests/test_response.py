@@ -29,11 +29,11 @@ def test_periods_cover_the_window():
 
 
 def test_deck_is_set_to_the_tone():
-    # 15 kHz needs two periods after 100 us of settling: 233.3 us in all
+    # 15 kHz needs two periods after 100 us of settling, and the run goes one clock period further: 234.08 us
     print("response deck at 15 kHz")
     text = response.tone_deck(decks.deck_text(response.DECK, "h", "c"), 15e3)
     assert ".param freq=15000\n" in text
-    assert "let stop = 0.000233333333\n" in text
+    assert "let stop = 0.000234083333\n" in text
     assert "xdut inp inn outp outn" in text
 
 
