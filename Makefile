@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all deps gmid rtl layout layout-png sim test signoff pytest crossings clean
+.PHONY: all deps gmid rtl layout layout-png sim test signoff pytest crossings datasheet clean
 
 all: deps gmid rtl
 
@@ -62,6 +62,12 @@ signoff: all layout
 # Writes doc/crossings.rst, which is committed with its generator.
 crossings: deps layout
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Datasheet tables and plots from the records of the last whole sign-off run, outside CI
+# Writes doc/results.rst and the datasheet's PNGs, which are committed with their generator.
+# RUN_LABEL names the run, for example RUN_LABEL="CI run of commit 0123abc".
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py --run build/signoff/blellip --core-run build/signoff/core --label "$(RUN_LABEL)"
 
 # Run what CI runs
 test: all pytest signoff

@@ -159,8 +159,59 @@ one, and both ends of a band. The Source column says where it comes from:
 
 .. include:: results.rst
 
+The model
+---------
+
+``blellip/model.py`` is the z-domain model of the filter. It writes the charge equations of both integrators with
+every coefficient from the branch capacitances that the extracted core moves, and adds the OTAs' finite DC gain,
+incomplete settling in each phase, the designed input loss L of the anti-aliasing filter, the track-and-hold's ratio
+of held to tracked output and the zero-order hold of the output. The ``model`` bench measures its parameters at each
+corner from block benches in the same command:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Bench
+     - Use
+   * - Branch capacitances, both sides
+     - ``charges`` (extracted core alone)
+     - coefficients K1, K3, K4, K5, K6 and the injection pairs
+   * - OTA DC gain and unity-gain frequency
+     - ``ota`` (bias from the bias block, phase load)
+     - leak of each integrator, and its closed-loop time constant 1/(2 pi beta GBW)
+   * - Transmission-gate resistance
+     - ``switch``
+     - time constant of each sampled branch
+   * - Anti-aliasing resistance and corner
+     - ``aa``
+     - input loss L and the input pole
+   * - Phase length after non-overlap
+     - ``nogen``
+     - settling time and input loss
+   * - Held to tracked output
+     - ``hold``
+     - output scale
+
+Each integrator settles with one pole. Slewing is left out, because a full-scale step moves an integrator output by
+a few tens of millivolts in one period, which the OTA slews in a few nanoseconds of its 365 ns phase. The OTA's
+output resistance enters through its DC gain. The same command runs its own
+transistor step of the whole filter, and ``gain_error_pct`` compares the model's DC gain with it.
+
+The input loss L comes out at 0.16% to 0.29% over the corners, above the 0.10% to 0.22% that the plan assumed,
+because the K1 branch is 1.67 pF a side at tt (1.92 pF at slow_cold) on the extracted core. The gain rows keep
+their margin.
+
 Frequency response
 ------------------
+
+The curves are the model's continuous output at each corner's parameters from the run that the results tables
+name. The crosses are transistor gains of the whole filter with the extracted core at tt, measured by ``make
+response`` outside CI with 5 mV tones a side through 500 ohm and a DFT over whole tone periods after 100 us. The
+table below gives them with the model's value at the same tt parameters.
+
+.. include:: response.rst
 
 .. image:: response.png
 
@@ -178,6 +229,35 @@ Mismatch
 --------
 
 .. image:: mismatch.png
+
+Noise
+-----
+
+The input-referred noise is an estimate, because ngspice has no periodic noise analysis and its devices make no
+noise in a transient run. The ``noise`` bench builds it at each corner from the branch capacitances of the
+extracted core (kT/C of every branch, both sides and both phases, folded flat into 0 to fclk/2), ``.noise`` of
+each OTA in its integrator's loop and of the anti-aliasing filter, and the z-domain model, which refers every
+sampled source to the input. Flicker noise is integrated from 1.5 Hz to 15 kHz. The 500 ohm source stands for the
+Hall plate, so its own noise is printed apart and left out of the figure.
+
+OTA1 sets the noise floor, mainly through the flicker noise of its input pair, which reaches the input at 37/30
+because INT1's switched plates are reset to VREF rather than to the virtual ground. The kT/C noise of the K1 branch
+(1.67 pF a side) comes second. A larger input pair or correlated double sampling in INT1 would lower it, should a
+later comparator need less than the 60 uVrms of the specification.
+
+Logic and its flow
+------------------
+
+The sequencer (``rtl/sequencer.sv``) has its own cocotb testbench, which checks INJ and STROBE at every clock edge
+against a Python reference model through TEST falling and rising at many counts and a long random run from a fixed
+seed, and a reset test in Icarus that fails on any unknown output from power-up, with TEST low or high, and after
+every clear. The ``logic`` bench runs both and prints the count of failures.
+
+The ``flow`` bench takes the sequencer through the PDK's stock OpenROAD flow on sky130hd (``flow/config.mk``)
+with its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, and reads the worst
+setup and hold slack of the routed block at both corners and its routing and antenna violations. The SDC holds
+STROBE within 3 ns of the CLK rising edge and INJ within 20 ns of the falling edge. The flow's own ``make lvs`` is
+not run, because its deck cannot read a resistor of the cells' CDL.
 
 Layout
 ------

@@ -48,3 +48,23 @@ def test_unequal_samples_fail(tmp_path):
                  "mismatch_atten,slow_cold sample 2,88,dB,extracted\n")
     with pytest.raises(measure.MeasureError, match="different samples"):
         plot.mismatch(path, tmp_path / "mismatch.png")
+
+
+def test_response_table_is_read(tmp_path):
+    path = tmp_path / "response.csv"
+    path.write_text("# generated\nfrequency_khz,transistor_gain,model_gain,difference_pct\n2.5,4.95,4.96,-0.1\n15,3.52,3.52,-0.1\n")
+    assert plot.read_response(path) == [(2500.0, 4.95), (15000.0, 3.52)]
+
+
+def test_response_table_without_header_fails(tmp_path):
+    path = tmp_path / "response.csv"
+    path.write_text("2.5,4.95,4.96,-0.1\n")
+    with pytest.raises(measure.MeasureError, match="header"):
+        plot.read_response(path)
+
+
+def test_response_table_with_garbled_row_fails(tmp_path):
+    path = tmp_path / "response.csv"
+    path.write_text("frequency_khz,transistor_gain\n2.5,4.9.5\n")
+    with pytest.raises(measure.MeasureError, match="unparsed row"):
+        plot.read_response(path)

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Datasheet tables and plots from a sign-off run"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from blellip import measure, plot  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+MODEL_BENCHES = ("model", "mismatch", "noise")
+SOURCES = {"layout": "extracted core", "extracted": "extracted core", "schematic": "schematic", "configured": "devices"}
+
+
+class DatasheetError(Exception):
+    """A configuration or a record that can't give the table."""
+
+
+def read_rows(config):
+    """Rows of a sign-off configuration and the files that it includes, in their order."""
+    config = Path(config)
+    if not config.is_file():
+        raise DatasheetError(f"{config} is missing")
+    data = tomllib.loads(config.read_text())
+    rows = []
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += read_rows(ROOT / include)
+    for spec in data.get("spec", []):
+        if "figure" not in spec or "name" not in spec:
+            raise DatasheetError(f"{config}: a row has no name or figure")
+        rows.append(spec)
+    return rows
+
+
+def read_records(path):
+    """Records of values.csv as (row, where, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = {"row", "where", "value", "unit", "netlist"}
+        if not needed <= set(reader.fieldnames or []):
+            raise DatasheetError(f"{path} lacks a column of {', '.join(sorted(needed))}")
+        records = []
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: unparsed value {record['value']!r} of {record['row']}") from None
+            records.append((record["row"], record["where"], value, record["unit"], record["netlist"]))
+    return records
+
+
+def number(value):
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    digits = max(0, 4 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{digits}f}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}{unit}"
+    else:
+        text = f"at most {row['max']:g}{unit}"
+    if row.get("statistic"):
+        text += f" ({row['statistic']})"
+    return text
+
+
+def worst_text(row, values):
+    """The value that the row is judged on: the greatest against a max, the least against a min, both for a band."""
+    if not values:
+        return ""
+    least, greatest = min(values), max(values)
+    if "min" in row and "max" in row:
+        return number(least) if least == greatest else f"{number(least)} to {number(greatest)}"
+    return number(greatest if "max" in row and "min" not in row else least)
+
+
+def table(rows, records):
+    """One line for each row that the run measured, with its worst at each corner and where it came from."""
+    by_row = {}
+    for name, where, value, unit, netlist in records:
+        by_row.setdefault(name, []).append((where, value, netlist))
+    lines = []
+    for row in rows:
+        found = by_row.get(row["name"])
+        if not found:
+            continue
+        bench = row["figure"].split(".")[0]
+        columns = {}
+        conditions = set()
+        netlists = set()
+        for where, value, netlist in found:
+            corner, _, rest = where.partition(" ")
+            if row.get("statistic"):
+                continue
+            columns.setdefault(corner, []).append(value)
+            if rest and not rest.startswith("sample"):
+                conditions.add(rest)
+            netlists.add(netlist)
+        if row.get("statistic"):
+            columns = {where.split(" ")[0]: [value] for where, value, _ in found}
+            netlists = {netlist for _, _, netlist in found}
+        if bench in MODEL_BENCHES:
+            source = "model"
+        else:
+            source = ", ".join(sorted(SOURCES.get(netlist, netlist) for netlist in netlists))
+        about = row.get("about", row["name"])
+        if conditions:
+            about += f" (at {', '.join(sorted(conditions))})"
+        if row.get("stretch"):
+            about += " (stretch)"
+        cells = [worst_text(row, columns.get(corner, [])) for corner in CORNERS]
+        lines.append([about, limit_text(row)] + cells + [source, bench])
+    return lines
+
+
+def rst_table(lines, title):
+    header = ["Figure", "Limit", "tt", "slow_cold", "fast_hot", "Source", "Bench"]
+    out = [f".. list-table:: {title}", "   :header-rows: 1", "   :widths: 40 16 9 9 9 10 7", ""]
+    for line in [header] + lines:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(out) + "\n"
+
+
+def write_results(filter_run, core_run, label, out):
+    filter_lines = table(read_rows(ROOT / "signoff" / "blellip.toml"), read_records(Path(filter_run) / "spec" / "values.csv"))
+    core_lines = table(read_rows(ROOT / "signoff" / "core.toml"), read_records(Path(core_run) / "spec" / "values.csv"))
+    if not filter_lines or not core_lines:
+        raise DatasheetError("the runs hold no figure of a row")
+    text = [f".. Generated by scripts/datasheet.py from the records of the {label}; do not edit.", ""]
+    text.append(rst_table(filter_lines, f"Filter rows, {label}"))
+    text.append(rst_table(core_lines, f"Core rows, {label}"))
+    Path(out).write_text("\n".join(text))
+    print(f"datasheet: wrote {out} with {len(filter_lines) + len(core_lines)} rows")
+
+
+def write_response(table, out):
+    """The transistor and model gains of make response as a table, with the line that names its run."""
+    table = Path(table)
+    if not table.is_file():
+        raise DatasheetError(f"{table} is missing")
+    lines = table.read_text().splitlines()
+    run = re.match(r"# Generated by make response .* on commit (\w+)", lines[0]) if lines else None
+    if len(lines) < 3 or not run:
+        raise DatasheetError(f"{table} does not start with the line that names its run")
+    header = lines[1].split(",")
+    if header != ["frequency_khz", "transistor_gain", "model_gain", "difference_pct"]:
+        raise DatasheetError(f"{table} has the columns {header}")
+    text = [f".. Generated by scripts/datasheet.py from {table.name}; do not edit.", "",
+            f".. list-table:: Transistor gain against the model at tt, make response on commit {run.group(1)}",
+            "   :header-rows: 1", "", "   * - Frequency (kHz)", "     - Transistors", "     - Model",
+            "     - Difference (%)"]
+    for line in lines[2:]:
+        fields = line.split(",")
+        if len(fields) != 4:
+            raise DatasheetError(f"{table}: unparsed row '{line}'")
+        text += [f"   * - {fields[0]}"] + [f"     - {field}" for field in fields[1:]]
+    Path(out).write_text("\n".join(text) + "\n")
+    print(f"datasheet: wrote {out}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/blellip", help="the filter's sign-off run folder")
+    parser.add_argument("--core-run", default="build/signoff/core", help="the core's sign-off run folder")
+    parser.add_argument("--label", required=True, help="which run made the records, e.g. 'CI run of commit 0123abc'")
+    parser.add_argument("--out", default="doc")
+    options = parser.parse_args(arguments)
+    out = Path(options.out)
+    spec = Path(options.run) / "spec"
+    try:
+        write_results(options.run, options.core_run, options.label, out / "results.rst")
+        write_response(ROOT / "doc" / "response_tt.csv", out / "response.rst")
+        plot.step(spec / "step", out / "step.png")
+        plot.ripple(spec / "ripple" / "tt", out / "ripple_tt.png")
+        plot.mismatch(spec / "values.csv", out / "mismatch.png")
+        plot.response(spec / "model", ROOT / "doc" / "response_tt.csv", out / "response.png")
+    except (DatasheetError, measure.MeasureError, tomllib.TOMLDecodeError) as error:
+        print(f"error: datasheet: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
