@@ -28,8 +28,10 @@ First review
      - The designed input loss is about 0.16%, not 0.5%. A K1/K4 of 5.025 would put the gain 0.35% high and use most
        of the model-agreement limit.
      - moderate
-     - K1/K4 = 5, nominal gain 4.99. The model is to compute the loss per corner.
-     - Row ``gain``. Row ``model_agreement`` waits for the model (pending).
+     - K1/K4 = 5, nominal gain 4.99. The model computes the loss at each corner: 0.16% to 0.29% with the
+       extracted K1 branch of 1.67 pF a side at tt, above the estimate, and the gain rows keep their margin.
+     - Row ``gain``, and row ``model_agreement`` (bench ``model``), which compares the model's DC gain with a
+       transistor step at each corner.
    * - 3
      - The 166.7 kHz figure was taken on strobe samples, not on the continuous output that the specification names.
      - serious
