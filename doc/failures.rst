@@ -40,9 +40,17 @@ Fastest clock-generator corner
   with ``--at temp=-40,vdd=1.98``).
 
 Early-phase lead window
-  Over the whole range the lead spreads about 3.4 times, from 1.54 ns (fast, 1.98 V, -40 C) to 5.22 ns (slow,
-  1.62 V, 125 C) in bench ``nogen`` with ``--at``, so no gate delay holds a 2 to 5 ns window everywhere. It stays open. A bias-referenced delay would
-  need a bias input on the clock generator.
+  The lead first came from a long-channel NMOS discharging a MIM plate, as the feedback delays do. Over the whole
+  range it spread 3.4 times, from 1.56 ns (fast, 1.98 V, -40 C, passives low) to 5.26 ns (slow, 1.62 V, 125 C,
+  passives high), outside a window of 2 to 5 ns. Most of that was the squaring inverter: at slow, 1.62 V and
+  -40 C a standard PMOS is below threshold at half the supply, so the trip point fell low and the inverter lagged
+  its ramp by about 1 ns. A standard inverter squaring an RC ramp lagged it in the same way (1.1 ns at slow_cold).
+  The lead delay is now a 52 kohm high-resistance poly resistor discharging a 76 fF MIM plate, squared by an
+  inverter whose low-threshold PMOS matches the NMOS's current at half the supply at every corner. Bench ``nogen``
+  gives 2.42 to 4.13 ns over the sign-off corners, their supply and temperature extremes and the four crossings,
+  and own row ``phase_lead`` now holds the window. The resistor and capacitor corners set most of the remaining
+  1.7 times spread. At the skewed process corners, which no row covers, the lead is 1.91 ns (fs, 1.62 V, -40 C,
+  passives low) and 5.10 ns (sf, 1.98 V, 125 C, passives high).
 
 Double clock edges in the co-simulated sequencer
   An ``adc_bridge`` with a band between ``in_low`` and ``in_high`` passes an unknown state, and 0 to x to 1 is two
