@@ -45,7 +45,7 @@ layout-png: doc/core_layout.png
 # Run the whole circuit with the Hall-plate bench at tt
 sim: deps
 	signoff sim signoff/blellip.toml hall --corner tt
-	$(PYTHON) -m blellip.plot hall build/signoff/blellip.sim.hall/spec/hall/tt doc/hall_tt.png
+	$(PYTHON) -m blellip.plot hall build/signoff/blellip.sim.hall/spec/hall/tt build/hall_tt.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

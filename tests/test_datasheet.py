@@ -34,13 +34,46 @@ def test_band_shows_both_ends():
     assert datasheet.worst_text({"min": 4.9, "max": 5.1}, [4.984, 4.974]) == "4.9740 to 4.9840"
 
 
+def cells(spec, bench, corner, text):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+
+
 def test_table_takes_corners_and_sources(tmp_path):
     rows = [{"name": "gain", "figure": "step.gain", "min": 4.9, "max": 5.1, "about": "DC gain"},
-            {"name": "f3db", "figure": "model.f3db_khz", "min": 14.25, "max": 15.75, "unit": "kHz", "about": "f3db"}]
-    found = records(tmp_path, "gain,tt,4.981,,layout\ngain,fast_hot,4.984,,layout\nf3db,slow_cold,14.9,kHz,layout\n")
-    lines = datasheet.table(rows, found)
+            {"name": "f3db", "figure": "model.f3db_khz", "min": 14.25, "max": 15.75, "unit": "kHz", "about": "f3db"},
+            {"name": "ron", "figure": "switch.ron_kohm", "max": 5, "unit": "kohm", "about": "ron"}]
+    spec = tmp_path / "spec"
+    for corner in ("tt", "fast_hot"):
+        cells(spec, "step", corner, "* The cells of bench step\n* core, extracted by Magic\n.subckt core\n")
+    cells(spec, "switch", "tt", "* The cells of bench switch")
+    found = records(tmp_path, "gain,tt,4.981,,schematic\ngain,fast_hot,4.984,,schematic\n"
+                    "f3db,slow_cold,14.9,kHz,schematic\nron,tt,0.96,kohm,configured\n")
+    lines = datasheet.table(rows, found, spec)
     assert lines[0] == ["DC gain", "4.9 to 5.1", "4.9810", "", "4.9840", "extracted core", "step"]
     assert lines[1][3] == "14.900" and lines[1][-2] == "model"
+    assert lines[2][-2] == "devices"
+
+
+def test_schematic_source(tmp_path):
+    cells(tmp_path, "ota", "tt", "* The cells of bench ota\n.subckt ota_amp\n")
+    assert datasheet.source("ota", tmp_path) == "schematic"
+
+
+def test_mixed_sources_fail(tmp_path):
+    cells(tmp_path, "step", "tt", "* core, extracted by Magic\n.subckt core\n")
+    cells(tmp_path, "step", "slow_cold", ".subckt core\n")
+    with pytest.raises(datasheet.DatasheetError, match="some runs"):
+        datasheet.source("step", tmp_path)
+
+
+def test_statistic_rows_read_their_corner(tmp_path):
+    rows = [{"name": "spread", "figure": "mimscale.unit_ff", "min": 5e-4, "max": 1.2e-3, "statistic": "sigma/mean",
+             "about": "spread"}]
+    (tmp_path / "mimscale" / "tt_sample_1").mkdir(parents=True)
+    found = records(tmp_path, 'spread,"tt, sigma/mean of 30 samples",0.0010447,,configured\n')
+    assert datasheet.table(rows, found, tmp_path)[0][2] == "0.0010447"
 
 
 def test_garbled_value_fails(tmp_path):
@@ -76,3 +109,24 @@ def test_unusable_response_table_fails(tmp_path, text, message):
     table.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.write_response(table, tmp_path / "response.rst")
+
+
+def noise_logs(folder, drop=None):
+    for corner in datasheet.CORNERS:
+        lines = [f"{name} = {index + 1.25}" for index, (name, _) in enumerate(datasheet.NOISE_PARTS) if name != drop]
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_table(tmp_path):
+    noise_logs(tmp_path)
+    datasheet.write_noise(tmp_path, "CI run of commit 0123abc", tmp_path / "noise.rst")
+    text = (tmp_path / "noise.rst").read_text()
+    assert "   * - Input-referred noise to 15 kHz\n     - 1.2\n     - 1.2\n     - 1.2" in text
+    assert "   * - OTA1\n     - 4.2" in text
+
+
+def test_noise_table_without_a_part_fails(tmp_path):
+    noise_logs(tmp_path, drop="ota2_uvrms")
+    with pytest.raises(datasheet.DatasheetError, match="ota2_uvrms"):
+        datasheet.write_noise(tmp_path, "a run", tmp_path / "noise.rst")

@@ -14,7 +14,7 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
  ---TEST, INJ--->| inject: injection levels LEVP/LEVN into the core                      |
  ---VREF-------->| bias: constant-gm reference, 10 uA to each OTA at tt                  |
                  +-----------------------------------------------------------------------+
- sequencer (SystemVerilog): CLK, TEST --> INJ, STROBE
+ sequencer (SystemVerilog): CLK, TEST, POR_N --> INJ, STROBE
 ```
 
 ## Blocks
@@ -28,7 +28,7 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
 | ota | `circuits/ota.spice` | folded-cascode amplifier (`ota_amp`) and switched-capacitor CMFB (`cmfb`), used twice |
 | nogen | `circuits/nogen.spice` | non-overlapping two-phase generator with early phases and complementary drivers |
 | bias | `circuits/bias.spice` | constant-gm reference with start-up, two 10 uA outputs at tt |
-| sequencer | `rtl/sequencer.sv` | INJ toggles every 128 clocks while TEST is high, STROBE marks the last clock before each toggle |
+| sequencer | `rtl/sequencer.sv` | INJ toggles every 128 clocks while TEST is high, STROBE marks the last clock before each toggle; cleared while TEST or the power-on reset POR_N is low |
 
 `doc/core_layout.rst` describes the drawn core, and `doc/core_layout.png` shows it.
 
@@ -48,67 +48,47 @@ INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one 
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of `signoff/core.toml` and `signoff/blellip.toml`, the CI run (`make test` in `.ci/run`, on a fresh clone with an empty HOME) of commit 9cd55b8, whose figures equal those of the earlier CI run of b110acc. Its records are `build/signoff/blellip/spec/values.csv` and `build/signoff/core/spec/values.csv`. The core is simulated as its extracted layout (Magic, capacitance only) in every bench; the other blocks are their schematics with estimated wire loads. No figure comes from the model yet, except the two mismatch rows, which put the extracted core's measured charges into the z-domain transfer of `blellip/model.py`.
+`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. The table below is a summary of the CI run (`make test` in `.ci/run`, on a fresh clone with an empty HOME) of commit d8ed5b9, which ended in SIGNOFF PASS for both configurations. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| DC gain from a 40 mV step (strobes) | 4.90 to 5.10 | 4.981 | 4.974 | 4.984 | step |
-| DC gain of the continuous output, free of offset | not a row | 4.982 | 4.976 | 4.984 | ripple |
-| Step overshoot | at most 5% | 2.30% | 2.30% | 2.30% | step |
-| 50% step delay with the anti-aliasing filter, one period of hold included (stretch) | at most 20 us | 15.13 us | 15.15 us | 15.13 us | step |
-| Attenuation at 166.7 kHz, continuous output, 20 mV sine | at least 60 dB | 83.4 dB | 77.8 dB | 79.6 dB | ripple |
-| Attenuation at 166.7 kHz, continuous output, square with its edges on the strobe | at least 60 dB | 74.0 dB | 76.4 dB | 71.4 dB | ripple |
-| Attenuation at 166.7 kHz, continuous output, square with its edges in mid-phi2 | at least 60 dB | 80.0 dB | 79.5 dB | 77.1 dB | ripple |
-| Attenuation at 166.7 kHz, strobe samples, worst of the three cases | not a row | 71.4 dB | 73.6 dB | 69.4 dB | ripple |
-| Full-scale gain from the spinning Hall-plate bench | 4.90 to 5.10 | 4.977 | 4.972 | 4.978 | hall |
-| Test-mode gain against the normal path | at most 2% | 0.32% | 0.42% | 0.05% | testmode |
-| Test-mode step response against the normal path, largest difference over 64 strobes | at most 2% (own row) | 0.90% | 1.17% | 0.66% | testmode |
-| STROBE fall after the end of phi1 | 0 to 3 ns (own row) | 1.56 ns | 1.70 ns | 1.56 ns | testmode |
-| phi2 rise after the STROBE fall | not a row | 8.2 ns | 12.1 ns | 7.6 ns | testmode |
-| Supply current | at most 300 uA at tt | 186.4 uA | | | supply |
-| Worst differential phase margin of the OTAs | at least 60 deg | 77.0 deg | 73.5 deg | 74.0 deg | loop |
-| Worst common-mode phase margin of the OTAs | at least 45 deg | 70.0 deg | 70.4 deg | 73.0 deg | loop |
-| Start-up, worst of three runs, at the corner's supply and at 1.62 V | at most 50 us | 3.1 us | 4.6 us | 3.1 us | startup |
-| OTA open-loop gain | at least 70 dB (own row) | 78.1 dB | 78.0 dB | 74.8 dB | ota |
-| OTA unity-gain frequency with its phase load, bias from the bias block | at least 10 MHz (own row) | 15.4 MHz | 11.0 MHz | 21.1 MHz | ota |
-| The same at 125 C | at least 10 MHz (own row) | 15.3 MHz | 11.6 MHz | 21.1 MHz | ota |
-| Output hold's gain error from its gate charge | within 0.15% (own row) | +0.087% | +0.054% | +0.106% | hold |
-| Non-overlap | at least 3 ns (own row) | 6.78 ns | 9.59 ns | 6.04 ns | nogen |
-| Transmission-gate on-resistance over VREF +- 0.4 V | at most 5 kohm (own row) | 0.96 kohm | 3.41 kohm | 0.65 kohm | switch |
-| Anti-aliasing resistance a side | at most 1 kohm (own row) | 804 ohm | 888 ohm | 727 ohm | aa |
-| K1/K4 charge ratio of the extracted core alone | 4.99 to 5.01 (own row) | 4.9993 | 4.9995 | 4.9992 | charges (core) |
+| Figure | Limit | Worst over tt, slow_cold, fast_hot | Source |
+|---|---|---|---|
+| DC gain from a 40 mV step | 4.90 to 5.10 | 4.974 to 4.984 | transistors |
+| Step overshoot | at most 5% | 2.30% | transistors |
+| Attenuation at 166.7 kHz, worst of sine and square ripple | at least 60 dB | 71.6 dB | transistors |
+| -3 dB frequency | 14.25 to 15.75 kHz | 14.96 kHz | model |
+| Passband peaking | at most 0.1 dB | 0 dB | model |
+| Model DC gain against the transistor step | at most 0.5% | 0.19% | model and transistors |
+| Gain over 30 mismatch seeds at slow_cold | 4.85 to 5.15 | 4.9923 to 4.9982 | model on extracted-core charges |
+| Attenuation over 30 mismatch seeds | at least 55 dB | 87.55 dB | model on extracted-core charges |
+| Test-mode gain against the normal path | at most 2% | 0.42% | transistors |
+| Supply current at tt | at most 300 uA | 186.6 uA | transistors |
+| Input-referred noise to 15 kHz (stretch, an estimate) | at most 60 uV | 44.2 uV | .noise, kT/C and the model |
+| Sequencer bench failures | 0 | 0 | RTL |
+| Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | 0.874 ns and 0.246 ns | routed layout |
 
-The mismatch rows run 30 fixed seeds at slow_cold. Each seed measures the branch charges of the extracted core alone and both OTAs' DC gain, and the z-domain transfer gives the gain and the attenuation at 166.7 kHz.
-
-| Figure | Limit | Least | Greatest | Bench |
-|---|---|---|---|---|
-| DC gain over 30 seeds | 4.85 to 5.15 | 4.9942 | 4.9989 | mismatch |
-| Attenuation at 166.7 kHz over 30 seeds | at least 55 dB | 87.6 dB | 90.4 dB | mismatch |
-| Spread (sigma over mean) of one 5 um MIM unit over 30 seeds at tt | 0.059% to 0.123% (own row) | 0.104% | | mimscale |
-| Spread of a 118-unit group written with mult = 118 | 0.0055% to 0.0113% (own row) | 0.0085% | | mimscale |
-
-The supply current is judged at tt only, as the specification sets it. The mismatch bench's charge model gives a deeper notch than the transistor transient, because it takes only the charge that each branch moves over a period. The coupling that the drawn core leaves between K3's floating plate and INT2's summing node acts within the period (Design failures, "K3's floating node coupled to INT2's summing node"). The core's own sign-off (`signoff/core.toml`) passes KLayout's and Magic's DRC and netgen's LVS in the same run. `doc/crossings.rst`, generated by `make crossings` outside CI, holds every block's shortest bench at four crossings of process, supply, temperature and passives, run on commit 8da0d61 with the extracted core; every row was met there.
-
-`doc/hall_tt.png` shows the field reversal and `doc/output_periods.png` the settled output, both from the tt records of the CI run of b110acc, drawn by `python3 -m blellip.plot hall` and `python3 -m blellip.plot periods`. `doc/core_layout.png` is drawn from the GDS by `make layout-png`.
+`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI, holds every block's shortest bench at the four crossings of process, supply, temperature and passives.
 
 ## Use
 
 You need the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. A SIGNOFF OPEN verdict means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
-You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, Magic, netgen, KLayout, Python 3 and the SKY130 PDK under `$PDK_ROOT`. The Python packages (NumPy, Matplotlib, pytest, gdstk) come from `requirements.txt`.
+You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the SKY130 PDK under `$PDK_ROOT`. The Python packages (NumPy, Matplotlib, pytest, gdstk, cocotb) come from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `doc/hall_tt.png` |
+| `make sim` | installs the Python packages, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `build/hall_tt.png` |
 | `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml` |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make layout-png` | draws `doc/core_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes `doc/crossings.rst` |
+| `make response` | runs the whole filter with tones across the passband at tt and writes `doc/response_tt.csv` against the model |
+| `make datasheet RUN_LABEL="..."` | writes the datasheet's tables and plots (`doc/*.png` but the layout, `doc/results.rst`, `doc/noise.rst`, `doc/response.rst`) from the records of the last whole sign-off run |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners, in `build/gmid/` |
 | `python3 -m blellip.gmid DEVICE L GMID` | a device's operating point at a gm/ID, from those tables |
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide, with the results at every corner and the main plots.
 - `doc/design_review.rst`: the reviews of the plan and of the first circuit, with the fix and the covering run of each finding.
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
 - `doc/core_layout.rst`: the drawn core.
