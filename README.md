@@ -44,6 +44,8 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
 | INJ | in | injection polarity, from the sequencer |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+The sequencer takes CLK, TEST and POR_N, the chip's active-low power-on reset, and drives INJ and STROBE. TEST low or POR_N low clears it.
+
 INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after the CLK rising edge that ends phi1, and hold it until the next phi2. Sample the output on the falling edge of STROBE, which follows the rising edge of CLK that ends phi1 by less than the non-overlap, so the read at strobe k is y(k-1): the output lags by one clock period. INJ toggles on the next falling edge of CLK, which starts phi1. `doc/output_periods.png` shows the settled output over two clock periods: it moves by about 0.5 mV while the hold tracks at the start of phi2 and stays flat through phi1.
 
 ## Results
@@ -66,7 +68,7 @@ INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one 
 | Sequencer bench failures | 0 | 0 | RTL |
 | Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | 0.874 ns and 0.246 ns | routed layout |
 
-`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI, holds every block's shortest bench at the four crossings of process, supply, temperature and passives.
+`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI on commit d8ed5b9 with the extracted core, holds every block's shortest bench at the four crossings of process, supply, temperature and passives.
 
 ## Use
 
