@@ -50,7 +50,7 @@ INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one 
 
 ## Results
 
-`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. The table below is a summary of the CI run (`make test` in `.ci/run`, on a fresh clone with an empty HOME) of commit d8ed5b9, which ended in SIGNOFF PASS for both configurations. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner.
+`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. The table below is a summary of the CI run (`make test` in `.ci/run`, on a fresh clone with an empty HOME) of commit d8ed5b9, which ended in SIGNOFF PASS for both configurations. The CI run of commit fa4f7de, which changed only documents, CI's print of the open items and the datasheet script, gave the same tables. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner.
 
 | Figure | Limit | Worst over tt, slow_cold, fast_hot | Source |
 |---|---|---|---|
