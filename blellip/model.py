@@ -11,7 +11,6 @@ import numpy as np
 FCLK = 4e6 / 3
 PERIOD = 1 / FCLK
 RIPPLE = FCLK / 8
-BOLTZMANN = 1.380649e-23
 
 # Hall source of the bench, a side
 SOURCE_OHM = 500.0
@@ -334,12 +333,6 @@ class Transfer:
             y[n] = sum(b[k] * x[n - k] for k in range(3) if n >= k) - sum(a[k] * y[n - k] for k in (1, 2) if n >= k)
         return y
 
-    def noise_bandwidth_hz(self, points=20000):
-        """Equivalent noise bandwidth of the strobe samples against their DC gain, over 0 to fclk/2."""
-        frequencies = np.linspace(0, FCLK / 2, points + 1)
-        power = np.array([abs(self.sampled(f)) ** 2 for f in frequencies]) / self.dc_gain() ** 2
-        return float(np.trapezoid(power, frequencies))
-
 
 def ideal_transfer():
     return Transfer(*polynomials(Coefficients.ideal()))
@@ -360,8 +353,3 @@ def transfer(parameters):
     capacitance = parameters.node_pf * 1e-12 + c.k1 * parameters.integrating_f()[0]
     scale = (1 - input_loss(parameters)) * parameters.hold_ratio
     return Transfer(numerator, denominator, scale, resistance * capacitance)
-
-
-def ktc_vrms(capacitance_f, temperature_c):
-    """kT/C noise of one sample on a capacitor."""
-    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance_f)

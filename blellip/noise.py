@@ -3,14 +3,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, model
+from . import decks, mismatch, model
 from .mismatch import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -283,18 +281,9 @@ def check_solver(log, name):
 
 
 def simulate(deck, header, netlist, folder, names):
-    """Run one deck in batch mode, keep its log beside it, and return the figures asked for and the log."""
-    folder = Path(folder)
-    path = folder / Path(deck).name
-    path.write_text(mismatch.deck_text(deck, header, netlist))
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    path.with_suffix(".log").write_text(log)
-    print(f"noise: {path.name} ran in {time.monotonic() - start:.0f} s", file=sys.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with code {result.returncode} on {path.name}")
-    return mismatch.printed_values(log, names), log
+    """Run one deck on the sign-off models and cells, and return the figures asked for and the log."""
+    log = decks.run(deck, header, netlist, folder, "noise")
+    return decks.printed_values(log, names), log
 
 
 def corner_kelvin():

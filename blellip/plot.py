@@ -15,6 +15,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import measure, post  # noqa: E402
 
 
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    print(f"plot: wrote {out}")
+
+
 def hall(folder, out):
     data = measure.read_wrdata(Path(folder) / "hall.txt", ["vout", "v(clk)", "vhall"])
     instants, values = post.strobe_samples(data)
@@ -27,9 +34,7 @@ def hall(folder, out):
     axis.set_title("Field reversal from the spinning Hall-plate bench")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def periods(folder, out):
@@ -47,9 +52,7 @@ def periods(folder, out):
     lower.set_ylabel("CLK (V)")
     lower.set_xlabel("time (us); phi1 while CLK is low")
     lower.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -98,9 +101,7 @@ def step(folder, out):
     axis.set_title("Response to a 40 mV differential input step")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def ripple(folder, out, case="strobe_edge"):
@@ -122,9 +123,7 @@ def ripple(folder, out, case="strobe_edge"):
     lower.set_xlabel("time (us)")
     for axis in (upper, middle, lower):
         axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def mismatch(values_csv, out):
@@ -141,9 +140,7 @@ def mismatch(values_csv, out):
     axis.set_ylabel("attenuation at 166.7 kHz (dB)")
     axis.set_title(f"{len(samples)} mismatch seeds at ss, 1.62 V, -40 C", fontsize=10)
     axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 def read_response(path):
@@ -189,9 +186,7 @@ def response(folder, table, out):
     axis.set_title("Frequency response of the held output")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"plot: wrote {out}")
+    save(figure, out)
 
 
 PLOTS = {"hall": hall, "periods": periods, "step": step, "ripple": ripple, "mismatch": mismatch}
