@@ -165,7 +165,7 @@ gates nothing.
 
 .. include:: results.rst
 
-The start-up time at fast_hot (32.4 us against 3.1 us at tt) is set by the held output's common mode, which
+In that run, the start-up time at fast_hot (32.4 us against 3.1 us at tt) is set by the held output's common mode, which
 settles 9.3 mV above VREF there and wanders within 1 mV of that, close to the 10 mV band that the start-up
 measure allows. The bias block alone starts within 0.6 us at every corner. The offset comes from the charge of the
 CMFB and output-hold switches, which grows at fast parts. The figures at the crossings of the specification's ranges, which
@@ -211,7 +211,7 @@ a few tens of millivolts in one period, which the OTA slews in a few nanoseconds
 output resistance enters through its DC gain. The same command runs its own
 transistor step of the whole filter, and ``gain_error_pct`` compares the model's DC gain with it.
 
-The input loss L comes out at 0.16% to 0.29% over the corners, above the hand estimate of 0.10% to 0.22%,
+In the run that the results tables name, the input loss L comes out at 0.16% to 0.29% over the corners, above the hand estimate of 0.10% to 0.22%,
 because the K1 branch is 1.67 pF a side at tt (1.92 pF at slow_cold) on the extracted core. The gain rows keep
 their margin.
 

@@ -29,7 +29,8 @@ First review
        of the model-agreement limit.
      - moderate
      - K1/K4 = 5, nominal gain 4.99. The model computes the loss at each corner: 0.16% to 0.29% with the
-       extracted K1 branch of 1.67 pF a side at tt, above the estimate, and the gain rows keep their margin.
+       extracted K1 branch of 1.67 pF a side at tt (bench ``model``, CI run of commit d8ed5b9), above the estimate,
+       and the gain rows keep their margin.
      - Row ``gain``, and row ``model_agreement`` (bench ``model``), which compares the model's DC gain with a
        transistor step at each corner.
    * - 3
