@@ -55,8 +55,10 @@ vo2p o2p 0 pwl(0 {0.9-dout*stepo2} {jump} {0.9-dout*stepo2} {jump+10n} {0.9+dout
 vo2n o2n 0 pwl(0 {0.9+dout*stepo2} {jump} {0.9+dout*stepo2} {jump+10n} {0.9-dout*stepo2})
 vlevp levp 0 pwl(0 {0.9-dlev*steplev} {jump} {0.9-dlev*steplev} {jump+10n} {0.9+dlev*steplev})
 vlevn levn 0 pwl(0 {0.9+dlev*steplev} {jump} {0.9+dlev*steplev} {jump+10n} {0.9-dlev*steplev})
+vlev2p lev2p 0 pwl(0 {0.9-dlev*steplev} {jump} {0.9-dlev*steplev} {jump+10n} {0.9+dlev*steplev})
+vlev2n lev2n 0 pwl(0 {0.9+dlev*steplev} {jump} {0.9+dlev*steplev} {jump+10n} {0.9-dlev*steplev})
 
-xcore xp xn vg1p vg1n o1p o1n vg2p vg2n o2p o2n outp outn levp levn vref
+xcore xp xn vg1p vg1n o1p o1n vg2p vg2n o2p o2n outp outn levp levn lev2p lev2n vref
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 core
 
 * Comparator load, 200 fF a side
@@ -118,7 +120,7 @@ let period = 1500
 let phi2_start = 4180
 let phi2_end = 4496
 
-* Step X, O2, O1 and LEV in turn
+* Step X, O2, O1 and both level pairs in turn
 foreach pair 1 2 3 4
   if $pair eq 1
     alterparam stepx=1
@@ -150,7 +152,7 @@ foreach pair 1 2 3 4
     tran 0.5n 3600n 0 2n
     set points = 7201
   end
-  linearize v(q1p) v(q1n) v(q2p) v(q2n) v(xp) v(xn) v(o1p) v(o1n) v(o2p) v(o2n) v(levp) v(levn)
+  linearize v(q1p) v(q1n) v(q2p) v(q2n) v(xp) v(xn) v(o1p) v(o1n) v(o2p) v(o2n) v(levp) v(levn) v(lev2p) v(lev2n)
   let failed = failed + (length(v(q1p)) ne $points)
 
   * Charge in fC over each window, from the meters
@@ -191,10 +193,12 @@ foreach pair 1 2 3 4
   let step_o2n = v(o2n)[6900] - v(o2n)[2000]
   let step_levp = v(levp)[6900] - v(levp)[2000]
   let step_levn = v(levn)[6900] - v(levn)[2000]
+  let step_lev2p = v(lev2p)[6900] - v(lev2p)[2000]
+  let step_lev2n = v(lev2n)[6900] - v(lev2n)[2000]
 
   * Divide each node's charge by the step of the node that drives it
   * VG1N takes K1 from XP, K4 from O2N and the INT1 injection from LEVP, and C_A ties it to O1P. VG2N takes
-  * K5 from O1P, K6 from O2P, K3 from XN and the INT2 injection from LEVN, and C_B ties it to O2P. Sampled
+  * K5 from O1P, K6 from O2P, K3 from XN and the INT2 injection from LEV2N, and C_B ties it to O2P. Sampled
   * branches (K1, K4, K5, INT1 injection) move charge with their driver, the others against it.
   if $pair eq 1
     let failed = failed + (abs(step_xp) lt 10m) + (abs(step_xn) lt 10m)
@@ -234,10 +238,11 @@ foreach pair 1 2 3 4
   end
   if $pair eq 4
     let failed = failed + (abs(step_levp) lt 10m) + (abs(step_levn) lt 10m)
+    let failed = failed + (abs(step_lev2p) lt 10m) + (abs(step_lev2n) lt 10m)
     let inj1p_ff = period1n / step_levp
     let inj1n_ff = period1p / step_levn
-    let inj2p_ff = -once2n / step_levn
-    let inj2n_ff = -once2p / step_levp
+    let inj2p_ff = -once2n / step_lev2n
+    let inj2n_ff = -once2p / step_lev2p
   end
 end
 

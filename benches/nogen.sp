@@ -15,7 +15,7 @@ xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 nogen
 * Core on the phase lines, every signal node at VREF
 * Sources hold the signal nodes, so every gate loads its phase line with its whole
 * capacitance. The real summing nodes and branch plates would put part of it in series.
-xcore mid mid mid mid mid mid mid mid mid mid mid mid mid mid vref
+xcore mid mid mid mid mid mid mid mid mid mid mid mid mid mid mid mid vref
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 core
 vrefsource vrefs 0 0.9
 rref vrefs vref 1k

@@ -14,9 +14,9 @@ xbias IB1 IB2 VDD VSS bias
 xota1 VG1P VG1N O1P O1N IB1 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
 * OTA2's CMFB capacitors go across its outputs in phi1, while the output hold is open
 xota2 VG2P VG2N O2P O2N IB2 VREF PHI1 PHI1B PHI2 PHI2B VDD VSS ota
-xcore XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN VREF
+xcore XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN LEV2P LEV2N VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS core
-xinject TEST INJ LEVP LEVN VREF VDD VSS inject
+xinject TEST INJ LEVP LEVN LEV2P LEV2N VREF VDD VSS inject
 
 * Estimated wire loads between blocks
 * The phase lines inside the core are in its extracted netlist; these are the hops from the clock
@@ -41,6 +41,8 @@ cw21 OUTP VSS 25f
 cw22 OUTN VSS 25f
 cw23 LEVP VSS 15f
 cw24 LEVN VSS 15f
+cw25 LEV2P VSS 15f
+cw26 LEV2N VSS 15f
 cw17 XP VSS 20f
 cw18 XN VSS 20f
 cw19 IB1 VSS 20f

@@ -16,7 +16,7 @@ xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58
 xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends holdgate
 
-.subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN VREF
+.subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN LEV2P LEV2N VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS
 * Unit capacitor: cap_mim_m3_1 5 um x 5 um, 53 fF at tt
 * INT1: C_A 118, K1 30, K4 6, injection 1; INT2: C_B 125, K5 16, K6 16, K3 7 (unit counts)
@@ -71,9 +71,9 @@ xk3p S3P XN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 xk3n S3N XP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 
 * Test injection into INT2, switched like K3
-* One cap of 7/30 unit keeps the test path's zero pair on the unit circle; its ratio error only moves that pair
-xcj3p S3P LEVN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-xcj3n S3N LEVP sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* One unit a side, whose own levels step by 7/30 of the INT1 injection's, so the test path keeps K1:K3
+xcj3p S3P LEV2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcj3n S3N LEV2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * K3 right plates to INT2
 * The early phase opens them, on the summing-node side, so their charge does not follow the input

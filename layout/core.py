@@ -56,8 +56,8 @@ SIDES = {
         "N": {"vg": "VG1P", "spines": ["VREF", "O1N", "K1LN", "K4LN", "IJLN", "XN", "O2P", "LEVN", "VG1P", "S1N"]},
     },
     "int2": {
-        "P": {"vg": "VG2N", "spines": ["VREF", "O2P", "K5LP", "K6LP", "XN", "LEVN", "O1P", "VG2N", "S2P", "S3P"]},
-        "N": {"vg": "VG2P", "spines": ["VREF", "O2N", "K5LN", "K6LN", "XP", "LEVP", "O1N", "VG2P", "S2N", "S3N"]},
+        "P": {"vg": "VG2N", "spines": ["VREF", "O2P", "K5LP", "K6LP", "XN", "LEV2N", "O1P", "VG2N", "S2P", "S3P"]},
+        "N": {"vg": "VG2P", "spines": ["VREF", "O2N", "K5LN", "K6LN", "XP", "LEV2P", "O1N", "VG2P", "S2N", "S3N"]},
     },
 }
 TOP_NETS = {"VG1N", "VG1P", "VG2N", "VG2P", "S1P", "S1N", "S2P", "S2N", "S3P", "S3N"}
@@ -94,7 +94,7 @@ PHASE_GAP = 1.3
 M3_PITCH = 1.5
 M4_PITCH = 2.0
 PHASE_SPINES = ["VSS", "VDD", "PHI1", "PHI1B", "PHI2", "PHI2B", "PHI1E", "PHI1EB", "PHI2E", "PHI2EB"]
-BUS = ["VREF", "O1P", "O1N", "O2P", "O2N", "XP", "XN", "LEVP", "LEVN",
+BUS = ["VREF", "O1P", "O1N", "O2P", "O2N", "XP", "XN", "LEVP", "LEVN", "LEV2P", "LEV2N",
        "VSS", "VDD", "PHI1", "PHI1B", "PHI2", "PHI2B", "PHI1E", "PHI1EB", "PHI2E", "PHI2EB"]
 
 

@@ -217,8 +217,8 @@ def test_halved_a0_raises_f3db():
 
 
 def integrator_residues(gbw_mhz, phase_ns=DESIGN["phase_ns"]):
-    """exp(-t/tau) of each integrator with tau = 1/(2 pi beta GBW): beta = 118/155 and 141/164.23."""
-    betas = (118 / 155, 141 / (141 + 16 + 7 + 7 / 30))
+    """exp(-t/tau) of each integrator with tau = 1/(2 pi beta GBW): beta = 118/155 and 141/165."""
+    betas = (118 / 155, 141 / (141 + 16 + 7 + 1))
     return [math.exp(-phase_ns * 1e-9 * 2 * math.pi * beta * gbw_mhz * 1e6) for beta in betas]
 
 
