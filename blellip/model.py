@@ -17,7 +17,7 @@ SOURCE_OHM = 500.0
 
 # Unit counts of the core
 # The INT2 injection is one unit, and its levels step by 7/30 of the INT1 injection's.
-UNITS = {"ca": 118, "k1": 30, "k4": 6, "inj1": 1, "cb": 125, "k5": 16, "k6": 16, "k3": 7, "inj2": 1}
+UNITS = {"ca": 117, "k1": 30, "k4": 6, "inj1": 1, "cb": 125, "k5": 16, "k6": 16, "k3": 7, "inj2": 1}
 
 # Branches of each integrator
 INT1_BRANCHES = ("k1", "k4", "inj1")

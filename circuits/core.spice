@@ -19,15 +19,16 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.5
 .subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN LEV2P LEV2N VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS
 * Unit capacitor: cap_mim_m3_1 5 um x 5 um, 53 fF at tt
-* INT1: C_A 118, K1 30, K4 6, injection 1; INT2: C_B 125, K5 16, K6 16, K3 7 (unit counts)
+* INT1: C_A 117, K1 30, K4 6, injection 1; INT2: C_B 125, K5 16, K6 16, K3 7, injection 1 (unit counts)
 * K1/K4 = 30/6 sets the gain to exactly 5; K5 = K6 gives equal swing at both integrator outputs
-* a = 2 - (30/118)(16/7) = 1.4189 places the zero pair at 0.1245 fclk (166.0 kHz)
+* a = 2 - (30/117)(16/7) = 1.41392 against 2 cos(pi/4) = 1.41421 puts the zero pair at 166.71 kHz with ideal
+* units. C_A carries 0.11% more charge per unit than K1 in the extracted core, which brings it to fclk/8.
 * The top plate (first terminal) faces the summing node or the switched node that joins it.
 * mult equals m on every group, because the kit scales a MIM's mismatch by mult.
 
 * INT1 integrating capacitors
-xcap VG1N O1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
-xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xcap VG1N O1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
+xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 
 * K1 input branches: sample XP/XN in phi1, dump into INT1 in phi2
 xk1p S1P K1LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30

@@ -33,52 +33,101 @@ MET5 = (72, 20)
 CAPM = (89, 44)
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 
+# Design rules, named as in the kit's rule deck (rule in brackets), at the value this script uses
+LICON_WIDTH = 0.17                 # licon.1
+LICON_SPACING = 0.17               # licon.2
+DIFF_ENCLOSURE_LICON = 0.12        # licon.5c, with room for li.5
+POLY_ENCLOSURE_LICON = 0.08        # licon.8a
+POLY_ENCLOSURE_LICON_END = 0.05    # licon.8
+NPC_ENCLOSURE_LICON = 0.1          # licon.15
+LI_ENCLOSURE_LICON = 0.08          # li.5
+MCON_WIDTH = 0.17                  # ct.1
+MCON_SPACING = 0.19                # ct.2
+MET1_ENCLOSURE_MCON = 0.06         # m1.5
+POLY_EXTENSION_DIFF = 0.13         # poly.8
+POLY_SPACING_DIFF = 0.25           # poly.4, with the gate contact's licon.14 of 0.19
+IMPLANT_ENCLOSURE_DIFF = 0.125     # nsd.5a, psd.5a
+LVTN_ENCLOSURE_GATE = 0.18         # lvtn.4b
+NWELL_ENCLOSURE_DIFF = 0.2         # difftap.8, 0.18
+NWELL_SPACING_DIFF = 0.36          # difftap.9, 0.34
+TAP_SPACING_DIFF = 0.4             # difftap.3 and the implants' spacing
+VIA_WIDTH = 0.15                   # via.1a
+VIA_ENCLOSURE_MET1 = 0.085         # via.5a
+VIA_ENCLOSURE_MET2 = 0.085         # m2.5
+VIA2_WIDTH = 0.2                   # via2.1a
+VIA2_ENCLOSURE_MET2 = 0.1          # via2.5, 0.085
+MET3_PAD = 0.5                     # m3.6, a pad of 0.24 um2 at least
+VIA3_WIDTH = 0.2                   # via3.1
+MET4_PAD = 0.5                     # m4.4a, a pad of 0.24 um2 at least
+VIA4_WIDTH = 0.8                   # via4.1
+MET5_WIDTH = 1.6                   # m5.1
+MET5_ENCLOSURE_VIA4 = 0.4          # m5.3, 0.31
+MET4_WIDE_SPACING = 0.4            # m4.5ab, beside met4 of 3 um or more
+CAPM_WIDTH = 5.0                   # the unit, far above capm.1
+LINE_WIDTH = 0.3                   # every met1 and met2 line, m1.1, m2.1 and the mcon and via enclosures
+MET3_ENCLOSURE_CAPM = 0.14         # capm.3
+
 # Unit capacitor tile
-UNIT = 5.0
+UNIT = CAPM_WIDTH
 PITCH_X = 6.84
 PITCH_Y = 6.5
-PLATE_IN = 2.64
+PLATE_IN = UNIT / 2 + MET3_ENCLOSURE_CAPM
 PLATE_TAB = 3.0
 TOP_TRACK = {"vg": -1.6, "s": 1.6}
 UNIT_VIA3_X = (-1.5, -0.5, 0.5, 1.5)
 UNIT_VIA3_Y = (-0.5, 0.5)
+UNIT_VIA4_X = (-0.8, 0.8)
+UNIT_VIA2_X = 2.75
+BRIDGE_WIDTH = 2.0
+
+# Mesh in the gaps between tiles, clear of the units' met4 by the wide spacing
+GUARD_WIDTH = 0.5
 
 # Switch cell: source and drain as long as the schematic's ad = 0.29 w
-SD = 0.29
+SOURCE_LENGTH = 0.29
+TAP_HEIGHT = LICON_WIDTH + 2 * DIFF_ENCLOSURE_LICON
 CELL_H = 4.44
 
 # Summing node and spines of each integrator side, from the array outward. The top-plate spines lie
-# outermost, beside the top of their switch column, so that no bottom-plate track or switch line of
-# a switched group passes them; the bottom-plate spines sit under a met4 VREF shield.
+# outermost, beside the top of their switch column, so that no bottom-plate track or switch line of a switched
+# group passes them; the bottom-plate spines sit under a met4 VREF shield. K3's node lies outermost of all, with
+# a VREF guard between it and the spines that join INT2 in phi1.
 SIDES = {
     "int1": {
-        "P": {"vg": "VG1N", "spines": ["VREF", "O1P", "K1LP", "K4LP", "IJLP", "XP", "O2N", "LEVP", "VG1N", "S1P"]},
-        "N": {"vg": "VG1P", "spines": ["VREF", "O1N", "K1LN", "K4LN", "IJLN", "XN", "O2P", "LEVN", "VG1P", "S1N"]},
+        "P": {"vg": "VG1N", "spines": ["VREF", "O2N", "O1P", "K1LP", "K4LP", "IJLP", "XP", "LEVP", "VG1N", "S1P"]},
+        "N": {"vg": "VG1P", "spines": ["VREF", "O2P", "O1N", "K1LN", "K4LN", "IJLN", "XN", "LEVN", "VG1P", "S1N"]},
     },
     "int2": {
-        "P": {"vg": "VG2N", "spines": ["VREF", "O2P", "K5LP", "K6LP", "XN", "LEV2N", "O1P", "VG2N", "S2P", "S3P"]},
-        "N": {"vg": "VG2P", "spines": ["VREF", "O2N", "K5LN", "K6LN", "XP", "LEV2P", "O1N", "VG2P", "S2N", "S3N"]},
+        "P": {"vg": "VG2N",
+              "spines": ["VREF", "O2P", "K5LP", "K6LP", "XN", "LEV2N", "O1P", "VG2N", "S2P", "GUARD", "S3P"]},
+        "N": {"vg": "VG2P",
+              "spines": ["VREF", "O2N", "K5LN", "K6LN", "XP", "LEV2P", "O1N", "VG2P", "S2N", "GUARD", "S3N"]},
     },
 }
-TOP_NETS = {"VG1N", "VG1P", "VG2N", "VG2P", "S1P", "S1N", "S2P", "S2N", "S3P", "S3N"}
+TOP_NETS = {"VG1N", "VG1P", "VG2N", "VG2P", "S1P", "S1N", "S2P", "S2N", "S3P", "S3N", "GUARD"}
+SPINE_NET = {"GUARD": "VREF"}
 
 # Bottom-plate track of each group under its row, in um from the tile centre. The tracks of the
-# switched groups lie under the summing-node track, where their coupling moves no charge over a period.
+# switched groups lie under the summing-node track, where their coupling moves no charge over a period, and
+# those of the integrating capacitors between the two top-plate tracks.
 GROUPS = {
     "int1": {
-        "CA": {"cap": {"P": "xcap", "N": "xcan"}, "top": "vg", "slot": 1.5},
+        "CA": {"cap": {"P": "xcap", "N": "xcan"}, "top": "vg", "slot": 0.0},
         "K1": {"cap": {"P": "xk1p", "N": "xk1n"}, "top": "s", "slot": -1.0},
         "K4": {"cap": {"P": "xk4p", "N": "xk4n"}, "top": "s", "slot": -2.0},
-        "IJ": {"cap": {"P": "xcip", "N": "xcin"}, "top": "s", "slot": 0.0},
+        "IJ": {"cap": {"P": "xcip", "N": "xcin"}, "top": "s", "slot": 1.5},
     },
     "int2": {
-        "CB": {"cap": {"P": "xcbp", "N": "xcbn"}, "top": "vg", "slot": 1.5},
+        "CB": {"cap": {"P": "xcbp", "N": "xcbn"}, "top": "vg", "slot": 0.0},
         "K5": {"cap": {"P": "xk5p", "N": "xk5n"}, "top": "s", "slot": -1.0},
         "K6": {"cap": {"P": "xk6p", "N": "xk6n"}, "top": "s", "slot": -2.0},
         "K3": {"cap": {"P": "xk3p", "N": "xk3n"}, "top": "s", "slot": -1.0},
-        "J3": {"cap": {"P": "xcj3p", "N": "xcj3n"}, "top": "s", "slot": 0.0},
+        "J3": {"cap": {"P": "xcj3p", "N": "xcj3n"}, "top": "s", "slot": 1.5},
     },
 }
+
+# K3 and the INT2 injection share one floating node a side
+FLOATING = {"K3", "J3"}
 
 # Switch columns, bottom to top, by instance name
 COLUMNS = {
@@ -94,12 +143,18 @@ PHASE_GAP = 1.3
 M3_PITCH = 1.5
 M4_PITCH = 2.0
 PHASE_SPINES = ["VSS", "VDD", "PHI1", "PHI1B", "PHI2", "PHI2B", "PHI1E", "PHI1EB", "PHI2E", "PHI2EB"]
-BUS = ["VREF", "O1P", "O1N", "O2P", "O2N", "XP", "XN", "LEVP", "LEVN", "LEV2P", "LEV2N",
-       "VSS", "VDD", "PHI1", "PHI1B", "PHI2", "PHI2B", "PHI1E", "PHI1EB", "PHI2E", "PHI2EB"]
+
+# Bus tracks, top down. VREF lies between the integrator outputs and the input, and VSS below the input.
+BUS = ["O1P", "O1N", "O2P", "O2N", "VREF", "XP", "XN", "VSS", "LEVP", "LEVN", "LEV2P", "LEV2N",
+       "VDD", "PHI1", "PHI1B", "PHI2", "PHI2B", "PHI1E", "PHI1EB", "PHI2E", "PHI2EB"]
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+
+def net_of(spine):
+    return SPINE_NET.get(spine, spine)
 
 
 class Drawing:
@@ -123,19 +178,19 @@ class Drawing:
 
     # Vias with their landing pads
     def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-        self.square(MET1, x, y, 0.32)
-        self.square(MET2, x, y, 0.32)
+        self.square(VIA1, x, y, VIA_WIDTH)
+        self.square(MET1, x, y, VIA_WIDTH + 2 * VIA_ENCLOSURE_MET1)
+        self.square(MET2, x, y, VIA_WIDTH + 2 * VIA_ENCLOSURE_MET2)
 
     def via2(self, x, y):
-        self.square(VIA2, x, y, 0.2)
-        self.square(MET2, x, y, 0.4)
-        self.square(MET3, x, y, 0.5)
+        self.square(VIA2, x, y, VIA2_WIDTH)
+        self.square(MET2, x, y, VIA2_WIDTH + 2 * VIA2_ENCLOSURE_MET2)
+        self.square(MET3, x, y, MET3_PAD)
 
     def via3(self, x, y):
-        self.square(VIA3, x, y, 0.2)
-        self.square(MET3, x, y, 0.5)
-        self.square(MET4, x, y, 0.5)
+        self.square(VIA3, x, y, VIA3_WIDTH)
+        self.square(MET3, x, y, MET3_PAD)
+        self.square(MET4, x, y, MET4_PAD)
 
     def stack(self, x, y, low, high):
         order = [MET1, MET2, MET3, MET4]
@@ -188,13 +243,12 @@ def read_core(path):
         if not inside:
             continue
         name = words[0]
-        params = dict(re.findall(r"(\w+)=([\w.]+)", line))
+        parameters = dict(re.findall(r"(\w+)=([\w.]+)", line))
         if "sky130_fd_pr__cap_mim_m3_1" in words:
-            caps[name] = {"top": words[1], "bottom": words[2], "w": float(params["w"]),
-                          "l": float(params["l"]), "m": int(params.get("m", 1))}
+            caps[name] = {"top": words[1], "bottom": words[2], "w": float(parameters["w"]),
+                          "l": float(parameters["l"]), "m": int(parameters.get("m", 1))}
         elif words[-1] in ("tgate", "holdgate"):
-            switches[name] = {"pins": dict(zip("A B G GB VDD VSS".split(), words[1:7])),
-                              "kind": words[-1]}
+            switches[name] = {"pins": dict(zip("A B G GB VDD VSS".split(), words[1:7])), "kind": words[-1]}
         else:
             raise ValueError(f"{path}: no drawing for {line.strip()}")
     if not ports:
@@ -215,66 +269,13 @@ def read_switch_sizes(path):
         elif words[0].lower() == ".ends":
             current = None
         elif current in ("tgate", "holdgate") and words[0].startswith("x"):
-            params = dict(re.findall(r"(\w+)=([\w.]+)", line))
+            parameters = dict(re.findall(r"(\w+)=([\w.]+)", line))
             kind = "n" if "nfet" in line else "p"
-            sizes.setdefault(current, {})[kind] = (float(params["w"]), float(params["l"]))
+            sizes.setdefault(current, {})[kind] = (float(parameters["w"]), float(parameters["l"]))
     return sizes
 
 
 # Capacitor array placement
-
-def int1_pattern():
-    """Group of each P position (pr, c) of INT1; the other half is its point mirror."""
-    rows, cols = 10, 16
-    grid = {}
-    # Switched units spread four to a row, never side by side
-    special = {0: [2, 6, 10, 14], 1: [5, 9, 13, 1], 2: [8, 12, 0, 4], 3: [11, 15, 3], 4: [14, 2, 6]}
-    k4 = {(0, 10), (2, 4), (4, 6)}
-    for pr, columns in special.items():
-        for c in columns:
-            grid[(pr, c)] = "K4" if (pr, c) in k4 else "K1"
-    grid[(0, 0)] = "IJ"
-    grid[(rows - 1, cols - 1)] = "spare"
-    for pr in (1, 3):
-        grid[(pr, 0)] = "spare"
-    return complete(grid, rows, cols, "CA", skip={(0, 0)})
-
-
-def int2_pattern():
-    rows, cols = 10, 17
-    grid = {}
-    # K5 and K6 alternate in the outer rows
-    special = {0: [2, 6, 10, 14], 1: [4, 8, 12, 16], 2: [1, 5, 9, 13], 3: [3, 7, 11, 15]}
-    for pr, columns in special.items():
-        for k, c in enumerate(columns):
-            grid[(pr, c)] = ("K5", "K6")[(k + pr) % 2]
-
-    # K3 and the small test capacitor at the spine end of the middle pair
-    # Their node floats in phi2, so its track must not cross the summing node's plates: spread over
-    # the row, it coupled 70 fF to INT2's summing node and passed the input to the held output.
-    placed = [(4, 0), (4, 1), (4, 2), (4, 3), (5, 0), (5, 1), (5, 2)]
-    for position in placed:
-        grid[position] = "K3"
-    grid[(5, 3)] = "J3"
-    grid[(0, 0)] = "CB"
-    grid[(rows - 1, cols - 1)] = "spare"
-    for pr in (1, 3):
-        grid[(pr, 0)] = "spare"
-    return complete(grid, rows, cols, "CB", skip={(0, 0), (5, 3), *placed})
-
-
-def complete(grid, rows, cols, fill, skip):
-    """Mirror the first half through the centre, and fill what is left with the main group."""
-    full = dict(grid)
-    for (pr, c), group in grid.items():
-        if (pr, c) in skip or (rows - 1 - pr, cols - 1 - c) in grid:
-            continue
-        full[(rows - 1 - pr, cols - 1 - c)] = group
-    for pr in range(rows):
-        for c in range(cols):
-            full.setdefault((pr, c), fill)
-    return full
-
 
 # Rows go P N N P P N N P ..., so the P rows are symmetric about the centre, and each N row is
 # the mirror image of the P row beside it
@@ -285,39 +286,99 @@ def n_row(row):
     return row + 1 if row % 2 == 0 else row - 1
 
 
+def partner_row(row):
+    """The row of the same side that shares a pair with this one: 7 for 8, 10 for 9."""
+    return row + 1 if row % 2 else row - 1
+
+
+def int1_pattern():
+    """Group of each P position (pr, c) of INT1; the other half is its point mirror."""
+    rows, columns = 10, 16
+    grid = {}
+
+    # Switched units spread four to a row, never side by side
+    special = {0: [2, 6, 10, 14], 1: [5, 9, 13, 1], 2: [8, 12, 0, 4], 3: [11, 15, 3], 4: [14, 2, 6]}
+    k4 = {(0, 10), (2, 4), (4, 6)}
+    for pr, places in special.items():
+        for c in places:
+            grid[(pr, c)] = "K4" if (pr, c) in k4 else "K1"
+    grid[(0, 0)] = "IJ"
+    grid[(rows - 1, columns - 1)] = "spare"
+    for pr in (1, 3):
+        grid[(pr, 0)] = "spare"
+
+    # One spare without its mirror, for an odd C_A
+    grid[(5, 0)] = "spare"
+    return complete(grid, rows, columns, "CA", skip={(0, 0), (5, 0)})
+
+
+# Row pair of INT2 that holds K3, as P row indices
+K3_ROW = 4
+
+
+def int2_pattern():
+    rows, columns = 10, 17
+    grid = {}
+
+    # K5 and K6 alternate in the three outer rows of each half
+    special = {0: [2, 6, 10, 14], 1: [1, 4, 7, 10, 13, 16], 2: [0, 3, 6, 9, 12, 15]}
+    for pr, places in special.items():
+        for k, c in enumerate(places):
+            grid[(pr, c)] = ("K5", "K6")[(k + pr) % 2]
+
+    # K3 and the INT2 injection at the spine end of one row, with no mirror
+    # Their node floats in phi2, so no summing-node track may cross their plates: the C_B units of the
+    # same row join those of the next row of their side instead of a track.
+    floating = [(K3_ROW, c) for c in range(8)]
+    for position in floating[:7]:
+        grid[position] = "K3"
+    grid[floating[7]] = "J3"
+    grid[(0, 0)] = "CB"
+    grid[(rows - 1, columns - 1)] = "spare"
+    for pr in (1, 3):
+        grid[(pr, 0)] = "spare"
+    return complete(grid, rows, columns, "CB", skip={(0, 0), *floating})
+
+
+def complete(grid, rows, columns, fill, skip):
+    """Mirror the first half through the centre, and fill what is left with the main group."""
+    full = dict(grid)
+    for (pr, c), group in grid.items():
+        if (pr, c) in skip or (rows - 1 - pr, columns - 1 - c) in grid:
+            continue
+        full[(rows - 1 - pr, columns - 1 - c)] = group
+    for pr in range(rows):
+        for c in range(columns):
+            full.setdefault((pr, c), fill)
+    return full
+
+
 # Capacitor tiles
 
-def draw_plate(draw, x, y, flip):
-    """Met3 bottom plate of a tile, wider on the tab side that holds the via2."""
-    left, right = (-PLATE_TAB, PLATE_IN) if not flip else (-PLATE_IN, PLATE_TAB)
-    draw.box(MET3, x + left, y - PLATE_IN, x + right, y + PLATE_IN)
+def draw_plate(draw, x, y, flip, bottom_y):
+    """Met3 bottom plate of a tile, with a tab that holds the via2 at bottom_y.
 
-
-def draw_unit(draw, x, y, flip, top_y, bottom_y, size=UNIT):
-    """One capacitor: plate, capm, via3 and met4; via4 to the row track at top_y; via2 to bottom_y."""
-    tab = -1 if not flip else 1
-    if size == UNIT:
-        draw_plate(draw, x, y, flip)
-        draw.box(CAPM, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        draw.box(MET4, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        unit_via3(draw, x, y)
-        if top_y is not None:
-            for vx in (-0.8, 0.8):
-                draw.square(VIA4, x + vx, y + top_y, 0.8)
-    else:
-        # The small capacitor sits under its track, so that its met4 never crosses its own plate
-        half = size / 2
-        cy = UNIT / 2 - half if top_y > 0 else -UNIT / 2 + half
-        lo, hi = (-PLATE_TAB, half + 0.14) if not flip else (-half - 0.14, PLATE_TAB)
-        draw.box(MET3, x + lo, y - PLATE_IN, x + hi, y + PLATE_IN)
-        draw.box(CAPM, x - half, y + cy - half, x + half, y + cy + half)
-        draw.box(MET4, x - half, y + cy - half, x + half, y + cy + half)
-        vy = cy - 0.8 if top_y > 0 else cy + 0.8
-        for vx in (-0.9, 0.0, 0.9):
-            draw.square(VIA3, x + vx, y + vy, 0.2)
-        draw.square(VIA4, x, y + top_y, 0.8)
+    The tab is only as tall as its pad, because a bottom plate that shows beside the capm under a top-plate
+    track of another branch couples the two: full-height tabs under the K1 tracks added 10 fF to C_A.
+    """
+    draw.box(MET3, x - PLATE_IN, y - PLATE_IN, x + PLATE_IN, y + PLATE_IN)
     if bottom_y is not None:
-        draw.square(VIA2, x + tab * 2.75, y + bottom_y, 0.2)
+        tab = -1 if not flip else 1
+        draw.box(MET3, x + tab * PLATE_IN, y + bottom_y - MET3_PAD / 2, x + tab * PLATE_TAB, y + bottom_y + MET3_PAD / 2)
+
+
+def draw_unit(draw, x, y, flip, top_y, bottom_y):
+    """One capacitor: plate, capm, via3 and met4; via4 to the row track at top_y; via2 to the track at bottom_y."""
+    draw_plate(draw, x, y, flip, bottom_y)
+    draw.box(CAPM, x - UNIT / 2, y - UNIT / 2, x + UNIT / 2, y + UNIT / 2)
+    draw.box(MET4, x - UNIT / 2, y - UNIT / 2, x + UNIT / 2, y + UNIT / 2)
+    unit_via3(draw, x, y)
+    if top_y is not None:
+        for vx in UNIT_VIA4_X:
+            draw.square(VIA4, x + vx, y + top_y, VIA4_WIDTH)
+    if bottom_y is not None:
+        tab = -1 if not flip else 1
+        draw.square(VIA2, x + tab * UNIT_VIA2_X, y + bottom_y, VIA2_WIDTH)
 
 
 def draw_dummy(draw, x, y):
@@ -329,15 +390,16 @@ def unit_via3(draw, x, y):
     # Magic reads a via3 on capm as a 0.32 um contact, which must not touch the via4 above
     for vx in UNIT_VIA3_X:
         for vy in UNIT_VIA3_Y:
-            draw.square(VIA3, x + vx, y + vy, 0.2)
+            draw.square(VIA3, x + vx, y + vy, VIA3_WIDTH)
 
 
 class Array:
     """One integrator's capacitor array with its ring of dummies and its row tracks."""
 
-    def __init__(self, name, pattern, rows, cols, caps):
-        self.name, self.pattern, self.rows, self.cols = name, pattern, rows, cols
+    def __init__(self, name, pattern, rows, columns, caps):
+        self.name, self.pattern, self.rows, self.columns = name, pattern, rows, columns
         self.caps = caps
+        self.floating = {(row, side) for _, row, side, group in self.units() if group in FLOATING}
 
     def tile(self, c, r):
         return self.x0 + c * PITCH_X, self.y0 + r * PITCH_Y
@@ -347,7 +409,7 @@ class Array:
         self.x0 = x_band_left + PLATE_TAB + PITCH_X
         self.y0 = y0
         self.left = x_band_left
-        self.right = self.tile(self.cols, 0)[0] + PLATE_TAB
+        self.right = self.tile(self.columns, 0)[0] + PLATE_TAB
         self.bottom = self.tile(0, -1)[1] - PLATE_IN
         self.top = self.tile(0, self.rows * 2)[1] + PLATE_IN
 
@@ -357,12 +419,44 @@ class Array:
         for (pr, c), group in self.pattern.items():
             row = P_ROWS[pr]
             out.append((c, row, "P", group))
-            out.append((self.cols - 1 - c, n_row(row), "N", group))
+            out.append((self.columns - 1 - c, n_row(row), "N", group))
         return out
+
+    def floating_rows(self):
+        """Rows that hold K3's node, by side."""
+        return self.floating
+
+    def bridged(self, row, side, group):
+        """A main-group unit in a row of K3 joins the unit of the next row of its side, not a track."""
+        return group not in FLOATING and (row, side) in self.floating_rows()
+
+    def top_offset(self, row, side, kind):
+        """Track heights beside a row of K3.
+
+        K3's own track runs on the side of its row that faces the other side's row, whose plates join the other
+        summing node, and the summing-node track of its partner row on the far side of that row.
+        """
+        half = abs(TOP_TRACK[kind])
+        if kind == "s" and (row, side) in self.floating_rows():
+            return half if partner_row(row) < row else -half
+        if kind == "vg":
+            for floating, floating_side in self.floating_rows():
+                if floating_side == side and partner_row(floating) == row:
+                    return half if row > floating else -half
+        return TOP_TRACK[kind]
+
+    def top_net(self, side, group):
+        info = GROUPS[self.name][group]
+        cap = self.caps[info["cap"][side]]
+        top_net = SIDES[self.name][side]["vg"] if info["top"] == "vg" else cap["top"]
+        if cap["top"] != top_net:
+            raise ValueError(f"{info['cap'][side]}: top plate {cap['top']} is not on {top_net}")
+        return top_net
 
     def draw(self, draw, counts):
         groups = GROUPS[self.name]
         tracks = {}
+        bridges = []
         for c, row, side, group in self.units():
             x, y = self.tile(c, row)
             flip = side == "N"
@@ -371,18 +465,56 @@ class Array:
                 continue
             info = groups[group]
             cap = self.caps[info["cap"][side]]
-            top_net = SIDES[self.name][side]["vg"] if info["top"] == "vg" else cap["top"]
-            if cap["top"] != top_net:
-                raise ValueError(f"{info['cap'][side]}: top plate {cap['top']} is not on {top_net}")
-            top_y = TOP_TRACK[info["top"]]
-            draw_unit(draw, x, y, flip, top_y, info["slot"], size=cap["w"])
+            top_net = self.top_net(side, group)
             counts[info["cap"][side]] = counts.get(info["cap"][side], 0) + 1
+            if self.bridged(row, side, group):
+                draw_unit(draw, x, y, flip, None, None)
+                self.draw_bridge(draw, c, row, side, group)
+                bridges.append((c, min(row, partner_row(row))))
+                continue
+            top_y = self.top_offset(row, side, info["top"])
+            draw_unit(draw, x, y, flip, top_y, info["slot"])
             for net, ty, layer in ((top_net, top_y, MET5), (cap["bottom"], info["slot"], MET2)):
                 key = (row, side, net, ty, layer)
                 farther = max if side == "P" else min
                 tracks[key] = farther(tracks.get(key, x), x)
         self.draw_ring(draw)
+        self.draw_mesh(draw, bridges)
         return tracks
+
+    def draw_bridge(self, draw, c, row, side, group):
+        """Join both plates of a unit to those of the same group in the partner row, across the gap."""
+        other = partner_row(row)
+        found = [g for cc, r, s, g in self.units() if (cc, r, s) == (c, other, side)]
+        if found != [group]:
+            raise ValueError(f"{self.name}: {group} at column {c}, row {row} has no {group} in row {other} to join")
+        x, y = self.tile(c, row)
+        y_other = self.tile(c, other)[1]
+        draw.box(MET4, x - BRIDGE_WIDTH / 2, y, x + BRIDGE_WIDTH / 2, y_other)
+        draw.box(MET3, x - BRIDGE_WIDTH / 2, y, x + BRIDGE_WIDTH / 2, y_other)
+
+    def draw_mesh(self, draw, bridges):
+        """Met4 on VSS in every gap between tiles, joined to the ring.
+
+        It lies between every pair of top plates and under every top-plate track where that track crosses a
+        gap, so a track sees no bottom plate of another branch, and it guards K3's node from the summing nodes
+        beside it. The gaps that a bridge crosses keep the wide spacing from it.
+        """
+        rows = self.rows * 2
+        x_left = self.tile(-1, 0)[0]
+        x_right = self.tile(self.columns, 0)[0]
+        y_bottom = self.tile(0, -1)[1]
+        y_top = self.tile(0, rows)[1]
+        for c in range(self.columns - 1):
+            xg = self.tile(c, 0)[0] + PITCH_X / 2
+            draw.box(MET4, xg - GUARD_WIDTH / 2, y_bottom, xg + GUARD_WIDTH / 2, y_top)
+        for r in range(rows - 1):
+            yg = self.tile(0, r)[1] + PITCH_Y / 2
+            crossing = sorted(self.tile(c, 0)[0] for c, low in bridges if low == r)
+            edges = [x_left] + [x for xb in crossing for x in (xb - BRIDGE_WIDTH / 2 - MET4_WIDE_SPACING,
+                                                                 xb + BRIDGE_WIDTH / 2 + MET4_WIDE_SPACING)] + [x_right]
+            for x0, x1 in zip(edges[::2], edges[1::2]):
+                draw.box(MET4, x0, yg - GUARD_WIDTH / 2, x1, yg + GUARD_WIDTH / 2)
 
     def draw_spare(self, draw, c, row, flip):
         """A spare tile is a dummy joined to the nearest dummy column."""
@@ -394,27 +526,29 @@ class Array:
             draw.box(MET3, xe, y - PLATE_IN, x + PLATE_IN, y + PLATE_IN)
             draw.box(MET4, xe, y - UNIT / 2, x, y + UNIT / 2)
             gap = (xe + UNIT / 2 + x - UNIT / 2) / 2
-        elif c == self.cols - 1:
-            xe = self.tile(self.cols, row)[0]
+        elif c == self.columns - 1:
+            xe = self.tile(self.columns, row)[0]
             draw.box(MET3, x - PLATE_IN, y - PLATE_IN, xe, y + PLATE_IN)
             draw.box(MET4, x, y - UNIT / 2, xe, y + UNIT / 2)
             gap = (xe - UNIT / 2 + x + UNIT / 2) / 2
         else:
             raise ValueError(f"{self.name}: spare at column {c} is not beside the ring")
         for vy in (-1.5, -0.5, 0.5, 1.5):
-            draw.square(VIA3, gap, y + vy, 0.2)
+            draw.square(VIA3, gap, y + vy, VIA3_WIDTH)
 
     def draw_ring(self, draw):
         rows = self.rows * 2
         x_left, _ = self.tile(-1, 0)
-        x_right, _ = self.tile(self.cols, 0)
+        x_right, _ = self.tile(self.columns, 0)
         _, y_bottom = self.tile(0, -1)
         _, y_top = self.tile(0, rows)
+
         # Met3 of the ring, one piece
         draw.box(MET3, self.left, y_bottom - PLATE_IN, x_left + PLATE_IN, y_top + PLATE_IN)
         draw.box(MET3, x_right - PLATE_IN, y_bottom - PLATE_IN, self.right, y_top + PLATE_IN)
         draw.box(MET3, self.left, y_bottom - PLATE_IN, self.right, y_bottom + PLATE_IN)
         draw.box(MET3, self.left, y_top - PLATE_IN, self.right, y_top + PLATE_IN)
+
         # Met4 of the ring over the dummy capacitors
         half = UNIT / 2
         draw.box(MET4, x_left - half, y_bottom - half, x_left + half, y_top + half)
@@ -422,43 +556,52 @@ class Array:
         draw.box(MET4, x_left - half, y_bottom - half, x_right + half, y_bottom + half)
         draw.box(MET4, x_left - half, y_top - half, x_right + half, y_top + half)
         for r in range(-1, rows + 1):
-            for c in (-1, self.cols):
+            for c in (-1, self.columns):
                 draw_dummy(draw, *self.tile(c, r))
-        for c in range(self.cols):
+        for c in range(self.columns):
             for r in (-1, rows):
                 draw_dummy(draw, *self.tile(c, r))
+
         # Ring met3 to met4 in the gaps between dummies
         for r in range(-1, rows):
             gy = self.tile(0, r)[1] + PITCH_Y / 2
-            for c in (-1, self.cols):
+            for c in (-1, self.columns):
                 gx = self.tile(c, 0)[0]
                 for vx in (-1.0, 0.0, 1.0):
-                    draw.square(VIA3, gx + vx, gy, 0.2)
-        for c in range(-1, self.cols):
+                    draw.square(VIA3, gx + vx, gy, VIA3_WIDTH)
+        for c in range(-1, self.columns):
             gx = self.tile(c, 0)[0] + PITCH_X / 2
             for r in (-1, rows):
                 gy = self.tile(0, r)[1]
                 for vy in (-1.0, 0.0, 1.0):
-                    draw.square(VIA3, gx, gy + vy, 0.2)
+                    draw.square(VIA3, gx, gy + vy, VIA3_WIDTH)
 
 
 # Switches
 
 def draw_mos(cell, w, l, y0, kind):
-    """One device with horizontal gate; returns the centres of its lower S/D, gate and upper S/D."""
-    y_gate = y0 + SD
-    cell.box(DIFF, 0, y0, w, y0 + 2 * SD + l)
-    cell.box(POLY, -0.25, y_gate, w + 0.13, y_gate + l)
+    """One device with horizontal gate; returns the centres of its lower source or drain, gate and upper one."""
+    y_gate = y0 + SOURCE_LENGTH
+    cell.box(DIFF, 0, y0, w, y0 + 2 * SOURCE_LENGTH + l)
+    cell.box(POLY, -POLY_SPACING_DIFF, y_gate, w + POLY_EXTENSION_DIFF, y_gate + l)
+
+    # Gate contact beside the diffusion
     centre = y_gate + l / 2
-    cell.box(POLY, -0.58, centre - 0.135, -0.25, centre + 0.135)
-    cell.square(LICON, -0.415, centre, 0.17)
-    cell.box(NPC, -0.6, centre - 0.185, -0.23, centre + 0.185)
-    cell.box(LI, -0.6, centre - 0.085, -0.23, centre + 0.085)
-    cell.square(MCON, -0.415, centre, 0.17)
+    head = LICON_WIDTH + 2 * POLY_ENCLOSURE_LICON
+    x_licon = -POLY_SPACING_DIFF - head / 2
+    cell.box(POLY, -POLY_SPACING_DIFF - head, centre - LICON_WIDTH / 2 - POLY_ENCLOSURE_LICON_END,
+             -POLY_SPACING_DIFF, centre + LICON_WIDTH / 2 + POLY_ENCLOSURE_LICON_END)
+    cell.square(LICON, x_licon, centre, LICON_WIDTH)
+    npc = LICON_WIDTH / 2 + NPC_ENCLOSURE_LICON
+    cell.box(NPC, x_licon - npc, centre - npc, x_licon + npc, centre + npc)
+    cell.box(LI, x_licon - npc, centre - LICON_WIDTH / 2, x_licon + npc, centre + LICON_WIDTH / 2)
+    cell.square(MCON, x_licon, centre, MCON_WIDTH)
+
     implant = NSDM if kind == "n" else PSDM
-    cell.box(implant, -0.125, y0 - 0.125, w + 0.125, y0 + 2 * SD + l + 0.125)
-    low = y0 + SD / 2
-    high = y_gate + l + SD / 2
+    cell.box(implant, -IMPLANT_ENCLOSURE_DIFF, y0 - IMPLANT_ENCLOSURE_DIFF, w + IMPLANT_ENCLOSURE_DIFF,
+             y0 + 2 * SOURCE_LENGTH + l + IMPLANT_ENCLOSURE_DIFF)
+    low = y0 + SOURCE_LENGTH / 2
+    high = y_gate + l + SOURCE_LENGTH / 2
     for yc in (low, high):
         contacts(cell, w, yc)
     return low, centre, high
@@ -466,22 +609,27 @@ def draw_mos(cell, w, l, y0, kind):
 
 def contacts(cell, w, yc):
     """A row of licons and mcons along a diffusion strip, with li and a met1 line over them."""
-    n = int((w - 0.24 - 0.17) / 0.34 + 1e-6) + 1
-    for k in range(n):
-        cell.square(LICON, 0.12 + 0.085 + k * 0.34, yc, 0.17)
-    cell.box(LI, 0.04, yc - 0.085, 0.12 + (n - 1) * 0.34 + 0.17 + 0.08, yc + 0.085)
-    m = int((w - 0.24 - 0.17) / 0.36 + 1e-6) + 1
-    for k in range(m):
-        cell.square(MCON, 0.12 + 0.085 + k * 0.36, yc, 0.17)
-    cell.box(MET1, 0.04, yc - 0.15, w - 0.04, yc + 0.15)
+    first = DIFF_ENCLOSURE_LICON + LICON_WIDTH / 2
+    room = w - 2 * DIFF_ENCLOSURE_LICON - LICON_WIDTH
+    count = int(room / (LICON_WIDTH + LICON_SPACING) + 1e-6) + 1
+    for k in range(count):
+        cell.square(LICON, first + k * (LICON_WIDTH + LICON_SPACING), yc, LICON_WIDTH)
+    li_left = DIFF_ENCLOSURE_LICON - LI_ENCLOSURE_LICON
+    li_right = first + (count - 1) * (LICON_WIDTH + LICON_SPACING) + LICON_WIDTH / 2 + LI_ENCLOSURE_LICON
+    cell.box(LI, li_left, yc - LICON_WIDTH / 2, li_right, yc + LICON_WIDTH / 2)
+    count = int(room / (MCON_WIDTH + MCON_SPACING) + 1e-6) + 1
+    for k in range(count):
+        cell.square(MCON, first + k * (MCON_WIDTH + MCON_SPACING), yc, MCON_WIDTH)
+    cell.box(MET1, li_left, yc - LINE_WIDTH / 2, w - li_left, yc + LINE_WIDTH / 2)
 
 
 def draw_tap(cell, w, y0, kind):
-    cell.box(TAP, 0, y0, w, y0 + 0.41)
+    cell.box(TAP, 0, y0, w, y0 + TAP_HEIGHT)
     implant = PSDM if kind == "p" else NSDM
-    cell.box(implant, -0.125, y0 - 0.125, w + 0.125, y0 + 0.41 + 0.125)
-    contacts(cell, w, y0 + 0.205)
-    return y0 + 0.205
+    cell.box(implant, -IMPLANT_ENCLOSURE_DIFF, y0 - IMPLANT_ENCLOSURE_DIFF, w + IMPLANT_ENCLOSURE_DIFF,
+             y0 + TAP_HEIGHT + IMPLANT_ENCLOSURE_DIFF)
+    contacts(cell, w, y0 + TAP_HEIGHT / 2)
+    return y0 + TAP_HEIGHT / 2
 
 
 def draw_switch(draw, x0, y0, flip, sizes):
@@ -489,30 +637,36 @@ def draw_switch(draw, x0, y0, flip, sizes):
     (wn, ln), (wp, lp) = sizes["n"], sizes["p"]
     cell = Mirror(draw, x0, y0, flip)
     vss = draw_tap(cell, wn, 0.0, "p")
-    yn0 = 0.81
+    yn0 = TAP_HEIGHT + TAP_SPACING_DIFF
     a_n, g_n, b_n = draw_mos(cell, wn, ln, yn0, "n")
-    yn1 = yn0 + 2 * SD + ln
-    well = yn1 + 0.36
-    yp0 = well + 0.2
+    yn1 = yn0 + 2 * SOURCE_LENGTH + ln
+    well = yn1 + NWELL_SPACING_DIFF
+    yp0 = well + NWELL_ENCLOSURE_DIFF
     b_p, g_p, a_p = draw_mos(cell, wp, lp, yp0, "p")
-    yp1 = yp0 + 2 * SD + lp
-    vdd = draw_tap(cell, wp, yp1 + 0.4, "n")
-    cell.box(NWELL, -0.2, well, wp + 0.2, yp1 + 0.81 + 0.2)
-    cell.box(LVTN, -0.18, yn0 - 0.18, max(wn, wp) + 0.18, yp1 + 0.18)
+    yp1 = yp0 + 2 * SOURCE_LENGTH + lp
+    y_tap = yp1 + TAP_SPACING_DIFF
+    vdd = draw_tap(cell, wp, y_tap, "n")
+    cell.box(NWELL, -NWELL_ENCLOSURE_DIFF, well, wp + NWELL_ENCLOSURE_DIFF, y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF)
+    cell.box(LVTN, -LVTN_ENCLOSURE_GATE, yn0 - LVTN_ENCLOSURE_GATE, max(wn, wp) + LVTN_ENCLOSURE_GATE,
+             yp1 + LVTN_ENCLOSURE_GATE)
+
     # Join B of both devices, and A through met2 past the PMOS
-    cell.box(MET1, 0.04, b_n - 0.15, min(wn, wp) - 0.04, b_p + 0.15)
+    line_half = LINE_WIDTH / 2
+    edge = DIFF_ENCLOSURE_LICON - LI_ENCLOSURE_LICON
+    cell.box(MET1, edge, b_n - line_half, min(wn, wp) - edge, b_p + line_half)
     xj = max(wn, wp) + 0.6
-    cell.box(MET1, 0.04, a_p - 0.15, xj + 0.16, a_p + 0.15)
-    cell.box(MET1, 0.04, a_n - 0.15, xj + 0.16, a_n + 0.15)
-    cell.box(MET1, 0.04, b_p - 0.15, xj + 0.16, b_p + 0.15)
-    for yv in (a_n, a_p):
-        draw.via1(cell.x(xj), cell.y(yv))
-    cell.box(MET2, xj - 0.16, a_n, xj + 0.16, a_p)
+    pad = (VIA_WIDTH + 2 * VIA_ENCLOSURE_MET1) / 2
+    for y in (a_p, a_n, b_p):
+        cell.box(MET1, edge, y - line_half, xj + pad, y + line_half)
+    for y in (a_n, a_p):
+        draw.via1(cell.x(xj), cell.y(y))
+    cell.box(MET2, xj - pad, a_n, xj + pad, a_p)
+    x_gate = -POLY_SPACING_DIFF - (LICON_WIDTH / 2 + POLY_ENCLOSURE_LICON) + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
     return {
-        "A": (cell.x(xj + 0.16), cell.y(a_n)), "B": (cell.x(xj + 0.16), cell.y(b_p)),
-        "G": (cell.x(-0.27), cell.y(g_n)), "GB": (cell.x(-0.27), cell.y(g_p)),
-        "VSS": (cell.x(0.04), cell.y(vss)), "VDD": (cell.x(0.04), cell.y(vdd)),
-        "right": cell.x(xj + 0.16), "top": cell.y(yp1 + 0.81 + 0.2),
+        "A": (cell.x(xj + pad), cell.y(a_n)), "B": (cell.x(xj + pad), cell.y(b_p)),
+        "G": (cell.x(x_gate), cell.y(g_n)), "GB": (cell.x(x_gate), cell.y(g_p)),
+        "VSS": (cell.x(edge), cell.y(vss)), "VDD": (cell.x(edge), cell.y(vdd)),
+        "right": cell.x(xj + pad), "top": cell.y(y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF),
     }
 
 
@@ -524,16 +678,16 @@ def column(draw, x_gates, y0, flip, names, switches, sizes, spines, phases, wire
     """Stack switches; gate and supply lines run to the phase spines, A and B to the signal spines."""
     top = y0
     for k, name in enumerate(names):
-        inst = switches[name]
-        pins = draw_switch(draw, x_gates, y0 + k * CELL_H, flip, sizes[inst["kind"]])
+        instance = switches[name]
+        pins = draw_switch(draw, x_gates, y0 + k * CELL_H, flip, sizes[instance["kind"]])
         for pin in ("G", "GB", "VDD", "VSS"):
-            net = inst["pins"][pin]
+            net = instance["pins"][pin]
             x, y = pins[pin]
             line(draw, MET1, x, y, phases[net])
             draw.via1(phases[net], y)
             wires.setdefault(net, []).append(y)
         for pin in ("A", "B"):
-            net = inst["pins"][pin]
+            net = instance["pins"][pin]
             x, y = pins[pin]
             sx, layer = spines[net]
             line(draw, MET1, x, y, sx)
@@ -548,8 +702,8 @@ def column(draw, x_gates, y0, flip, names, switches, sizes, spines, phases, wire
 def build(spice, out):
     ports, caps, switches = read_core(spice)
     sizes = read_switch_sizes(spice)
-    lib = gdstk.Library("blellip", unit=1e-6, precision=1e-9)
-    cell = lib.new_cell("core")
+    library = gdstk.Library("blellip", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("core")
     draw = Drawing(cell)
 
     arrays = {"int1": Array("int1", int1_pattern(), 10, 16, caps),
@@ -594,21 +748,22 @@ def build(spice, out):
     spans = {}
     for (name, side), (x_gates, spines) in plan.items():
         array = arrays[name]
-        for net, (sx, layer) in spines.items():
-            ys = list(wires[(name, side)].get(net, []))
-            ys += array_rows(array, side, net)
-            if net == "VREF":
+        for spine, (sx, layer) in spines.items():
+            net = net_of(spine)
+            ys = list(wires[(name, side)].get(spine, []))
+            ys += array_rows(array, side, spine)
+            if spine in ("VREF", "GUARD"):
                 ys.append(array.top - PLATE_IN)
             if net in bus:
                 ys.append(bus[net])
             if not ys:
-                raise ValueError(f"{name} {side}: spine {net} connects nothing")
+                raise ValueError(f"{name} {side}: spine {spine} connects nothing")
             width, reach = (1.2, 0.7) if layer == MET4 else (0.6, 0.3)
             draw.box(layer, sx - width / 2, min(ys) - reach, sx + width / 2, max(ys) + reach)
             if net in bus:
                 draw.stack(sx, bus[net], MET1, layer)
                 spans.setdefault(net, []).append(sx)
-            if net in TOP_NETS and net.startswith("VG"):
+            if spine.startswith("VG"):
                 draw.label(layer, net, sx, min(ys))
 
     # VREF shield in met4 over the bottom-plate spines, under the top-plate tracks that cross them
@@ -660,7 +815,7 @@ def build(spice, out):
 
     check_counts(caps, counts)
     out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
+    library.write_gds(out)
     return cell
 
 
@@ -689,16 +844,16 @@ def spine_positions(nets, x_inner, outward):
 
 
 def array_rows(array, side, net):
+    """Heights of the row tracks that reach a spine."""
     ys = []
     for c, row, s, group in array.units():
-        if s != side or group == "spare":
+        if s != side or group == "spare" or array.bridged(row, s, group):
             continue
         info = GROUPS[array.name][group]
         cap = array.caps[info["cap"][side]]
         y = array.tile(c, row)[1]
-        top_net = SIDES[array.name][side]["vg"] if info["top"] == "vg" else cap["top"]
-        if top_net == net:
-            ys.append(y + TOP_TRACK[info["top"]])
+        if array.top_net(side, group) == net:
+            ys.append(y + array.top_offset(row, side, info["top"]))
         if cap["bottom"] == net:
             ys.append(y + info["slot"])
     return ys
@@ -713,10 +868,12 @@ def draw_tracks(draw, array, tracks, plan):
         if layer == MET5:
             if spine_layer != MET4:
                 raise ValueError(f"{net}: top-plate spine must be met4")
-            draw.box(MET5, sx + out * 0.8, y - 0.8, x_far - out * 1.6, y + 0.8)
-            draw.square(VIA4, sx, y, 0.8)
+            reach = VIA4_WIDTH / 2 + MET5_ENCLOSURE_VIA4
+            draw.box(MET5, sx + out * reach, y - MET5_WIDTH / 2, x_far - out * (UNIT_VIA4_X[1] + reach),
+                     y + MET5_WIDTH / 2)
+            draw.square(VIA4, sx, y, VIA4_WIDTH)
         else:
-            draw.box(MET2, sx + out * 0.2, y - 0.15, x_far + out * 2.55, y + 0.15)
+            draw.box(MET2, sx + out * 0.2, y - 0.15, x_far + out * (UNIT_VIA2_X - VIA2_WIDTH), y + 0.15)
             draw.via2(sx, y)
 
 
@@ -730,8 +887,8 @@ def draw_hold(draw, array, y_top, switches, sizes, caps, bus, spans):
         if caps[cap]["top"] != nets["B"] or caps[cap]["bottom"] != "VSS":
             raise ValueError(f"{cap}: expected {nets['B']} over VSS")
         x_spines = centre - 40 + k * 45
-        local = {nets[pin]: x_spines + j * 0.9 for j, pin in enumerate(("G", "GB", "VSS", "VDD"))}
-        x_gates = x_spines + 3 * 0.9 + 1.3
+        local = {nets[pin]: x_spines + j * PHASE_PITCH for j, pin in enumerate(("G", "GB", "VSS", "VDD"))}
+        x_gates = x_spines + 3 * PHASE_PITCH + PHASE_GAP
         y_cell = y_top - CELL_H
         pins = draw_switch(draw, x_gates, y_cell, False, sizes[switches[gate]["kind"]])
         low = {}
@@ -740,6 +897,7 @@ def draw_hold(draw, array, y_top, switches, sizes, caps, bus, spans):
             line(draw, MET1, x, y, local[nets[pin]])
             draw.via1(local[nets[pin]], y)
             low[nets[pin]] = y
+
         # A to its own spine up to the bus; B to the capacitor's top plate
         x_a = pins["right"] + 1.0
         local[nets["A"]] = x_a
@@ -756,6 +914,7 @@ def draw_hold(draw, array, y_top, switches, sizes, caps, bus, spans):
         plate(draw, cx0, cy1 - size, size, pitch=2.0)
         draw.box(MET4, x_b - 0.3, cy1 - 1.0, x_b + 0.3, yb + 0.2)
         draw.label(MET4, caps[cap]["top"], cx0 + size / 2, cy1 - size / 2)
+
         # Bottom plate to the VSS spine through a met3 tab
         y_tab = y_cell - 3.0
         sx = local["VSS"]
@@ -770,14 +929,15 @@ def draw_hold(draw, array, y_top, switches, sizes, caps, bus, spans):
 
 def plate(draw, x0, y0, size, pitch):
     """A single MIM plate with a via3 grid to its met4."""
-    draw.box(MET3, x0 - 0.14, y0 - 0.14, x0 + size + 0.14, y0 + size + 0.14)
+    enclosure = MET3_ENCLOSURE_CAPM
+    draw.box(MET3, x0 - enclosure, y0 - enclosure, x0 + size + enclosure, y0 + size + enclosure)
     draw.box(CAPM, x0, y0, x0 + size, y0 + size)
     draw.box(MET4, x0, y0, x0 + size, y0 + size)
-    n = int((size - 0.28 - 0.2) / pitch) + 1
-    margin = (size - (n - 1) * pitch) / 2
-    for i in range(n):
-        for j in range(n):
-            draw.square(VIA3, x0 + margin + i * pitch, y0 + margin + j * pitch, 0.2)
+    count = int((size - 2 * MET3_ENCLOSURE_CAPM - VIA3_WIDTH) / pitch) + 1
+    margin = (size - (count - 1) * pitch) / 2
+    for i in range(count):
+        for j in range(count):
+            draw.square(VIA3, x0 + margin + i * pitch, y0 + margin + j * pitch, VIA3_WIDTH)
 
 
 def draw_decap(draw, array, y_top, caps, bus, spans):
@@ -788,13 +948,14 @@ def draw_decap(draw, array, y_top, caps, bus, spans):
     x0 = (array.left + array.right) / 2 - size / 2
     y1 = y_top - 1.0
     plate(draw, x0, y1 - size, size, pitch=3.0)
+
     # Top plate up to the VREF track, bottom plate up to the VSS track
     xv = x0 + size / 2
     draw.box(MET4, xv - 0.3, y1 - 1.0, xv + 0.3, bus["VREF"] + 0.2)
     draw.stack(xv, bus["VREF"], MET1, MET4)
     spans["VREF"].append(xv)
     xs = x0 + 5.0
-    draw.box(MET3, xs - 0.3, y1 + 0.14 - 0.5, xs + 0.3, bus["VSS"] + 0.2)
+    draw.box(MET3, xs - 0.3, y1 + MET3_ENCLOSURE_CAPM - MET3_PAD, xs + 0.3, bus["VSS"] + 0.2)
     draw.stack(xs, bus["VSS"], MET1, MET3)
     spans["VSS"].append(xs)
 
@@ -807,13 +968,13 @@ def check_counts(caps, counts):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the core from its netlist")
     parser.add_argument("--spice", type=pathlib.Path, default=ROOT / "circuits" / "core.spice")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "layout" / "core.gds")
-    args = parser.parse_args()
-    print(f"core: reading {args.spice}")
-    build(args.spice, args.out)
-    print(f"core: wrote {args.out}")
+    options = parser.parse_args()
+    print(f"core: reading {options.spice}")
+    build(options.spice, options.out)
+    print(f"core: wrote {options.out}")
 
 
 if __name__ == "__main__":

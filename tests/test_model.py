@@ -32,10 +32,10 @@ def test_ideal_gain_is_five():
 
 
 def test_ideal_zero_pair():
-    # a = 2 - (30/118)(16/7) = 1.41889, so the pair lies at acos(a/2)/(2 pi) = 0.12447 fclk
+    # a = 2 - (30/117)(16/7) = 1.41392, so the pair lies at acos(a/2)/(2 pi) = 0.12503 fclk
     print("ideal unit counts: zero pair")
     frequency = model.zero_frequency(model.Coefficients.ideal())
-    assert frequency / model.FCLK == pytest.approx(0.124473, abs=1e-6)
+    assert frequency / model.FCLK == pytest.approx(0.125033, abs=1e-6)
     numerator, _ = model.polynomials(model.Coefficients.ideal())
     assert np.abs(np.roots(numerator)) == pytest.approx([1, 1], abs=1e-12)
 
@@ -47,9 +47,9 @@ def test_ideal_denominator():
 
 
 def test_ideal_attenuation():
-    # The zero pair sits 0.03% of fclk below fclk/8, which leaves about 81.5 dB there
+    # The zero pair sits 0.0033% of fclk above fclk/8, which leaves about 105.5 dB there
     print("ideal unit counts: attenuation at fclk/8")
-    assert model.attenuation_db(model.Coefficients.ideal()) == pytest.approx(81.52, abs=0.05)
+    assert model.attenuation_db(model.Coefficients.ideal()) == pytest.approx(105.54, abs=0.05)
 
 
 def test_unit_size_cancels():
@@ -86,7 +86,7 @@ def test_k3_moves_the_zero_down():
     print("K3 1% larger")
     ideal = model.zero_frequency(model.Coefficients.ideal())
     moved = model.zero_frequency(model.Coefficients.from_capacitances(scaled("k3", 1.01)))
-    a = 2 - (30 / 118) * (16 / 7) / 1.01
+    a = 2 - (30 / 117) * (16 / 7) / 1.01
     assert moved == pytest.approx(math.acos(a / 2) / (2 * math.pi) * model.FCLK, rel=1e-9)
     assert moved < ideal
 
@@ -172,7 +172,7 @@ def test_ideal_transfer_figures():
     # Target D(z) maps f0 = 16.6 kHz and Q = 0.65; the hold's sinc costs 0.002 dB at 15 kHz
     print("ideal unit counts: -3 dB frequency, peaking and step")
     ideal = model.ideal_transfer()
-    assert ideal.f3db_hz() == pytest.approx(15.0e3, abs=100)
+    assert ideal.f3db_hz() == pytest.approx(15.1e3, abs=100)
     assert ideal.peaking_db() == 0.0
     step = ideal.step(400)
     assert step[-1] == pytest.approx(ideal.dc_gain(), rel=1e-9)
@@ -217,15 +217,15 @@ def test_halved_a0_raises_f3db():
 
 
 def integrator_residues(gbw_mhz, phase_ns=DESIGN["phase_ns"]):
-    """exp(-t/tau) of each integrator with tau = 1/(2 pi beta GBW): beta = 118/155 and 141/165."""
-    betas = (118 / 155, 141 / (141 + 16 + 7 + 1))
+    """exp(-t/tau) of each integrator with tau = 1/(2 pi beta GBW): beta = 117/154 and 141/165."""
+    betas = (117 / 154, 141 / (141 + 16 + 7 + 1))
     return [math.exp(-phase_ns * 1e-9 * 2 * math.pi * beta * gbw_mhz * 1e6) for beta in betas]
 
 
 def test_integrator_residue_is_a_ratio_error():
     # INT1 that settles to 1 - r of its step integrates (1 - r) K1 x - (1 - r) K4 y
     print("corner model: INT1 residue against scaled K1, K4 and injection")
-    gbw = 8 / (2 * math.pi * 118 / 155 * DESIGN["phase_ns"] * 1e-3)
+    gbw = 8 / (2 * math.pi * 117 / 154 * DESIGN["phase_ns"] * 1e-3)
     parameters = settling_only(gbw_mhz=gbw)
     first, second = model.residues(parameters)["int1"], model.residues(parameters)["int2"]
     # The 1 ohm switches add 3 ps to each time constant
@@ -243,7 +243,7 @@ def test_doubled_tau_lowers_f3db():
     # does not move, because an integrator at rest has nothing left to settle.
     print("corner model: tau doubled")
     reference = model.transfer(settling_only(gbw_mhz=1000.0))
-    gbw = 8 / (2 * math.pi * 118 / 155 * DESIGN["phase_ns"] * 1e-3)
+    gbw = 8 / (2 * math.pi * 117 / 154 * DESIGN["phase_ns"] * 1e-3)
     for factor in (1, 2):
         transfer = model.transfer(settling_only(gbw_mhz=gbw / factor))
         first, second = integrator_residues(gbw / factor)

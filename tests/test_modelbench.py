@@ -60,11 +60,11 @@ def test_missing_netlist_fails(tmp_path):
 # Logs
 
 def test_case_parameters():
-    # tt, extracted core: unit = (6564.3 + 6564.6)/236 fF; node = 1/(2 pi 593.26 kHz x 1303.85 ohm) - 1.666 pF;
+    # tt, extracted core: unit = (6564.3 + 6564.6)/(2 C_A units) fF; node = 1/(2 pi 593.26 kHz x 1303.85 ohm) - 1.666 pF;
     # phase = 375 - 7.06 ns; hold ratio = 1 + 0.08655%
     print("parameters of the case logs")
     corner = modelbench.parameters(case_figures())
-    assert corner.unit_ff == pytest.approx(55.631, abs=1e-3)
+    assert corner.unit_ff == pytest.approx((6564.3176 + 6564.6367) / (2 * model.UNITS["ca"]), abs=1e-3)
     assert corner.node_pf == pytest.approx(1e12 / (2 * math.pi * 593.2584e3 * 1303.849) - 1.666044, rel=1e-5)
     assert corner.node_pf == pytest.approx(204.09, abs=0.01)
     assert corner.phase_ns == pytest.approx(367.94, abs=0.01)

@@ -66,7 +66,7 @@ def test_parameters_from_the_model_logs(tmp_path):
     print("tt parameters from the block logs")
     for log in CASES.glob("*.log"):
         shutil.copy(log, tmp_path)
-    assert response.corner_parameters(tmp_path).unit_ff == pytest.approx(55.631, abs=1e-3)
+    assert response.corner_parameters(tmp_path).unit_ff == pytest.approx((6564.3176 + 6564.6367) / (2 * model.UNITS["ca"]), abs=1e-3)
     (tmp_path / "hold.log").unlink()
     with pytest.raises(decks.BenchError, match="hold.log is missing"):
         response.corner_parameters(tmp_path)
