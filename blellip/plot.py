@@ -104,9 +104,9 @@ def step(folder, out):
     save(figure, out)
 
 
-def ripple(folder, out, case="strobe_edge"):
+def ripple(folder, out):
     """Input, output about its mean and CLK over sixteen clock periods with a square ripple at fclk/8."""
-    data = measure.read_wrdata(Path(folder) / f"ripple_{case}.txt", ["vout", "v(clk)", "vin"])
+    data = measure.read_wrdata(Path(folder) / "ripple.txt", ["vout", "v(clk)", "vin"])
     time = data["time"]
     window = time > time[-1] - 16 * post.PERIOD
     shown = (time[window] - time[window][0]) * 1e6

@@ -42,50 +42,35 @@ def step(folder):
     return figures
 
 
-RIPPLE_CASES = ("sine", "strobe_edge", "phi2_edge")
+def ripple(folder, start=100e-6, periods=96):
+    """Attenuation at fclk/8 of the continuous output over 96 clock periods from 100 us, against the run's DC gain.
 
-
-def ripple_case(folder, case, start=100e-6, periods=96):
-    """Mean and fclk/8 phasor of the continuous output and of the source, and the same on the strobe samples."""
-    data = measure.read_wrdata(folder / f"ripple_{case}.txt", ["vout", "v(clk)", "vin"])
+    The DC gain is the output's mean over the input's mean in the same window, so an output offset of 1 mV on the
+    200 mV of a 40 mV input moves the figure by about 0.04 dB. The same figures from the strobe samples follow.
+    """
+    data = measure.read_wrdata(folder / "ripple.txt", ["vout", "v(clk)", "vin"])
     cycles = periods // 8
     out_mean, out_tone = measure.tone(data["time"], data["vout"], RIPPLE, start, cycles)
     in_mean, in_tone = measure.tone(data["time"], data["vin"], RIPPLE, start, cycles)
     if abs(in_mean) < 1e-3 or abs(in_tone) < 1e-3:
-        raise measure.MeasureError(f"the {case} input carries no DC or no ripple")
+        raise measure.MeasureError("the input carries no DC or no ripple")
 
     # Take the strobe samples over the same window
     instants, values = strobe_samples(data)
     inside = (instants > start) & (instants < start + periods * PERIOD)
     if np.count_nonzero(inside) != periods:
-        raise measure.MeasureError(f"expected {periods} strobes in the {case} window, found {np.count_nonzero(inside)}")
+        raise measure.MeasureError(f"expected {periods} strobes in the window, found {np.count_nonzero(inside)}")
     strobe_mean, strobe_tone = measure.sampled_tone(values[inside], cycles)
     strobe_in_mean, strobe_in_tone = measure.sampled_tone(measure.sample(data["time"], data["vin"], instants[inside]), cycles)
-    return {"out": (out_mean, out_tone), "in": (in_mean, in_tone),
-            "strobe_out": (strobe_mean, strobe_tone), "strobe_in": (strobe_in_mean, strobe_in_tone)}
 
-
-def ripple(folder):
-    """Attenuation at fclk/8 of the continuous output over 96 clock periods from 100 us, for each ripple case.
-
-    The DC gain comes from the two cases of opposite DC input, so the filter's own offset drops out of it.
-    """
-    cases = {case: ripple_case(folder, case) for case in RIPPLE_CASES}
     figures = {}
-    for kind in ("out", "strobe_out"):
-        source = "in" if kind == "out" else "strobe_in"
-        positive, negative = cases["sine"], cases["strobe_edge"]
-        span = positive[source][0] - negative[source][0]
-        if abs(span) < 1e-3:
-            raise measure.MeasureError("the sine and strobe-edge cases have the same DC input")
-        dc_gain = (positive[kind][0] - negative[kind][0]) / span
-        name = "atten_db" if kind == "out" else "atten_strobe_db"
-        for case in RIPPLE_CASES:
-            ripple_gain = abs(cases[case][kind][1]) / abs(cases[case][source][1])
-            figures.setdefault(name, []).append(20 * math.log10(abs(dc_gain) / max(ripple_gain, 1e-12)))
-        figures["dc_gain" if kind == "out" else "dc_gain_strobe"] = dc_gain
-    for case, value in zip(RIPPLE_CASES, figures["atten_db"]):
-        figures[f"atten_{case}_db"] = value
+    for name, (mean, phasor), (source_mean, source_phasor) in (
+            ("", (out_mean, out_tone), (in_mean, in_tone)),
+            ("_strobe", (strobe_mean, strobe_tone), (strobe_in_mean, strobe_in_tone))):
+        dc_gain = mean / source_mean
+        ripple_gain = abs(phasor) / abs(source_phasor)
+        figures[f"atten{name}_db"] = 20 * math.log10(abs(dc_gain) / max(ripple_gain, 1e-12))
+        figures[f"dc_gain{name}"] = dc_gain
     return figures
 
 
@@ -93,11 +78,13 @@ def testmode(folder):
     """Test-path and normal-path gains separated by superposition.
 
     The deck raises TEST on a falling clock edge with INJ low, which puts -VREF/30 of equivalent differential input
-    onto the filter, and applies a normal-path step at the same instant. The sequencer toggles INJ 128 clock periods
-    later (+2 VREF/30) and again 128 periods after that. Settled outputs before each toggle give both gains.
+    onto the filter, and applies a normal-path step at the same instant. POR_N rises some periods later, and the
+    sequencer toggles INJ 128 clock periods after that (+2 VREF/30) and again 128 periods later. Settled outputs before
+    each toggle give both gains. The output at the last strobe before POR_N rises, against the two paths' step
+    responses, gives the share of the injection that acts while POR_N is low.
     """
     data = measure.read_wrdata(folder / "testmode.txt", ["vout", "v(clk)", "v(test)", "v(inj)", "v(vref)", "vin", "v(strobe)",
-                                                         "v(xdut.phi2)"])
+                                                         "v(xdut.phi2)", "v(pordrive)"])
     time = data["time"]
     instants, values = strobe_samples(data)
     rises = measure.crossings(time, data["v(test)"], middle(data["v(test)"]), True)
@@ -109,6 +96,10 @@ def testmode(folder):
     if toggles.size < 2:
         raise measure.MeasureError(f"INJ toggled {toggles.size} times; two are needed")
     start, first, second = rises[0], toggles[0], toggles[1]
+    releases = measure.crossings(time, data["v(pordrive)"], middle(data["v(pordrive)"]), True)
+    if releases.size != 1 or not start < releases[0] < first:
+        raise measure.MeasureError("POR_N must rise once, after TEST rises and before INJ first toggles")
+    release = releases[0]
     window = 8
     initial = values[instants < start][-window:]
     low = values[instants < first][-window:]
@@ -136,6 +127,17 @@ def testmode(folder):
         raise measure.MeasureError("too few strobes for the sample-by-sample comparison")
     normal_response = (mixed + level * test_gain * test_response) / (normal_step * normal_gain)
     figures["step_match_pct"] = 100 * np.max(np.abs(normal_response - test_response))
+
+    # Share of the injection at the last strobe before POR_N rises
+    held = np.count_nonzero((instants > start) & (instants < release))
+    if held < 1:
+        raise measure.MeasureError("no strobe falls between TEST's rise and POR_N's")
+    response = test_response[held - 1]
+    injected = level * test_gain * response
+    if abs(injected) < 1e-4:
+        raise measure.MeasureError("the injection has not moved the output by POR_N's rise")
+    without = normal_step * normal_gain * response
+    figures["por_injection_pct"] = 100 * (without - mixed[held - 1]) / injected
 
     # Time STROBE's fall against the end of phi1, and INJ against the start of phi1
     falls = measure.crossings(time, data["v(strobe)"], middle(data["v(strobe)"]), False)

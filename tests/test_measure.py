@@ -177,50 +177,45 @@ def test_average_of_a_ramp():
 
 # Bench figures
 
-def write_ripple_case(folder, case, dc, shape, ripple_gain, offset=3e-3, stop=175e-6):
-    """One ripple case: a filter of DC gain 5 with an output offset, and a given gain at fclk/8."""
+def write_ripple(folder, dc, shape, ripple_gain, offset=0.0, stop=175e-6):
+    """One ripple run: a filter of DC gain 5 with an output offset, and a given gain at fclk/8."""
     time = fine_time(stop, 400)
     phase = 2 * math.pi * post.RIPPLE * time
     ripple_in = 0.02 * (np.sin(phase) if shape == "sine" else np.sign(np.sin(phase)))
     vout = 5 * dc + offset + ripple_gain * ripple_in
-    write_wrdata(folder / f"ripple_{case}.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vin": dc + ripple_in})
+    write_wrdata(folder / "ripple.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vin": dc + ripple_in})
 
 
-@pytest.mark.parametrize("gains", [(60, 66, 72), (72, 66, 60)])
-def test_ripple_attenuation_of_each_case(tmp_path, gains):
-    for case, dc, shape, atten in zip(post.RIPPLE_CASES, (0.04, -0.04, 0.04), ("sine", "square", "square"), gains):
-        write_ripple_case(tmp_path, case, dc, shape, 5 * 10 ** (-atten / 20))
+@pytest.mark.parametrize("dc, shape, atten", [(0.04, "sine", 60.0), (-0.04, "square", 72.0), (0.04, "square", 86.0)])
+def test_ripple_attenuation(tmp_path, dc, shape, atten):
+    write_ripple(tmp_path, dc, shape, 5 * 10 ** (-atten / 20))
     figures = post.ripple(tmp_path)
     assert figures["dc_gain"] == pytest.approx(5.0, rel=1e-4)
-    assert figures["atten_db"] == pytest.approx(list(gains), abs=0.05)
-    assert figures["atten_phi2_edge_db"] == pytest.approx(gains[2], abs=0.05)
+    assert figures["atten_db"] == pytest.approx(atten, abs=0.05)
+    assert figures["dc_gain_strobe"] == pytest.approx(5.0, rel=1e-4)
 
 
-def test_ripple_dc_gain_is_free_of_the_offset(tmp_path):
-    for case, dc, shape in zip(post.RIPPLE_CASES, (0.04, -0.04, 0.04), ("sine", "square", "square")):
-        write_ripple_case(tmp_path, case, dc, shape, 5e-3, offset=0.02)
-    assert post.ripple(tmp_path)["dc_gain"] == pytest.approx(5.0, rel=1e-4)
+def test_ripple_gain_carries_its_offset(tmp_path):
+    write_ripple(tmp_path, -0.04, "square", 5e-3, offset=1e-3)
+    figures = post.ripple(tmp_path)
+    assert figures["dc_gain"] == pytest.approx((5 * -0.04 + 1e-3) / -0.04, rel=1e-4)
+    assert figures["atten_db"] == pytest.approx(20 * math.log10(4.975 / 5e-3), abs=0.01)
 
 
-def test_ripple_cases_of_equal_dc_fail(tmp_path):
-    for case, shape in zip(post.RIPPLE_CASES, ("sine", "square", "square")):
-        write_ripple_case(tmp_path, case, 0.04, shape, 5e-3)
-    with pytest.raises(measure.MeasureError, match="same DC"):
-        post.ripple(tmp_path)
-
-
-def test_ripple_with_a_case_missing_fails(tmp_path):
-    for case, dc in zip(post.RIPPLE_CASES[:2], (0.04, -0.04)):
-        write_ripple_case(tmp_path, case, dc, "sine", 5e-3)
+def test_ripple_missing_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         post.ripple(tmp_path)
 
 
+def test_ripple_short_record_fails(tmp_path):
+    write_ripple(tmp_path, 0.04, "sine", 5e-3, stop=150e-6)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        post.ripple(tmp_path)
+
+
 def test_ripple_without_a_tone_at_the_input_fails(tmp_path):
-    for case, dc in zip(post.RIPPLE_CASES, (0.04, -0.04, 0.04)):
-        write_ripple_case(tmp_path, case, dc, "sine", 5e-3)
     time = fine_time(175e-6, 100)
-    write_wrdata(tmp_path / "ripple_sine.txt", {"time": time, "vout": 0.2 + 0 * time, "v(clk)": clock(time), "vin": 0.04 + 0 * time})
+    write_wrdata(tmp_path / "ripple.txt", {"time": time, "vout": 0.2 + 0 * time, "v(clk)": clock(time), "vin": 0.04 + 0 * time})
     with pytest.raises(measure.MeasureError, match="no DC or no ripple"):
         post.ripple(tmp_path)
 
@@ -231,25 +226,45 @@ def test_supply_current_sign_and_size(tmp_path):
     assert post.supply(tmp_path)["idd_ua"] == pytest.approx(150.0, rel=1e-3)
 
 
-def make_testmode_record(path, test_gain, normal_gain, offset=3e-3, strobe_lag=2e-9, phi2_delay=6e-9):
-    """Instantly settling paths: TEST at 10.4995 us, toggles 128 and 256 periods later."""
+def make_testmode_record(path, test_gain, normal_gain, offset=3e-3, strobe_lag=2e-9, phi2_delay=6e-9, gated=False):
+    """Paths that settle in a few periods: TEST at 10.4995 us, POR_N 13 periods later, toggles 128 and 256 periods
+    after POR_N. With gated, the injection acts only once POR_N is high."""
     vref = 0.9
     level = vref / 30
     step = 0.03
     start = 14 * PERIOD + 1e-9
-    time = fine_time(start + 257 * PERIOD, 1500)
+    release = start + 13.3 * PERIOD
+    time = edge_time(start + 271 * PERIOD)
     test_rise = time > start
-    first = start + 128 * PERIOD
-    second = start + 256 * PERIOD
+    first = start + 141 * PERIOD
+    second = start + 269 * PERIOD
     inj = np.where((time > first) & (time < second), 1.8, 0.0)
-    test_input = np.where(test_rise, np.where(inj > 0.9, level, -level), 0.0)
+    test_input = np.where(time > (release if gated else start), np.where(inj > 0.9, level, -level), 0.0)
     vin = np.where(test_rise, step, 0.0)
-    vout = offset + test_gain * test_input + normal_gain * vin
+    vout = offset + test_gain * lag(time, test_input) + normal_gain * lag(time, vin)
     strobe = np.where(((time > first - PERIOD / 2 - PERIOD) & (time < first - PERIOD / 2 + strobe_lag))
                       | ((time > second - PERIOD / 2 - PERIOD) & (time < second - PERIOD / 2 + strobe_lag)), 1.8, 0.0)
     write_wrdata(path / "testmode.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "v(test)": 1.8 * test_rise,
                                           "v(inj)": inj, "v(vref)": vref + 0 * time, "vin": vin, "v(strobe)": strobe,
-                                          "v(xdut.phi2)": clock(time - phi2_delay)})
+                                          "v(xdut.phi2)": clock(time - phi2_delay),
+                                          "v(pordrive)": np.where(time > release, 1.8, 0.0)})
+
+
+def edge_time(stop, coarse=50, fine=3000, window=20e-9):
+    """A time grid of coarse steps, with fine steps within a window of every clock edge."""
+    edges = np.arange(0, stop, PERIOD / 2)
+    offsets = np.arange(-window, window, PERIOD / fine)
+    points = np.concatenate([np.arange(0, stop, PERIOD / coarse), (edges[:, None] + offsets).ravel()])
+    return np.unique(np.round(points[(points >= 0) & (points < stop)], 15))
+
+
+def lag(time, signal, tau=3 * PERIOD):
+    """A first-order lag, so that a step response is still moving some periods after its step."""
+    out = np.zeros_like(signal)
+    for k in np.nonzero(np.diff(signal))[0] + 1:
+        after = time >= time[k]
+        out[after] += (signal[k] - signal[k - 1]) * (1 - np.exp(-(time[after] - time[k]) / tau))
+    return out
 
 
 @pytest.mark.parametrize("test_gain, normal_gain", [(4.9, 5.0), (5.0, 4.9)])
@@ -264,6 +279,26 @@ def test_testmode_separates_the_two_paths(tmp_path, test_gain, normal_gain):
     assert figures["strobe_lag_ns"] == pytest.approx(3.0, abs=0.3)
     assert figures["strobe_lead_ns"] == pytest.approx(3.0, abs=0.3)
     assert figures["inj_lag_ns"] == pytest.approx(1.0, abs=4)
+    assert figures["por_injection_pct"] == pytest.approx(100.0, abs=1)
+
+
+def test_testmode_injection_held_off_by_por_shows(tmp_path):
+    make_testmode_record(tmp_path, 5.0, 4.9, gated=True)
+    assert post.testmode(tmp_path)["por_injection_pct"] == pytest.approx(0.0, abs=1)
+
+
+def test_testmode_por_before_test_fails(tmp_path):
+    make_testmode_record(tmp_path, 5.0, 5.0)
+    path = tmp_path / "testmode.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(pordrive)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "1.8"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(measure.MeasureError, match="POR_N"):
+        post.testmode(tmp_path)
 
 
 def test_testmode_strobe_after_phi2_shows_a_negative_lead(tmp_path):
@@ -280,7 +315,7 @@ def test_testmode_without_toggles_fails(tmp_path):
     time = fine_time(50e-6, 40)
     write_wrdata(tmp_path / "testmode.txt", {"time": time, "vout": 0 * time, "v(clk)": clock(time), "v(test)": 1.8 + 0 * time,
                                               "v(inj)": 0 * time, "v(vref)": 0.9 + 0 * time, "vin": 0 * time,
-                                              "v(strobe)": 0 * time, "v(xdut.phi2)": clock(time)})
+                                              "v(strobe)": 0 * time, "v(xdut.phi2)": clock(time), "v(pordrive)": 0 * time})
     with pytest.raises(measure.MeasureError):
         post.testmode(tmp_path)
 
