@@ -43,7 +43,7 @@ doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 layout-png: doc/core_layout.png
 
 # Run the whole circuit with the Hall-plate bench at tt
-sim: deps
+sim: deps layout
 	signoff sim signoff/blellip.toml hall --corner tt
 	$(PYTHON) -m blellip.plot hall build/signoff/blellip.sim.hall/spec/hall/tt build/hall_tt.png
 
