@@ -19,18 +19,17 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.5
 .subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN LEV2P LEV2N VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS
 * Unit capacitor: cap_mim_m3_1 5 um x 5 um, 53 fF at tt
-* INT1: C_A 117, K1 30, K4 6, injection 1; INT2: C_B 125, K5 16, K6 16, K3 7, injection 1 (unit counts)
-* K1/K4 = 30/6 sets the gain to exactly 5; K5 = K6 gives equal swing at both integrator outputs
-* a = 2 - (30/117)(16/7) = 1.41392 against 2 cos(pi/4) = 1.41421 puts the zero pair at 166.71 kHz with ideal
-* units. C_A carries 0.11% more charge per unit than K1 in the extracted core, which brings it to fclk/8.
 * The top plate (first terminal) faces the summing node or the switched node that joins it.
 * mult equals m on every group, because the kit scales a MIM's mismatch by mult.
 
-* INT1 integrating capacitors
+* INT1 integrating capacitors, C_A of 117 units
+* a = 2 - (30/117)(16/7) = 1.41392 against 2 cos(pi/4) puts the zero pair at 166.71 kHz with ideal units. C_A
+* carries 0.11% more charge per unit than K1, K3 and K5 in the extracted core, which brings it to fclk/8.
 xcap VG1N O1P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 
-* K1 input branches: sample XP/XN in phi1, dump into INT1 in phi2
+* K1 input branches, 30 units: sample XP/XN in phi1, dump into INT1 in phi2
+* K1/K4 = 30/6 sets the gain to exactly 5.
 xk1p S1P K1LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
 xk1n S1N K1LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
 xsk1pi XP K1LP PHI1 PHI1B VDD VSS tgate
@@ -38,7 +37,7 @@ xsk1ni XN K1LN PHI1 PHI1B VDD VSS tgate
 xsk1pr K1LP VREF PHI2 PHI2B VDD VSS tgate
 xsk1nr K1LN VREF PHI2 PHI2B VDD VSS tgate
 
-* K4 feedback branches: sample the crossed INT2 outputs in phi1, dump into INT1 in phi2
+* K4 feedback branches, 6 units: sample the crossed INT2 outputs in phi1, dump into INT1 in phi2
 xk4p S1P K4LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xk4n S1N K4LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6
 xsk4pi O2N K4LP PHI1 PHI1B VDD VSS tgate
@@ -46,7 +45,7 @@ xsk4ni O2P K4LN PHI1 PHI1B VDD VSS tgate
 xsk4pr K4LP VREF PHI2 PHI2B VDD VSS tgate
 xsk4nr K4LN VREF PHI2 PHI2B VDD VSS tgate
 
-* Test injection into INT1, switched like K1
+* Test injection into INT1, 1 unit, switched like K1
 xcip S1P IJLP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcin S1N IJLN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xsipi LEVP IJLP PHI1 PHI1B VDD VSS tgate
@@ -61,18 +60,18 @@ xs1nr S1N VREF PHI1E PHI1EB VDD VSS tgate
 xs1pv S1P VG1N PHI2E PHI2EB VDD VSS tgate
 xs1nv S1N VG1P PHI2E PHI2EB VDD VSS tgate
 
-* INT2 integrating capacitors
+* INT2 integrating capacitors, C_B of 125 units
 xcbp VG2N O2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125 mult=125
 xcbn VG2P O2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125 mult=125
 
-* K3 input, crossed for a non-inverting path
+* K3 input, 7 units, crossed for a non-inverting path
 * Its left plate follows the input, and its right plate joins INT2 only in phi1. In phi2 the right plate
 * floats, so INT2 is frozen for the hold, and the charge over a period is still K3 (x(k) - x(k-1)).
 xk3p S3P XN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 xk3n S3N XP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 
-* Test injection into INT2, switched like K3
-* One unit a side, whose own levels step by 7/30 of the INT1 injection's, so the test path keeps K1:K3
+* Test injection into INT2, 1 unit, switched like K3
+* Its own levels step by 7/30 of the INT1 injection's, so the test path keeps K1:K3
 xcj3p S3P LEV2N sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcj3n S3N LEV2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -81,7 +80,8 @@ xcj3n S3N LEV2P sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs3pv S3P VG2N PHI1E PHI1EB VDD VSS tgate
 xs3nv S3N VG2P PHI1E PHI1EB VDD VSS tgate
 
-* K5 branches: sample INT1 outputs in phi2, dump into INT2 at the start of phi1
+* K5 branches, 16 units: sample INT1 outputs in phi2, dump into INT2 at the start of phi1
+* K5 = K6 gives equal swing at both integrator outputs.
 xk5p S2P K5LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xk5n S2N K5LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xsk5pi O1P K5LP PHI2 PHI2B VDD VSS tgate
@@ -89,7 +89,7 @@ xsk5ni O1N K5LN PHI2 PHI2B VDD VSS tgate
 xsk5pr K5LP VREF PHI1 PHI1B VDD VSS tgate
 xsk5nr K5LN VREF PHI1 PHI1B VDD VSS tgate
 
-* K6 damping: across INT2 in phi1, discharged in phi2
+* K6 damping, 16 units: across INT2 in phi1, discharged in phi2
 xk6p S2P K6LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xk6n S2N K6LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xsk6po O2P K6LP PHI1 PHI1B VDD VSS tgate

@@ -213,3 +213,28 @@ Noise sweep short of its band
 Noise figures lost to a new plot
   A ``let`` after an analysis lands in that analysis's new plot, so later lines of the noise decks could not find it
   by name (bench ``noise``). The decks print each figure as soon as it is made.
+
+Summing-node tracks over K3 and the S2 spine
+  On the first drawn core an input step in mid-phi2 put 15.6 fF a side into INT2 before PHI2 fell, and K3's charge
+  over a period was 1.5% below its charge from a step in phi1 (bench ``charges``, tt, extracted core). The summing
+  node's met5 track crossed K3's plates on its way to the C_B units of the same row (extracted S3P to VG2N 21.2 fF),
+  and the S2 spine, which is driven from VREF in phi2 and joins INT2 in phi1, ran beside S3's spine (8 fF), so S2
+  took part of K3's charge at the PHI2E fall. With the zero at 167.1 kHz from that shortfall, the rows
+  ``phi2_charge`` and ``zero_placement`` failed at every corner. The C_B units of K3's row now join the next row of
+  their side through bridges, K3's spine lies outermost behind a VREF guard spine, and a VSS mesh fills the gaps:
+  1.7 fF in phi2, and the period charge within 0.1% of the phi1 charge at the three corners.
+
+C_A charged through the gaps by K1's tracks
+  After the redraw, C_A carried 0.16% more charge per unit than K1, K3 and K5, which put the zero 0.08% below where
+  the counts place it (bench ``charges``, tt, extracted core). The extraction coupled O1P to S1P by 10.3 fF: the S1P
+  tracks cross C_A's units, and through every gap between tiles they saw the edges and full-height tabs of C_A's
+  bottom plates. S1P joins VG1N in phi2, when INT1's output moves, so that coupling acts as part of C_A. Tabs only as
+  tall as their via pads brought it to 8.9 fF, and the VSS mesh in the gaps to 6.7 fF (0.11%), which C_A's count
+  of 117 takes into account.
+
+Injection level read against ground
+  The first injection bench judged the INT2 level's settling against its final value to ground, and found it
+  settled only 1.2 us after INJ toggled (bench ``inject``, tt, extracted core). VREF itself, fed through 1 kohm,
+  moves by up to 2 mV at every phase edge, and the tap follows it. The bench now reads each level against VREF
+  inside the phi1 that takes its charge. With segments of 30 kohm the tap settled in 237 ns at slow_cold; segments
+  of 20 kohm give 146 ns, for 1.5 uA from VREF while TEST is high.
