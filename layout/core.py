@@ -364,7 +364,8 @@ def draw_plate(draw, x, y, flip, bottom_y):
     draw.box(MET3, x - PLATE_IN, y - PLATE_IN, x + PLATE_IN, y + PLATE_IN)
     if bottom_y is not None:
         tab = -1 if not flip else 1
-        draw.box(MET3, x + tab * PLATE_IN, y + bottom_y - MET3_PAD / 2, x + tab * PLATE_TAB, y + bottom_y + MET3_PAD / 2)
+        y_tab = y + bottom_y
+        draw.box(MET3, x + tab * PLATE_IN, y_tab - MET3_PAD / 2, x + tab * PLATE_TAB, y_tab + MET3_PAD / 2)
 
 
 def draw_unit(draw, x, y, flip, top_y, bottom_y):
@@ -374,8 +375,8 @@ def draw_unit(draw, x, y, flip, top_y, bottom_y):
     draw.box(MET4, x - UNIT / 2, y - UNIT / 2, x + UNIT / 2, y + UNIT / 2)
     unit_via3(draw, x, y)
     if top_y is not None:
-        for vx in UNIT_VIA4_X:
-            draw.square(VIA4, x + vx, y + top_y, VIA4_WIDTH)
+        for dx in UNIT_VIA4_X:
+            draw.square(VIA4, x + dx, y + top_y, VIA4_WIDTH)
     if bottom_y is not None:
         tab = -1 if not flip else 1
         draw.square(VIA2, x + tab * UNIT_VIA2_X, y + bottom_y, VIA2_WIDTH)
@@ -388,9 +389,9 @@ def draw_dummy(draw, x, y):
 
 def unit_via3(draw, x, y):
     # Magic reads a via3 on capm as a 0.32 um contact, which must not touch the via4 above
-    for vx in UNIT_VIA3_X:
-        for vy in UNIT_VIA3_Y:
-            draw.square(VIA3, x + vx, y + vy, VIA3_WIDTH)
+    for dx in UNIT_VIA3_X:
+        for dy in UNIT_VIA3_Y:
+            draw.square(VIA3, x + dx, y + dy, VIA3_WIDTH)
 
 
 class Array:
@@ -474,8 +475,8 @@ class Array:
                 continue
             top_y = self.top_offset(row, side, info["top"])
             draw_unit(draw, x, y, flip, top_y, info["slot"])
-            for net, ty, layer in ((top_net, top_y, MET5), (cap["bottom"], info["slot"], MET2)):
-                key = (row, side, net, ty, layer)
+            for net, offset, layer in ((top_net, top_y, MET5), (cap["bottom"], info["slot"], MET2)):
+                key = (row, side, net, offset, layer)
                 farther = max if side == "P" else min
                 tracks[key] = farther(tracks.get(key, x), x)
         self.draw_ring(draw)
@@ -506,15 +507,15 @@ class Array:
         y_bottom = self.tile(0, -1)[1]
         y_top = self.tile(0, rows)[1]
         for c in range(self.columns - 1):
-            xg = self.tile(c, 0)[0] + PITCH_X / 2
-            draw.box(MET4, xg - GUARD_WIDTH / 2, y_bottom, xg + GUARD_WIDTH / 2, y_top)
+            x_gap = self.tile(c, 0)[0] + PITCH_X / 2
+            draw.box(MET4, x_gap - GUARD_WIDTH / 2, y_bottom, x_gap + GUARD_WIDTH / 2, y_top)
         for r in range(rows - 1):
-            yg = self.tile(0, r)[1] + PITCH_Y / 2
+            y_gap = self.tile(0, r)[1] + PITCH_Y / 2
             crossing = sorted(self.tile(c, 0)[0] for c, low in bridges if low == r)
-            edges = [x_left] + [x for xb in crossing for x in (xb - BRIDGE_WIDTH / 2 - MET4_WIDE_SPACING,
-                                                                 xb + BRIDGE_WIDTH / 2 + MET4_WIDE_SPACING)] + [x_right]
+            clear = BRIDGE_WIDTH / 2 + MET4_WIDE_SPACING
+            edges = [x_left] + [x for x_bridge in crossing for x in (x_bridge - clear, x_bridge + clear)] + [x_right]
             for x0, x1 in zip(edges[::2], edges[1::2]):
-                draw.box(MET4, x0, yg - GUARD_WIDTH / 2, x1, yg + GUARD_WIDTH / 2)
+                draw.box(MET4, x0, y_gap - GUARD_WIDTH / 2, x1, y_gap + GUARD_WIDTH / 2)
 
     def draw_spare(self, draw, c, row, flip):
         """A spare tile is a dummy joined to the nearest dummy column."""
@@ -522,19 +523,19 @@ class Array:
         draw_dummy(draw, x, y)
         draw.box(MET4, x - UNIT / 2, y - UNIT / 2, x + UNIT / 2, y + UNIT / 2)
         if c == 0:
-            xe = self.tile(-1, row)[0]
-            draw.box(MET3, xe, y - PLATE_IN, x + PLATE_IN, y + PLATE_IN)
-            draw.box(MET4, xe, y - UNIT / 2, x, y + UNIT / 2)
-            gap = (xe + UNIT / 2 + x - UNIT / 2) / 2
+            x_ring = self.tile(-1, row)[0]
+            draw.box(MET3, x_ring, y - PLATE_IN, x + PLATE_IN, y + PLATE_IN)
+            draw.box(MET4, x_ring, y - UNIT / 2, x, y + UNIT / 2)
+            gap = (x_ring + UNIT / 2 + x - UNIT / 2) / 2
         elif c == self.columns - 1:
-            xe = self.tile(self.columns, row)[0]
-            draw.box(MET3, x - PLATE_IN, y - PLATE_IN, xe, y + PLATE_IN)
-            draw.box(MET4, x, y - UNIT / 2, xe, y + UNIT / 2)
-            gap = (xe - UNIT / 2 + x + UNIT / 2) / 2
+            x_ring = self.tile(self.columns, row)[0]
+            draw.box(MET3, x - PLATE_IN, y - PLATE_IN, x_ring, y + PLATE_IN)
+            draw.box(MET4, x, y - UNIT / 2, x_ring, y + UNIT / 2)
+            gap = (x_ring - UNIT / 2 + x + UNIT / 2) / 2
         else:
             raise ValueError(f"{self.name}: spare at column {c} is not beside the ring")
-        for vy in (-1.5, -0.5, 0.5, 1.5):
-            draw.square(VIA3, gap, y + vy, VIA3_WIDTH)
+        for dy in (-1.5, -0.5, 0.5, 1.5):
+            draw.square(VIA3, gap, y + dy, VIA3_WIDTH)
 
     def draw_ring(self, draw):
         rows = self.rows * 2
@@ -564,17 +565,17 @@ class Array:
 
         # Ring met3 to met4 in the gaps between dummies
         for r in range(-1, rows):
-            gy = self.tile(0, r)[1] + PITCH_Y / 2
+            y_gap = self.tile(0, r)[1] + PITCH_Y / 2
             for c in (-1, self.columns):
-                gx = self.tile(c, 0)[0]
-                for vx in (-1.0, 0.0, 1.0):
-                    draw.square(VIA3, gx + vx, gy, VIA3_WIDTH)
+                x_gap = self.tile(c, 0)[0]
+                for dx in (-1.0, 0.0, 1.0):
+                    draw.square(VIA3, x_gap + dx, y_gap, VIA3_WIDTH)
         for c in range(-1, self.columns):
-            gx = self.tile(c, 0)[0] + PITCH_X / 2
+            x_gap = self.tile(c, 0)[0] + PITCH_X / 2
             for r in (-1, rows):
-                gy = self.tile(0, r)[1]
-                for vy in (-1.0, 0.0, 1.0):
-                    draw.square(VIA3, gx, gy + vy, VIA3_WIDTH)
+                y_gap = self.tile(0, r)[1]
+                for dy in (-1.0, 0.0, 1.0):
+                    draw.square(VIA3, x_gap, y_gap + dy, VIA3_WIDTH)
 
 
 # Switches
@@ -602,25 +603,25 @@ def draw_mos(cell, w, l, y0, kind):
              y0 + 2 * SOURCE_LENGTH + l + IMPLANT_ENCLOSURE_DIFF)
     low = y0 + SOURCE_LENGTH / 2
     high = y_gate + l + SOURCE_LENGTH / 2
-    for yc in (low, high):
-        contacts(cell, w, yc)
+    for y_centre in (low, high):
+        contacts(cell, w, y_centre)
     return low, centre, high
 
 
-def contacts(cell, w, yc):
+def contacts(cell, w, y_centre):
     """A row of licons and mcons along a diffusion strip, with li and a met1 line over them."""
     first = DIFF_ENCLOSURE_LICON + LICON_WIDTH / 2
     room = w - 2 * DIFF_ENCLOSURE_LICON - LICON_WIDTH
     count = int(room / (LICON_WIDTH + LICON_SPACING) + 1e-6) + 1
     for k in range(count):
-        cell.square(LICON, first + k * (LICON_WIDTH + LICON_SPACING), yc, LICON_WIDTH)
+        cell.square(LICON, first + k * (LICON_WIDTH + LICON_SPACING), y_centre, LICON_WIDTH)
     li_left = DIFF_ENCLOSURE_LICON - LI_ENCLOSURE_LICON
     li_right = first + (count - 1) * (LICON_WIDTH + LICON_SPACING) + LICON_WIDTH / 2 + LI_ENCLOSURE_LICON
-    cell.box(LI, li_left, yc - LICON_WIDTH / 2, li_right, yc + LICON_WIDTH / 2)
+    cell.box(LI, li_left, y_centre - LICON_WIDTH / 2, li_right, y_centre + LICON_WIDTH / 2)
     count = int(room / (MCON_WIDTH + MCON_SPACING) + 1e-6) + 1
     for k in range(count):
-        cell.square(MCON, first + k * (MCON_WIDTH + MCON_SPACING), yc, MCON_WIDTH)
-    cell.box(MET1, li_left, yc - LINE_WIDTH / 2, w - li_left, yc + LINE_WIDTH / 2)
+        cell.square(MCON, first + k * (MCON_WIDTH + MCON_SPACING), y_centre, MCON_WIDTH)
+    cell.box(MET1, li_left, y_centre - LINE_WIDTH / 2, w - li_left, y_centre + LINE_WIDTH / 2)
 
 
 def draw_tap(cell, w, y0, kind):
@@ -634,39 +635,40 @@ def draw_tap(cell, w, y0, kind):
 
 def draw_switch(draw, x0, y0, flip, sizes):
     """A transmission gate: NMOS over a p-tap, PMOS in its n-well above. Returns pin positions."""
-    (wn, ln), (wp, lp) = sizes["n"], sizes["p"]
+    (n_width, n_length), (p_width, p_length) = sizes["n"], sizes["p"]
     cell = Mirror(draw, x0, y0, flip)
-    vss = draw_tap(cell, wn, 0.0, "p")
-    yn0 = TAP_HEIGHT + TAP_SPACING_DIFF
-    a_n, g_n, b_n = draw_mos(cell, wn, ln, yn0, "n")
-    yn1 = yn0 + 2 * SOURCE_LENGTH + ln
-    well = yn1 + NWELL_SPACING_DIFF
-    yp0 = well + NWELL_ENCLOSURE_DIFF
-    b_p, g_p, a_p = draw_mos(cell, wp, lp, yp0, "p")
-    yp1 = yp0 + 2 * SOURCE_LENGTH + lp
-    y_tap = yp1 + TAP_SPACING_DIFF
-    vdd = draw_tap(cell, wp, y_tap, "n")
-    cell.box(NWELL, -NWELL_ENCLOSURE_DIFF, well, wp + NWELL_ENCLOSURE_DIFF, y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF)
-    cell.box(LVTN, -LVTN_ENCLOSURE_GATE, yn0 - LVTN_ENCLOSURE_GATE, max(wn, wp) + LVTN_ENCLOSURE_GATE,
-             yp1 + LVTN_ENCLOSURE_GATE)
+    vss = draw_tap(cell, n_width, 0.0, "p")
+    y_nmos = TAP_HEIGHT + TAP_SPACING_DIFF
+    a_n, g_n, b_n = draw_mos(cell, n_width, n_length, y_nmos, "n")
+    y_nmos_top = y_nmos + 2 * SOURCE_LENGTH + n_length
+    well = y_nmos_top + NWELL_SPACING_DIFF
+    y_pmos = well + NWELL_ENCLOSURE_DIFF
+    b_p, g_p, a_p = draw_mos(cell, p_width, p_length, y_pmos, "p")
+    y_pmos_top = y_pmos + 2 * SOURCE_LENGTH + p_length
+    y_tap = y_pmos_top + TAP_SPACING_DIFF
+    vdd = draw_tap(cell, p_width, y_tap, "n")
+    cell.box(NWELL, -NWELL_ENCLOSURE_DIFF, well, p_width + NWELL_ENCLOSURE_DIFF,
+             y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF)
+    cell.box(LVTN, -LVTN_ENCLOSURE_GATE, y_nmos - LVTN_ENCLOSURE_GATE, max(n_width, p_width) + LVTN_ENCLOSURE_GATE,
+             y_pmos_top + LVTN_ENCLOSURE_GATE)
 
     # Join B of both devices, and A through met2 past the PMOS
     line_half = LINE_WIDTH / 2
     edge = DIFF_ENCLOSURE_LICON - LI_ENCLOSURE_LICON
-    cell.box(MET1, edge, b_n - line_half, min(wn, wp) - edge, b_p + line_half)
-    xj = max(wn, wp) + 0.6
+    cell.box(MET1, edge, b_n - line_half, min(n_width, p_width) - edge, b_p + line_half)
+    x_join = max(n_width, p_width) + 0.6
     pad = (VIA_WIDTH + 2 * VIA_ENCLOSURE_MET1) / 2
     for y in (a_p, a_n, b_p):
-        cell.box(MET1, edge, y - line_half, xj + pad, y + line_half)
+        cell.box(MET1, edge, y - line_half, x_join + pad, y + line_half)
     for y in (a_n, a_p):
-        draw.via1(cell.x(xj), cell.y(y))
-    cell.box(MET2, xj - pad, a_n, xj + pad, a_p)
+        draw.via1(cell.x(x_join), cell.y(y))
+    cell.box(MET2, x_join - pad, a_n, x_join + pad, a_p)
     x_gate = -POLY_SPACING_DIFF - (LICON_WIDTH / 2 + POLY_ENCLOSURE_LICON) + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
     return {
-        "A": (cell.x(xj + pad), cell.y(a_n)), "B": (cell.x(xj + pad), cell.y(b_p)),
+        "A": (cell.x(x_join + pad), cell.y(a_n)), "B": (cell.x(x_join + pad), cell.y(b_p)),
         "G": (cell.x(x_gate), cell.y(g_n)), "GB": (cell.x(x_gate), cell.y(g_p)),
         "VSS": (cell.x(edge), cell.y(vss)), "VDD": (cell.x(edge), cell.y(vdd)),
-        "right": cell.x(xj + pad), "top": cell.y(y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF),
+        "right": cell.x(x_join + pad), "top": cell.y(y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF),
     }
 
 
@@ -689,9 +691,9 @@ def column(draw, x_gates, y0, flip, names, switches, sizes, spines, phases, wire
         for pin in ("A", "B"):
             net = instance["pins"][pin]
             x, y = pins[pin]
-            sx, layer = spines[net]
-            line(draw, MET1, x, y, sx)
-            draw.stack(sx, y, MET1, layer)
+            x_spine, layer = spines[net]
+            line(draw, MET1, x, y, x_spine)
+            draw.stack(x_spine, y, MET1, layer)
             wires.setdefault(net, []).append(y)
         top = pins["top"]
     return top
@@ -710,8 +712,8 @@ def build(spice, out):
               "int2": Array("int2", int2_pattern(), 10, 17, caps)}
 
     # Place left to right: phase spines, switch column, spines, array, and the same mirrored
-    wn, wp = sizes["tgate"]["n"][0], sizes["tgate"]["p"][0]
-    column_width = max(wn, wp) + 0.76
+    n_width, p_width = sizes["tgate"]["n"][0], sizes["tgate"]["p"][0]
+    column_width = max(n_width, p_width) + 0.76
     plan, groups = {}, {}
     x_end = -PHASE_GAP
     for name in ("int1", "int2"):
@@ -748,7 +750,7 @@ def build(spice, out):
     spans = {}
     for (name, side), (x_gates, spines) in plan.items():
         array = arrays[name]
-        for spine, (sx, layer) in spines.items():
+        for spine, (x_spine, layer) in spines.items():
             net = net_of(spine)
             ys = list(wires[(name, side)].get(spine, []))
             ys += array_rows(array, side, spine)
@@ -759,17 +761,17 @@ def build(spice, out):
             if not ys:
                 raise ValueError(f"{name} {side}: spine {spine} connects nothing")
             width, reach = (1.2, 0.7) if layer == MET4 else (0.6, 0.3)
-            draw.box(layer, sx - width / 2, min(ys) - reach, sx + width / 2, max(ys) + reach)
+            draw.box(layer, x_spine - width / 2, min(ys) - reach, x_spine + width / 2, max(ys) + reach)
             if net in bus:
-                draw.stack(sx, bus[net], MET1, layer)
-                spans.setdefault(net, []).append(sx)
+                draw.stack(x_spine, bus[net], MET1, layer)
+                spans.setdefault(net, []).append(x_spine)
             if spine.startswith("VG"):
-                draw.label(layer, net, sx, min(ys))
+                draw.label(layer, net, x_spine, min(ys))
 
     # VREF shield in met4 over the bottom-plate spines, under the top-plate tracks that cross them
     for (name, side), (x_gates, spines) in plan.items():
         array = arrays[name]
-        top_spines = [sx for sx, layer in spines.values() if layer == MET4]
+        top_spines = [x_spine for x_spine, layer in spines.values() if layer == MET4]
         y0 = array.tile(0, 0)[1] - PITCH_Y / 2
         y1 = array.tile(0, 2 * array.rows - 1)[1] + PITCH_Y / 2
         if side == "P":
@@ -783,19 +785,19 @@ def build(spice, out):
 
     # Phase and supply spines down to the bus
     for key, group in groups.items():
-        for net, sx in group.items():
+        for net, x_spine in group.items():
             ys = list(wires[key].get(net, []))
             ys.append(bus[net])
-            draw.box(MET2, sx - 0.2, min(ys) - 0.2, sx + 0.2, max(ys) + 0.2)
-            draw.via1(sx, bus[net])
-            spans.setdefault(net, []).append(sx)
+            draw.box(MET2, x_spine - 0.2, min(ys) - 0.2, x_spine + 0.2, max(ys) + 0.2)
+            draw.via1(x_spine, bus[net])
+            spans.setdefault(net, []).append(x_spine)
 
     # Dummy rings to VSS
     for array in arrays.values():
-        sx = array.tile(1, 0)[0] + PITCH_X / 2
-        draw.box(MET3, sx - 0.3, bus["VSS"], sx + 0.3, array.bottom + 0.5)
-        draw.stack(sx, bus["VSS"], MET1, MET3)
-        spans["VSS"].append(sx)
+        x_spine = array.tile(1, 0)[0] + PITCH_X / 2
+        draw.box(MET3, x_spine - 0.3, bus["VSS"], x_spine + 0.3, array.bottom + 0.5)
+        draw.stack(x_spine, bus["VSS"], MET1, MET3)
+        spans["VSS"].append(x_spine)
 
     # Hold and VREF decoupling under the bus
     y_below = min(bus.values()) - 2.5
@@ -806,9 +808,9 @@ def build(spice, out):
         counts[HOLD[side][1]] = 1
 
     # Bus tracks over the span of their drops, labelled at their left end
-    for net, xs in spans.items():
+    for net, x_vss in spans.items():
         y = bus[net]
-        x0, x1 = min(xs) - 0.5, max(xs) + 0.5
+        x0, x1 = min(x_vss) - 0.5, max(x_vss) + 0.5
         line(draw, MET1, x0, y, x1, width=0.4)
         if net in ports:
             draw.label(MET1, net, x0 + 0.2, y)
@@ -861,20 +863,20 @@ def array_rows(array, side, net):
 
 def draw_tracks(draw, array, tracks, plan):
     """Row tracks from the farthest unit of their net out to the net's spine."""
-    for (row, side, net, ty, layer), x_far in tracks.items():
-        y = array.tile(0, row)[1] + ty
-        sx, spine_layer = plan[(array.name, side)][1][net]
+    for (row, side, net, offset, layer), x_far in tracks.items():
+        y = array.tile(0, row)[1] + offset
+        x_spine, spine_layer = plan[(array.name, side)][1][net]
         out = -1 if side == "P" else 1
         if layer == MET5:
             if spine_layer != MET4:
                 raise ValueError(f"{net}: top-plate spine must be met4")
             reach = VIA4_WIDTH / 2 + MET5_ENCLOSURE_VIA4
-            draw.box(MET5, sx + out * reach, y - MET5_WIDTH / 2, x_far - out * (UNIT_VIA4_X[1] + reach),
+            draw.box(MET5, x_spine + out * reach, y - MET5_WIDTH / 2, x_far - out * (UNIT_VIA4_X[1] + reach),
                      y + MET5_WIDTH / 2)
-            draw.square(VIA4, sx, y, VIA4_WIDTH)
+            draw.square(VIA4, x_spine, y, VIA4_WIDTH)
         else:
-            draw.box(MET2, sx + out * 0.2, y - 0.15, x_far + out * (UNIT_VIA2_X - VIA2_WIDTH), y + 0.15)
-            draw.via2(sx, y)
+            draw.box(MET2, x_spine + out * 0.2, y - 0.15, x_far + out * (UNIT_VIA2_X - VIA2_WIDTH), y + 0.15)
+            draw.via2(x_spine, y)
 
 
 def draw_hold(draw, array, y_top, switches, sizes, caps, bus, spans):
@@ -899,32 +901,32 @@ def draw_hold(draw, array, y_top, switches, sizes, caps, bus, spans):
             low[nets[pin]] = y
 
         # A to its own spine up to the bus; B to the capacitor's top plate
-        x_a = pins["right"] + 1.0
-        local[nets["A"]] = x_a
-        xa, ya = pins["A"]
-        line(draw, MET1, xa, ya, x_a)
-        draw.via1(x_a, ya)
-        low[nets["A"]] = ya
-        xb, yb = pins["B"]
-        x_b = x_a + 1.0
-        line(draw, MET1, xb, yb, x_b)
-        draw.stack(x_b, yb, MET1, MET4)
-        cx0 = x_spines - 1.0
-        cy1 = y_cell - 4.5
-        plate(draw, cx0, cy1 - size, size, pitch=2.0)
-        draw.box(MET4, x_b - 0.3, cy1 - 1.0, x_b + 0.3, yb + 0.2)
-        draw.label(MET4, caps[cap]["top"], cx0 + size / 2, cy1 - size / 2)
+        x_a_spine = pins["right"] + 1.0
+        local[nets["A"]] = x_a_spine
+        x_a_pin, y_a_pin = pins["A"]
+        line(draw, MET1, x_a_pin, y_a_pin, x_a_spine)
+        draw.via1(x_a_spine, y_a_pin)
+        low[nets["A"]] = y_a_pin
+        x_b_pin, y_b_pin = pins["B"]
+        x_top_join = x_a_spine + 1.0
+        line(draw, MET1, x_b_pin, y_b_pin, x_top_join)
+        draw.stack(x_top_join, y_b_pin, MET1, MET4)
+        x_plate = x_spines - 1.0
+        y_plate_top = y_cell - 4.5
+        plate(draw, x_plate, y_plate_top - size, size, pitch=2.0)
+        draw.box(MET4, x_top_join - 0.3, y_plate_top - 1.0, x_top_join + 0.3, y_b_pin + 0.2)
+        draw.label(MET4, caps[cap]["top"], x_plate + size / 2, y_plate_top - size / 2)
 
         # Bottom plate to the VSS spine through a met3 tab
         y_tab = y_cell - 3.0
-        sx = local["VSS"]
-        draw.box(MET3, sx - 0.3, cy1, sx + 0.3, y_tab + 0.2)
-        draw.via2(sx, y_tab)
+        x_spine = local["VSS"]
+        draw.box(MET3, x_spine - 0.3, y_plate_top, x_spine + 0.3, y_tab + 0.2)
+        draw.via2(x_spine, y_tab)
         low["VSS"] = y_tab
-        for net, sx in local.items():
-            draw.box(MET2, sx - 0.2, low[net] - 0.2, sx + 0.2, bus[net] + 0.2)
-            draw.via1(sx, bus[net])
-            spans.setdefault(net, []).append(sx)
+        for net, x_spine in local.items():
+            draw.box(MET2, x_spine - 0.2, low[net] - 0.2, x_spine + 0.2, bus[net] + 0.2)
+            draw.via1(x_spine, bus[net])
+            spans.setdefault(net, []).append(x_spine)
 
 
 def plate(draw, x0, y0, size, pitch):
@@ -950,14 +952,14 @@ def draw_decap(draw, array, y_top, caps, bus, spans):
     plate(draw, x0, y1 - size, size, pitch=3.0)
 
     # Top plate up to the VREF track, bottom plate up to the VSS track
-    xv = x0 + size / 2
-    draw.box(MET4, xv - 0.3, y1 - 1.0, xv + 0.3, bus["VREF"] + 0.2)
-    draw.stack(xv, bus["VREF"], MET1, MET4)
-    spans["VREF"].append(xv)
-    xs = x0 + 5.0
-    draw.box(MET3, xs - 0.3, y1 + MET3_ENCLOSURE_CAPM - MET3_PAD, xs + 0.3, bus["VSS"] + 0.2)
-    draw.stack(xs, bus["VSS"], MET1, MET3)
-    spans["VSS"].append(xs)
+    x_vref = x0 + size / 2
+    draw.box(MET4, x_vref - 0.3, y1 - 1.0, x_vref + 0.3, bus["VREF"] + 0.2)
+    draw.stack(x_vref, bus["VREF"], MET1, MET4)
+    spans["VREF"].append(x_vref)
+    x_vss = x0 + 5.0
+    draw.box(MET3, x_vss - 0.3, y1 + MET3_ENCLOSURE_CAPM - MET3_PAD, x_vss + 0.3, bus["VSS"] + 0.2)
+    draw.stack(x_vss, bus["VSS"], MET1, MET3)
+    spans["VSS"].append(x_vss)
 
 
 def check_counts(caps, counts):

@@ -98,7 +98,8 @@ def test_test_path_with_a_small_injection_misses_the_zero():
 
 # Phi2 charge
 
-@pytest.mark.parametrize("p_side, n_side, largest", [(2.5, -4.0, 4.0), (-4.0, 2.5, 4.0), (6.0, 1.0, 6.0), (1.0, 6.0, 6.0)])
+@pytest.mark.parametrize("p_side, n_side, largest",
+                         [(2.5, -4.0, 4.0), (-4.0, 2.5, 4.0), (6.0, 1.0, 6.0), (1.0, 6.0, 6.0)])
 def test_phi2_charge_is_the_larger_side(p_side, n_side, largest):
     print(f"phi2 charges {p_side} and {n_side} fF")
     values = ideal_values()
