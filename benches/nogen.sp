@@ -21,19 +21,19 @@ vrefsource vrefs 0 0.9
 rref vrefs vref 1k
 
 * CMFB switches of both OTAs
-xcmfb1 mid mid mid mid vref phi1 phi1b phi2 phi2b vdd 0 cmfb
-xcmfb2 mid mid mid mid vref phi1 phi1b phi2 phi2b vdd 0 cmfb
+xcmfb1 mid mid mid mid vref phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdd 0 cmfb
+xcmfb2 mid mid mid mid vref phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb vdd 0 cmfb
 
 * Phase wire, as estimated on the top level
 * The core's own phase wiring is in its extracted netlist.
 cw1 phi1 0 20f
 cw2 phi1b 0 20f
-cw3 phi1e 0 10f
-cw4 phi1eb 0 10f
+cw3 phi1e 0 20f
+cw4 phi1eb 0 20f
 cw5 phi2 0 20f
 cw6 phi2b 0 20f
-cw7 phi2e 0 10f
-cw8 phi2eb 0 10f
+cw7 phi2e 0 20f
+cw8 phi2eb 0 20f
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ xother ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd
 
 * Case a, OTA1 in phi2, integrating
 xampa inpa inna outpa outna cmca ib1 vdd 0 ota_amp
-xcmfba outpa outna cmca ib1 vref 0 vdd vdd 0 vdd 0 cmfb
+xcmfba outpa outna cmca ib1 vref 0 vdd vdd 0 0 vdd vdd 0 vdd 0 cmfb
 
 * Feedback C_A, 118 Cu
 * The DC feedback resistors and the CMC tie are noiseless, so the spectra hold only the OTA and its bias.
@@ -46,7 +46,7 @@ rcma cmdca cmca 1e8 noisy=0
 
 * Case b, OTA2 in phi1, integrating
 xampb inpb innb outpb outnb cmcb ib2 vdd 0 ota_amp
-xcmfbb outpb outnb cmcb ib2 vref vdd 0 0 vdd vdd 0 cmfb
+xcmfbb outpb outnb cmcb ib2 vref vdd 0 0 vdd vdd 0 0 vdd vdd 0 cmfb
 
 * Feedback C_B and damping K6, 125 + 16 Cu
 xfbp outpb innb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=141 mult=141
@@ -78,7 +78,7 @@ rcmb cmdcb cmcb 1e8 noisy=0
 * Case c, OTA2 in phi2, holding
 * K3 floats and K5/K6 sit at VREF, so only C_B is on the summing node.
 xampc inpc innc outpc outnc cmcc ib3 vdd 0 ota_amp
-xcmfbc outpc outnc cmcc ib3 vref 0 vdd vdd 0 vdd 0 cmfb
+xcmfbc outpc outnc cmcc ib3 vref 0 vdd vdd 0 0 vdd vdd 0 vdd 0 cmfb
 
 * Feedback C_B, 125 Cu
 xfcp outpc innc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=125 mult=125

@@ -20,10 +20,10 @@ vphi2b phi2b 0 pulse(0 {vdd} 370n 1n 1n 379n 750n)
 
 * OTA as its two halves
 xamp inp inn outp outn cmc ibias vdd 0 ota_amp
-xcmfb outp outn cmc ibias vref phi1 phi1b phi2 phi2b vdd 0 cmfb
+xcmfb outp outn cmc ibias vref phi1 phi1b phi2 phi2b phi1 phi1b phi2 phi2b vdd 0 cmfb
 
 * DC feedback, AC drive
-* The 1e12 H chokes close the loop at DC only, and vshp/vshn later move the outputs to VREF -+ 0.35 V.
+* The 1e12 H chokes close the loop at DC only, and vshp/vshn later move the outputs to VREF -+ 0.28 V.
 lfp outp shp 1e12
 lfn outn shn 1e12
 vshp inn shp 0
@@ -34,19 +34,27 @@ ccp acp inp 1
 ccn acn inn 1
 
 * OTA1 load in phi2, a side (Cu = 50 fF)
-* C_A = 118 Cu loads the output in series with its input node (37 Cu and 30 fF of wire), as in the closed loop.
+* K5 samples the output, and C_A = 118 Cu loads it in series with its summing node (37 Cu).
 xcsmp outp vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xcsmn outn vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
-cwop outp vref 30f
-cwon outn vref 30f
 xcap outp mp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
 xcan outn mn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
 xcip mp vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=37 mult=37
 xcin mn vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=37 mult=37
-cwmp mp vref 30f
-cwmn mn vref 30f
 rmp mp vref 1e9
 rmn mn vref 1e9
+
+* Wiring of the extracted core in phi2, the larger side
+* The output counts K5's plate, which it joins in phi2, and the summing node counts K1's and K4's right plates.
+* Every other net is at a fixed voltage in that phase.
+cwop outp vref 600f
+cwon outn vref 600f
+cwo outp outn 25f
+cwap outp mp 310f
+cwan outn mn 310f
+cwmp mp vref 290f
+cwmn mn vref 290f
+cwm mp mn 105f
 cwip inp vref 30f
 cwin inn vref 30f
 
@@ -68,23 +76,37 @@ print vocm_mv
 ac dec 40 0.1 1g
 let gain = v(outp,outn)/v(inp,inn)
 let gdb = db(gain)
-meas ac a0_db find gdb at=1
+meas ac low_gain find gdb at=1
 meas ac fu when gdb=0
+let a0_db = low_gain
 let gbw_mhz = fu/1e6
 print a0_db
 print gbw_mhz
 
-* Measure gain at the edge of the output range
-* OUTP sits at 0.55 V and OUTN at 1.25 V, and symmetry covers the opposite swing.
-alter vshp dc = 0.35
-alter vshn dc = -0.35
+* Measure gain at full swing, +-0.28 V a side
+* OUTP sits low and OUTN high, and symmetry covers the opposite swing. A point whose differential output misses
+* 0.56 V by more than 5 mV, or whose common mode is more than 20 mV off VREF, reads 0 dB, so the row fails.
+alter vshp dc = 0.28
+alter vshn dc = -0.28
 op
 let swing_outp_v = v(outp)
 let swing_outn_v = v(outn)
 print swing_outp_v swing_outn_v
+set swing_missed = 0
+if abs(swing_outn_v - swing_outp_v - 0.56) > 5m
+  set swing_missed = 1
+end
+if abs(swing_outn_v + swing_outp_v - 1.8) > 40m
+  set swing_missed = 1
+end
 ac dec 10 0.1 100
 let g = db(v(outp,outn)/v(inp,inn))
-meas ac a0_swing_db find g at=1
+meas ac swing_gain find g at=1
+let a0_swing_db = swing_gain
+if $swing_missed
+  let a0_swing_db = 0
+end
+print a0_swing_db
 alter vshp dc = 0
 alter vshn dc = 0
 

@@ -16,7 +16,7 @@ vphi2b phi2b 0 0
 * The 1e12 H chokes close the loop at DC only, and the 1 F capacitors carry the AC drive.
 .subckt openloop VDD VREF PHI1 PHI1B PHI2 PHI2B ibias
 xamp inp inn outp outn cmc ibias VDD 0 ota_amp
-xcmfb outp outn cmc ibias VREF PHI1 PHI1B PHI2 PHI2B VDD 0 cmfb
+xcmfb outp outn cmc ibias VREF PHI1 PHI1B PHI2 PHI2B PHI1 PHI1B PHI2 PHI2B VDD 0 cmfb
 lfp outp inn 1e12
 lfn outn inp 1e12
 vacp acp VREF dc 0 ac 0.5

@@ -188,33 +188,69 @@ def hall(folder):
     return {"gain": (after.mean() - before.mean()) / (field_after - field_before)}
 
 
-def startup(folder):
-    """Whole filter: time from the end of the 10 us supply ramp until, at every strobe from then on, both OTA bias pins
-    lie within 1.5 mV (2% of their current at gm/ID 14) of their final value and both integrators' output common modes
-    within 10 mV of VREF."""
-    data = measure.read_wrdata(folder / "startup.txt", ["v(clkw)", "v(xdut.ib1)", "v(xdut.ib2)", "outcm", "firstcm"])
-    ramp_end = 10e-6
-    instants = measure.strobes(data["time"], data["v(clkw)"], middle(data["v(clkw)"]))
+STARTUP_CASES = ("vref_first", "together")
+STARTUP_RAMP = (5e-6, 15e-6)
+STARTUP_BANDS = {"ib1": 1.5e-3, "ib2": 1.5e-3, "outcm": 5e-3, "firstcm": 5e-3, "vout": 4e-3}
+STARTUP_FINAL = 8
+STARTUP_DEAD = 50e-3
+UNSETTLED_US = 1e3
+
+
+def settling_time(instants, values, band, start):
+    """Time from start until every later sample lies within band of the final value, the mean of the last samples.
+
+    A record whose last samples are not all within band of that mean has not settled, and reads UNSETTLED_US."""
+    final = values[-STARTUP_FINAL:].mean()
+    outside = np.abs(values - final) > band
+    if outside[-STARTUP_FINAL:].any():
+        return UNSETTLED_US, final
+    late = np.nonzero(outside)[0]
+    settled_at = instants[late[-1] + 1] if late.size else instants[0]
+    return max(0.0, (settled_at - start) * 1e6), final
+
+
+def startup_case(folder, case):
+    """Settling time of one whole-filter case and the standing offsets of both integrators' output common modes.
+
+    Every quantity is sampled at the strobes after the supply ramp and must stay within its band of its own final
+    value: the OTA bias pins within 1.5 mV (2% of their current), both output common modes within 5 mV, and the
+    held differential output, with the input at rest, within 4 mV (1% of full scale). A case whose common modes end
+    more than 50 mV from VREF has not started and reads UNSETTLED_US."""
+    names = list(STARTUP_BANDS)
+    data = measure.read_wrdata(folder / f"startup_{case}.txt", ["clk"] + names)
+    ramp_end = STARTUP_RAMP[1]
+    instants = measure.strobes(data["time"], data["clk"], middle(data["clk"]))
     instants = instants[instants > ramp_end]
-    if instants.size < 8:
-        raise measure.MeasureError("too few strobes after the supply ramp")
-    settled = np.ones(instants.size, dtype=bool)
-    for name, band, target in (("v(xdut.ib1)", 1.5e-3, None), ("v(xdut.ib2)", 1.5e-3, None),
-                               ("outcm", 10e-3, VREF), ("firstcm", 10e-3, VREF)):
+    if instants.size < 2 * STARTUP_FINAL:
+        raise measure.MeasureError(f"{case}: too few strobes after the supply ramp")
+    times, finals = [], {}
+    for name in names:
         values = measure.sample(data["time"], data[name], instants)
-        reference = values[-1] if target is None else target
-        settled &= np.abs(values - reference) <= band
-    if not settled[-1]:
-        whole = 1e3
-    else:
-        unsettled = np.nonzero(~settled)[0]
-        whole = max(0.0, ((instants[unsettled[-1] + 1] if unsettled.size else instants[0]) - ramp_end) * 1e6)
+        time, finals[name] = settling_time(instants, values, STARTUP_BANDS[name], ramp_end)
+        times.append(time)
+    offsets = [1e3 * (finals[name] - VREF) for name in ("outcm", "firstcm")]
+    started = all(abs(offset) <= 1e3 * STARTUP_DEAD for offset in offsets)
+    return (max(times) if started else UNSETTLED_US), offsets
+
+
+def startup(folder):
+    """Start-up times of the bias alone and of the whole filter in both supply sequences, the standing offsets of
+    the output common modes, and the current that VREF drives into the unpowered filter."""
+    times, offsets = [], []
+    for case in STARTUP_CASES:
+        time, case_offsets = startup_case(folder, case)
+        times.append(time)
+        offsets += case_offsets
+
+    # Average the VREF current while VDD is still at 0 V, clear of the first microsecond and of the ramp
+    data = measure.read_wrdata(folder / "startup_vref_first.txt", ["iref"])
+    vref_current = measure.average(data["time"], data["iref"], 1e-6, STARTUP_RAMP[0] - 1e-6)
 
     # Keep the bias-alone figures that the deck printed, since these replace its values
     alone = deck_values(folder / "run.log", "time_us")
     if len(alone) != 2:
         raise measure.MeasureError(f"the deck printed {len(alone)} bias start-up times; two are expected")
-    return {"time_us": alone + [whole]}
+    return {"time_us": alone + times, "cm_offset_mv": offsets, "vref_first_ua": vref_current * 1e6}
 
 
 def deck_values(log, name):

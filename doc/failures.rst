@@ -213,3 +213,47 @@ Noise sweep short of its band
 Noise figures lost to a new plot
   A ``let`` after an analysis lands in that analysis's new plot, so later lines of the noise decks could not find it
   by name (bench ``noise``). The decks print each figure as soon as it is made.
+
+OTA gain at full swing when hot
+  At ff, 1.62 V and 125 C the OTA's open-loop gain was 46.0 dB with the outputs at VREF -+ 0.28 V and 58 dB at
+  -+ 0.2 V, against 77 dB at tt (bench ``ota``, schematic). Both cascodes were in triode. The Sooch cells sat about
+  140 mV above saturation cold and 250 mV hot, and the constant-gm reference doubled its current from slow_cold to
+  fast_hot, so every device went into strong inversion when hot. A first redesign kept the reference and moved the
+  cascode biases to diodes on res_high_po drops. Its margins tracked the saturation voltages at about twice their
+  value, so no resistor held 60 to 100 mV at both ends, and the best split of the 0.44 V above OUTN at 1.62 V left
+  71 dB with 61 degrees of phase margin (wide PMOS sources at L = 2 loaded the fold nodes). The reference's loop
+  resistor is now n+ diffusion, whose steeper temperature coefficient holds the reference to 8.3 to 12.4 uA over
+  the corners, the input pair is a standard device at L = 1 for output resistance, and the sources are pfet 24/1.5.
+  The gain at -+ 0.28 V is now 71.5 dB at ff, 1.62 V, 125 C and at least 76.5 dB at the three sign-off corners, and
+  rows ``ota_gain_swing`` and ``ota_gain_swing_hot`` hold it.
+
+OTA speed with the extracted core's load
+  The OTA and loop benches loaded each output with 30 fF, while the extracted core puts 360 to 600 fF a side on the
+  outputs, depending on the phase, another 300 to 370 fF beside each feedback capacitor and 250 to 450 fF on the
+  summing nodes. With that wiring the first OTA reached 10.9 MHz at slow_cold (bench ``ota``, schematic with the
+  extracted core's capacitance), against the 10 MHz row. The tail now has 18 units (43 uA at tt) instead of 12 and the
+  compensation is 6 Cu, which gives 12.6 MHz at slow_cold, 11.3 MHz at ss, 1.62 V, 125 C, and at least 68 degrees
+  of phase margin in every phase (bench ``loop``).
+
+Loop bench operating point at slow_cold
+  With the new OTA the operating point of the loop bench failed gmin and source stepping at slow_cold, and ngspice
+  went on from a state with two OTAs at the rail, so two cases printed no phase margin and the row judged the other
+  two (bench ``loop``, schematic). The deck starts the operating point at VREF with ``.nodeset``, and a case whose
+  crossing is not found now prints 0 degrees. The reference diode of the OTA also lost its cascode, which had
+  closed a loop through the NMOS cascode bias; every mirror device sits at the sinks' drain voltage instead.
+
+Swing gain read twice
+  The OTA bench measured the gain at swing with ``meas`` under the figure's own name, so the log held the measured
+  value and, when the swing check failed, also the 0 dB that replaces it, and the row saw both (bench ``ota``,
+  ss, 1.62 V, 125 C). The deck now measures under another name and prints the figure once. The same check had
+  compared the outputs with VREF -+ 0.28 V alone, which the bench's 5 mV of common-mode tie error at 125 C
+  failed; it now checks the differential level within 5 mV and the common mode within 20 mV.
+
+Output common mode in the CMFB's refresh phase
+  With the new OTA the held output's common mode settled 6.4 mV above VREF at tt and 6.3 mV below at ff, 1.62 V,
+  125 C, against 0.8 mV in the transfer phase (bench ``startup``, schematic). The sign followed the supply: the
+  NMOS at CMC carried more channel charge at 1.98 V, and at tt, 1.62 V, 125 C the output-side switch's charge,
+  dumped on its plate while the CMC side still conducted, reached CMC through the switched capacitor. The switches
+  on the IBIAS and CMC side now open on the early phases, so the output side's charge stays on the floating
+  plates, and the CMC switch is an NMOS with a half-size dummy on the complement. Bench ``startup`` leaves both
+  integrators within 1.4 mV of VREF at the three corners and at 1.62 V, and row ``startup_cm_offset`` holds 5 mV.

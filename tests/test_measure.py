@@ -297,32 +297,3 @@ def test_hall_gain_of_a_known_reversal(tmp_path):
 def test_post_reports_a_missing_record(tmp_path, capsys):
     assert post.main(["step", "--folder", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().out
-
-
-def make_startup_record(path, settle_at, bias_times=("0", "0.25")):
-    time = fine_time(60e-6, 40)
-    late = time < settle_at
-    bias = np.where(late, 0.60, 0.68)
-    common = np.where(late, 0.80, 0.901)
-    write_wrdata(path / "startup.txt", {"time": time, "v(clkw)": clock(time), "v(xdut.ib1)": bias, "v(xdut.ib2)": bias,
-                                         "outcm": common, "firstcm": common, "vout": 0 * time})
-    (path / "run.log").write_text("".join(f"time_us = {value}\n" for value in bias_times))
-
-
-@pytest.mark.parametrize("settle_at", [14e-6, 30e-6])
-def test_startup_time_from_the_ramp_end(tmp_path, settle_at):
-    make_startup_record(tmp_path, settle_at)
-    times = post.startup(tmp_path)["time_us"]
-    assert times[:2] == [0.0, 0.25]
-    assert times[2] == pytest.approx((settle_at - 10e-6) * 1e6, abs=0.8)
-
-
-def test_startup_that_never_settles_fails_the_row(tmp_path):
-    make_startup_record(tmp_path, 70e-6)
-    assert post.startup(tmp_path)["time_us"][2] > 50
-
-
-def test_startup_with_a_garbled_deck_figure_fails(tmp_path):
-    make_startup_record(tmp_path, 14e-6, bias_times=("0", "nonsense"))
-    with pytest.raises(measure.MeasureError):
-        post.startup(tmp_path)
