@@ -75,9 +75,15 @@ test: all pytest signoff
 clean:
 	rm -rf build
 
-# Passband gain of the whole filter at tt against the model, outside CI
-# Writes doc/response_tt.csv, which is committed with its generator.
+# Passband gain of the whole filter at each corner against the model, outside CI
+# Writes doc/response_CORNER.csv, which is committed with its generator. The tones run through the start-up file
+# of the corner's model bench run, as sign-off runs them.
+RESPONSE_CORNERS ?= tt slow_cold fast_hot
+
 .PHONY: response
 response: deps layout
-	signoff sim signoff/blellip.toml model --corner tt --out build/signoff/response
-	$(PYTHON) -m blellip.response --folder build/signoff/response/spec/model/tt --out doc/response_tt.csv --jobs 2
+	for corner in $(RESPONSE_CORNERS); do \
+	  signoff sim signoff/blellip.toml model --corner $$corner -j 2 --out build/signoff/response_$$corner && \
+	  $(PYTHON) -m blellip.response --folder build/signoff/response_$$corner/spec/model/$$corner \
+	    --out doc/response_$$corner.csv --jobs 2 || exit 1; \
+	done

@@ -1,35 +1,43 @@
-"""Mismatch bench: one sample's branch charges and OTA gains through the z-domain model"""
+"""Mismatch bench: one sample's block figures through the whole z-domain model"""
 
 import os
 import sys
 
-from . import model
-from .decks import ROOT, BenchError, deck_text, environment, printed_values, simulate
+from . import model, modelbench
+from .decks import ROOT, BenchError, deck_text, environment, missing_blocks, printed_values, run, simulate
+from .modelbench import CHARGE_FIGURES, CHARGES, CM_LIMIT_MV
 
-CHARGES = ROOT / "benches" / "charges.sp"
 OTA_GAIN = ROOT / "benches" / "ota_gain.sp"
 
-CAPACITANCES = [model.figure_name(part, side) for part in model.UNITS for side in "pn"]
+CAPACITANCES = model.UNIT_FIGURES
 OTA_FIGURES = ["first_cm_mv", "second_cm_mv", "a0_first_db", "a0_second_db"]
-
-# Widest output common-mode error that still leaves the OTA at its operating point
-CM_LIMIT_MV = 50
 
 
 def ota_gains(figures):
-    """Both OTAs' DC gains as ratios, once their output common modes show a sound operating point."""
+    """Both OTAs' DC gains in dB, once their output common modes show a sound operating point."""
     for name in ("first_cm_mv", "second_cm_mv"):
         if abs(figures[name]) > CM_LIMIT_MV:
             raise BenchError(f"{name} is {figures[name]:.1f} mV, beyond {CM_LIMIT_MV} mV of VREF")
-    return 10 ** (figures["a0_first_db"] / 20), 10 ** (figures["a0_second_db"] / 20)
+    return figures["a0_first_db"], figures["a0_second_db"]
 
 
-def figures(capacitances, ota):
-    """The sample's figures from its capacitances in fF and its OTA figures."""
-    coefficients = model.Coefficients.from_capacitances(capacitances)
-    a0_first, a0_second = ota_gains(ota)
-    return {"gain": model.dc_gain(coefficients, a0_first, a0_second),
-            "atten_db": model.attenuation_db(coefficients, a0_first, a0_second)}
+def figures(blocks, ota):
+    """The sample's figures from its block figures, as the model bench reads them, and both OTAs' gains.
+
+    The sample's own OTA gains replace the OTA deck's, which has one OTA.
+    """
+    first, second = ota_gains(ota)
+    blocks = {**blocks, "ota": {**blocks["ota"], "a0_db": first}}
+    corner = modelbench.parameters(blocks, a0_second_db=second)
+    notches = modelbench.notch_figures(corner)
+    c = corner.coefficients
+    return {"gain": model.transfer(corner).dc_gain(),
+            "atten_db": notches["model_atten_db"],
+            **notches,
+            "atten_strobe_db": model.attenuation_db(c, corner.a0, corner.a0_second),
+            "k1_k4": c.k1 / c.k4,
+            "input_loss_pct": 100 * model.input_loss(corner),
+            "hold_ratio": corner.hold_ratio}
 
 
 def main():
@@ -39,13 +47,16 @@ def main():
         folder = environment("SIGNOFF_DIR")
         print(f"mismatch: {os.environ.get('SIGNOFF_CORNER', 'no corner')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}",
               file=sys.stderr)
-        capacitances = simulate(CHARGES, header, netlist, folder, CAPACITANCES + ["k1_k4"])
+        blocks = {}
+        for name, (deck, _) in modelbench.DECKS.items():
+            log = run(deck, header, netlist, folder, "mismatch", missing_blocks(deck, netlist))
+            blocks[name] = modelbench.block_figures(name, log)
         ota = simulate(OTA_GAIN, header, netlist, folder, OTA_FIGURES)
-        results = figures(capacitances, ota)
+        results = figures(blocks, ota)
     except (BenchError, model.ModelError) as error:
         print(f"error: mismatch: {error}")
         return 1
-    for name, value in {**capacitances, **ota, **results}.items():
+    for name, value in {**blocks["charges"], **ota, **results}.items():
         print(f"{name} = {value:.6g}")
     return 0
 

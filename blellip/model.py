@@ -8,6 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import measure
+
 FCLK = 4e6 / 3
 PERIOD = 1 / FCLK
 RIPPLE = FCLK / 8
@@ -23,6 +25,9 @@ UNITS = {"ca": 118, "k1": 30, "k4": 6, "inj1": 1, "cb": 125, "k5": 16, "k6": 16,
 INT1_BRANCHES = ("k1", "k4", "inj1")
 INT2_BRANCHES = ("k3", "k5", "k6", "inj2")
 
+# K3's charges besides its phi1 figure: over the period after a step in mid-phi2, and before PHI2 falls
+K3_TERMS = ("period", "phi2")
+
 
 class ModelError(Exception):
     """Coefficients that can't give a transfer."""
@@ -35,19 +40,44 @@ def figure_name(part, side):
     return f"{part}{side}_ff"
 
 
+def k3_figure_name(term, side):
+    """Name of one of K3's other charges as the charges bench prints it, in fF per volt: k3p_period_ff."""
+    return f"k3{side}_{term}_ff"
+
+
+UNIT_FIGURES = [figure_name(part, side) for part in UNITS for side in "pn"]
+K3_FIGURES = [k3_figure_name(term, side) for term in K3_TERMS for side in "pn"]
+
+
 def ideal_capacitances(unit_ff=1.0):
     """Both sides of every branch at their unit counts."""
     return {figure_name(part, side): count * unit_ff for part, count in UNITS.items() for side in "pn"}
 
 
-def read_capacitance(capacitances, name):
-    if name not in capacitances:
+def ideal_charges(unit_ff=1.0):
+    """Ideal capacitances, with K3's whole charge in phi1 and nothing through S2 or into the held output."""
+    charges = ideal_capacitances(unit_ff)
+    for side in "pn":
+        charges[k3_figure_name("period", side)] = UNITS["k3"] * unit_ff
+        charges[k3_figure_name("phi2", side)] = 0.0
+    return charges
+
+
+def read_charge(charges, name):
+    if name not in charges:
         raise ModelError(f"coefficient {name} is missing")
     try:
-        value = float(capacitances[name])
+        value = float(charges[name])
     except (TypeError, ValueError):
-        raise ModelError(f"coefficient {name} is not a number: {capacitances[name]!r}") from None
-    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"coefficient {name} is not a number: {charges[name]!r}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"coefficient {name} must be finite, not {value}")
+    return value
+
+
+def read_capacitance(capacitances, name):
+    value = read_charge(capacitances, name)
+    if value <= 0:
         raise ModelError(f"coefficient {name} must be positive and finite, not {value}")
     return value
 
@@ -55,7 +85,11 @@ def read_capacitance(capacitances, name):
 @dataclass(frozen=True)
 class Coefficients:
     """Differential capacitor ratios: K1, K4 and the INT1 injection over C_A; K3, K5, K6 and the INT2 injection
-    over C_B."""
+    over C_B.
+
+    s2_path is the part of K3's charge that the S2 node takes from VREF until PHI2E falls, and feedthrough the
+    charge that the input puts into INT2 while the hold tracks, both over C_B.
+    """
     k1: float
     k3: float
     k4: float
@@ -63,6 +97,8 @@ class Coefficients:
     k6: float
     inj1: float
     inj2: float
+    s2_path: float = 0.0
+    feedthrough: float = 0.0
 
     @classmethod
     def from_capacitances(cls, capacitances):
@@ -80,6 +116,20 @@ class Coefficients:
         ratios = {part: both(part) / int1 for part in INT1_BRANCHES}
         ratios.update({part: both(part) / int2 for part in INT2_BRANCHES})
         return cls(**ratios)
+
+    @classmethod
+    def from_charges(cls, charges):
+        """Ratios of the capacitances, with K3's S2 path and its feedthrough into the held output.
+
+        A step in phi1 gives K3's charge. A step in mid-phi2 gives less over the period, because the S2 node takes
+        the difference from VREF until PHI2E falls, and it puts the phi2 figure into INT2 before PHI2 falls.
+        """
+        coefficients = cls.from_capacitances(charges)
+        int2 = sum(read_capacitance(charges, figure_name("cb", side)) for side in "pn")
+        phi1 = sum(read_capacitance(charges, figure_name("k3", side)) for side in "pn")
+        period = sum(read_capacitance(charges, k3_figure_name("period", side)) for side in "pn")
+        phi2 = sum(read_charge(charges, k3_figure_name("phi2", side)) for side in "pn")
+        return dataclasses.replace(coefficients, s2_path=(phi1 - period) / int2, feedthrough=phi2 / int2)
 
     @classmethod
     def ideal(cls):
@@ -107,8 +157,20 @@ def check_residues(residues):
     return first, second
 
 
-def polynomials(coefficients, a0=math.inf, a0_second=None, residues=(0.0, 0.0)):
-    """Numerator and denominator of H(z) = Y/X in descending powers of z, for the strobe samples.
+@dataclass(frozen=True)
+class Integrators:
+    """Each integrator's charge equation, g v(k) = h v(k-1) + s q(k), with q its charge over its integrating
+    capacitor."""
+    g1: float
+    h1: float
+    s1: float
+    g2: float
+    h2: float
+    s2: float
+
+
+def integrators(coefficients, a0=math.inf, a0_second=None, residues=(0.0, 0.0)):
+    """Both integrators' charge equations.
 
     INT1 takes K1 x(k) and -K4 y(k) in phi2 of period k; INT2 takes K5 v1(k) and K3 (x(k+1) - x(k)) in phi1 of
     period k+1, with K6 across it. An OTA gain leaves its summing node at -v/a0, so every capacitor on that node
@@ -124,16 +186,21 @@ def polynomials(coefficients, a0=math.inf, a0_second=None, residues=(0.0, 0.0)):
     # INT1: g1 v1(k) = h1 v1(k-1) + s1 (K1 x(k) - K4 y(k))
     g1 = 1 + (1 + c.k1 + c.k4 + c.inj1) * leak1
     h1 = (1 - left1) * (1 + leak1) + left1 * g1
-    s1 = 1 - left1
 
     # INT2: g2 y(k+1) = h2 y(k) + s2 (K5 v1(k) + K3 (x(k+1) - x(k)))
     g2 = (1 + c.k6) * (1 + leak2) + (c.k5 + c.k3 + c.inj2) * leak2
     h2 = (1 - left2) * (1 + (1 + c.k3 + c.inj2) * leak2) + left2 * g2
-    s2 = 1 - left2
+    return Integrators(g1, h1, 1 - left1, g2, h2, 1 - left2)
+
+
+def polynomials(coefficients, a0=math.inf, a0_second=None, residues=(0.0, 0.0)):
+    """Numerator and denominator of H(z) = Y/X in descending powers of z, for the strobe samples."""
+    c = coefficients
+    i = integrators(coefficients, a0, a0_second, residues)
 
     # D(z) = (g2 z - h2)(g1 z - h1) + s1 s2 K4 K5 z, N(z) = s1 s2 K1 K5 z + s2 K3 (z - 1)(g1 z - h1)
-    denominator = np.polymul([g2, -h2], [g1, -h1]) + np.array([0, s1 * s2 * c.k4 * c.k5, 0])
-    numerator = s1 * s2 * c.k1 * c.k5 * np.array([0, 1, 0]) + s2 * c.k3 * np.polymul([1, -1], [g1, -h1])
+    denominator = np.polymul([i.g2, -i.h2], [i.g1, -i.h1]) + np.array([0, i.s1 * i.s2 * c.k4 * c.k5, 0])
+    numerator = i.s1 * i.s2 * c.k1 * c.k5 * np.array([0, 1, 0]) + i.s2 * c.k3 * np.polymul([1, -1], [i.g1, -i.h1])
     return numerator, denominator
 
 
@@ -149,7 +216,7 @@ def dc_gain(coefficients, a0=math.inf, a0_second=None):
 
 
 def attenuation_db(coefficients, a0=math.inf, a0_second=None, frequency=RIPPLE):
-    """Attenuation at a frequency, fclk/8 unless given, relative to DC."""
+    """Attenuation of the strobe samples at a frequency, fclk/8 unless given, relative to DC."""
     dc = abs(dc_gain(coefficients, a0, a0_second))
     return 20 * math.log10(dc / abs(response(coefficients, frequency, a0, a0_second)))
 
@@ -168,16 +235,23 @@ def zero_frequency(coefficients, a0=math.inf):
 
 
 # Range of each corner parameter, in the unit of its name
+# The switch instants count from the clock's rising edge at half its swing.
+HALF_PERIOD_NS = 0.5e9 * PERIOD
 RANGES = {
     "unit_ff": (1.0, 1000.0),
     "a0_db": (20.0, 160.0),
+    "a0_second_db": (20.0, 160.0),
     "gbw_mhz": (0.1, 1000.0),
     "ron_kohm": (1e-3, 1000.0),
-    "phase_ns": (10.0, 0.5e9 * PERIOD),
+    "phase_ns": (10.0, HALF_PERIOD_NS),
     "r_side_ohm": (1.0, 1e5),
     "source_ohm": (0.0, 1e5),
     "node_pf": (1.0, 1e4),
     "hold_ratio": (0.9, 1.1),
+    "sample_ns": (0.0, 50.0),
+    "hold_close_ns": (0.0, 50.0),
+    "s2_ns": (HALF_PERIOD_NS, HALF_PERIOD_NS + 50.0),
+    "hold_open_ns": (HALF_PERIOD_NS, HALF_PERIOD_NS + 50.0),
 }
 
 
@@ -186,7 +260,10 @@ class Parameters:
     """One corner's parameters besides the capacitor ratios.
 
     unit_ff is the unit capacitor, node_pf the anti-aliasing node a side without the K1 branch, phase_ns the shorter
-    phase after non-overlap, and hold_ratio the track-and-hold's held over tracked output.
+    phase after non-overlap, and hold_ratio the track-and-hold's held over tracked output. a0_second_db is OTA2's
+    gain where it differs from OTA1's. The switch instants after the clock's rising edge are PHI1E's fall
+    (sample_ns), which samples K1 and K3, PHI2's rise (hold_close_ns), PHI2E's fall (s2_ns) and PHI2's fall
+    (hold_open_ns).
     """
     coefficients: Coefficients = None
     unit_ff: float = None
@@ -198,12 +275,19 @@ class Parameters:
     source_ohm: float = None
     node_pf: float = None
     hold_ratio: float = None
+    sample_ns: float = None
+    hold_close_ns: float = None
+    s2_ns: float = None
+    hold_open_ns: float = None
+    a0_second_db: float = None
 
     def __post_init__(self):
         if self.coefficients is None:
             raise ModelError("parameter coefficients is missing")
         if not isinstance(self.coefficients, Coefficients):
             raise ModelError(f"parameter coefficients is not a set of coefficients: {self.coefficients!r}")
+        if self.a0_second_db is None:
+            object.__setattr__(self, "a0_second_db", self.a0_db)
         for name, (low, high) in RANGES.items():
             value = getattr(self, name)
             if value is None:
@@ -215,10 +299,19 @@ class Parameters:
             if not low <= value <= high:
                 raise ModelError(f"parameter {name} = {value:g} lies outside {low:g} to {high:g}")
             object.__setattr__(self, name, float(value))
+        if not self.sample_ns < self.hold_close_ns:
+            raise ModelError(f"PHI2 closes the hold at {self.hold_close_ns:g} ns, before PHI1E samples at "
+                             f"{self.sample_ns:g} ns")
+        if not self.s2_ns <= self.hold_open_ns:
+            raise ModelError(f"PHI2E falls at {self.s2_ns:g} ns, after PHI2 at {self.hold_open_ns:g} ns")
 
     @property
     def a0(self):
         return 10 ** (self.a0_db / 20)
+
+    @property
+    def a0_second(self):
+        return 10 ** (self.a0_second_db / 20)
 
     def integrating_f(self):
         """C_A and C_B a side, in F."""
@@ -282,17 +375,22 @@ class Transfer:
     """H(z) of the strobe samples, with what lies outside the loop.
 
     scale takes the input loss and the hold ratio, input_tau is the anti-aliasing filter's time constant, and the
-    continuous output is a zero-order hold of the samples.
+    continuous output is a zero-order hold of the samples. The S2 path takes a sample s2_delay after the strobe
+    sample and adds (exp(j w s2_delay) - 1) s2_numerator(z) to N(z).
     """
     numerator: np.ndarray
     denominator: np.ndarray
     scale: float = 1.0
     input_tau: float = 0.0
+    s2_numerator: np.ndarray = (0.0,)
+    s2_delay: float = 0.0
 
     def sampled(self, frequency):
         z = cmath.exp(2j * math.pi * frequency / FCLK)
+        late = cmath.exp(2j * math.pi * frequency * self.s2_delay)
+        numerator = np.polyval(self.numerator, z) + (late - 1) * np.polyval(self.s2_numerator, z)
         filtered = 1 / (1 + 2j * math.pi * frequency * self.input_tau)
-        return self.scale * filtered * np.polyval(self.numerator, z) / np.polyval(self.denominator, z)
+        return self.scale * filtered * numerator / np.polyval(self.denominator, z)
 
     def continuous(self, frequency):
         angle = math.pi * frequency * PERIOD
@@ -338,18 +436,150 @@ def ideal_transfer():
     return Transfer(*polynomials(Coefficients.ideal()))
 
 
-def transfer(parameters):
-    """The corner's H(z): sampled branches and integrators that settle in part, finite OTA gain, input loss and
-    hold ratio."""
+def settled(parameters):
+    """The corner's coefficients with each sampled branch at the charge that it reached, and the integrators'
+    charge equations with finite OTA gain and settling."""
     c = parameters.coefficients
     left = residues(parameters)
 
     # Take the charge that each sampled branch reached
     sampled = dataclasses.replace(c, **{name: getattr(c, name) * (1 - left[name]) for name in ("k1", "k4", "inj1", "k5")})
-    numerator, denominator = polynomials(sampled, parameters.a0, residues=(left["int1"], left["int2"]))
+    return sampled, integrators(sampled, parameters.a0, parameters.a0_second, (left["int1"], left["int2"]))
 
-    # Anti-aliasing pole with the K1 branch on the node
+
+def input_tau(parameters):
+    """Anti-aliasing time constant with the K1 branch on the node."""
     resistance = parameters.r_side_ohm + parameters.source_ohm
-    capacitance = parameters.node_pf * 1e-12 + c.k1 * parameters.integrating_f()[0]
+    return resistance * (parameters.node_pf * 1e-12 + parameters.coefficients.k1 * parameters.integrating_f()[0])
+
+
+def transfer(parameters):
+    """The corner's H(z): sampled branches and integrators that settle in part, finite OTA gain, input loss,
+    hold ratio and K3's S2 path."""
+    sampled, terms = settled(parameters)
+    numerator, denominator = polynomials(sampled, parameters.a0, parameters.a0_second,
+                                         (1 - terms.s1, 1 - terms.s2))
+
+    # The S2 node returns K3's charge that it took from VREF, sampled at PHI2E's fall
+    s2_numerator = -terms.s2 * sampled.s2_path * np.array([terms.g1, -terms.h1])
     scale = (1 - input_loss(parameters)) * parameters.hold_ratio
-    return Transfer(numerator, denominator, scale, resistance * capacitance)
+    delay = (parameters.s2_ns - parameters.sample_ns) * 1e-9
+    return Transfer(numerator, denominator, scale, input_tau(parameters), s2_numerator, delay)
+
+
+# Ripple bench
+# The clock's first rising edge, at half its swing, ends the first phi1. The source's sine, its phase and the
+# square's edges and period are the deck's.
+CLOCK_RISE = 374.5e-9
+SINE_HZ = 166.6666667e3
+SINE_PHASE_DEG = 30.0
+SQUARE_EDGE = 2e-9
+SQUARE_WIDTH = 2.998e-6
+SQUARE_PERIOD = 6e-6
+WINDOW_START = 100e-6
+WINDOW_PERIODS = 96
+GRID = 0.25e-9
+
+
+@dataclass(frozen=True)
+class RippleCase:
+    """A ripple bench case, a side: DC level, sine amplitude, square amplitude and the square's first edge, in V
+    and s."""
+    name: str
+    level: float
+    sine: float
+    square: float
+    edge: float
+
+
+RIPPLE_CASES = (RippleCase("sine", 20e-3, 10e-3, 0.0, 374.5e-9),
+                RippleCase("strobe_edge", -20e-3, 0.0, 10e-3, 374.5e-9),
+                RippleCase("phi2_edge", 20e-3, 0.0, 10e-3, 562e-9))
+
+
+def ripple_source(case, time):
+    """The differential source of a case, as ngspice's sin and pulse sources give it."""
+    time = np.asarray(time, dtype=float)
+    sine = case.sine * np.sin(2 * math.pi * SINE_HZ * time + math.radians(SINE_PHASE_DEG))
+
+    # Square from -square to +square, rising at the edge
+    into = np.mod(time - case.edge, SQUARE_PERIOD)
+    rise = np.clip(into / SQUARE_EDGE, 0, 1)
+    fall = np.clip((into - SQUARE_EDGE - SQUARE_WIDTH) / SQUARE_EDGE, 0, 1)
+    square = np.where(time < case.edge, -case.square, case.square * (2 * (rise - fall) - 1))
+    return 2 * (case.level + sine + square)
+
+
+def first_order(signal, tau, step):
+    """A first-order low-pass of a signal on a uniform grid, exact for a signal that is linear between points,
+    from rest at its first value."""
+    decay = math.exp(-step / tau)
+    now = 1 - decay
+    ramp = 1 - tau / step * now
+    values = signal.tolist()
+    output = [values[0]] * len(values)
+    level = values[0]
+    for index in range(len(values) - 1):
+        level = decay * level + now * values[index] + ramp * (values[index + 1] - values[index])
+        output[index + 1] = level
+    return np.array(output)
+
+
+def held_output(parameters, case, start=WINDOW_START, periods=WINDOW_PERIODS):
+    """The held differential output and the source of a ripple case on a uniform grid, from the bench's start
+    state.
+
+    The source's DC and ripple are present from t = 0 and both integrators start at zero. K1 and K3 sample the
+    anti-aliasing node at PHI1E's fall, INT2 takes K3's difference and the S2 node's charge in the next phi1, and
+    the hold follows OTA2 from PHI2's rise to its fall. While the hold tracks, OTA2 carries y(k) and the
+    feedthrough of the input since the sample.
+    """
+    c, terms = settled(parameters)
+    stop = start + (periods + 1) * PERIOD
+    time = np.arange(round(stop / GRID) + 1) * GRID
+    source = ripple_source(case, time)
+    node = (1 - input_loss(parameters)) * first_order(source, input_tau(parameters), GRID)
+
+    # Grid offsets of the switch instants from each rising clock edge
+    per_period = round(PERIOD / GRID)
+    first_edge = round(CLOCK_RISE / GRID)
+    sample, close, s2, release = (round(getattr(parameters, name) * 1e-9 / GRID)
+                                  for name in ("sample_ns", "hold_close_ns", "s2_ns", "hold_open_ns"))
+
+    output = np.zeros_like(time)
+    first, second, previous, returned = 0.0, 0.0, node[0], 0.0
+    for edge in range(first_edge, time.size - per_period - close, per_period):
+        now = node[edge + sample]
+
+        # INT2 in phi1: K5's sample of INT1, K3's difference and the S2 node's charge
+        charge = c.k5 * first + c.k3 * (now - previous) + returned
+        second = (terms.h2 * second + terms.s2 * charge) / terms.g2
+
+        # INT1 in phi2
+        first = (terms.h1 * first + terms.s1 * (c.k1 * now - c.k4 * second)) / terms.g1
+        returned = -c.s2_path * (node[edge + s2] - now)
+        previous = now
+
+        # Hold: track OTA2 in phi2, then keep its value at PHI2's fall
+        tracked = second + c.feedthrough * (node[edge + close:edge + release] - now)
+        held = second + c.feedthrough * (node[edge + release] - now)
+        output[edge + close:edge + release] = tracked
+        output[edge + release:edge + per_period + close] = parameters.hold_ratio * held
+    return time, output, source
+
+
+def ripple_attenuation_db(parameters, case, start=WINDOW_START, periods=WINDOW_PERIODS):
+    """The held output's fclk/8 component against its DC gain, over whole ripple periods of the window."""
+    time, output, source = held_output(parameters, case, start, periods)
+    cycles = periods // 8
+    out_mean, out_tone = measure.tone(time, output, RIPPLE, start, cycles)
+    in_mean, in_tone = measure.tone(time, source, RIPPLE, start, cycles)
+    if abs(in_mean) < 1e-3 or abs(in_tone) < 1e-3:
+        raise ModelError(f"the {case.name} source carries no DC or no ripple")
+    gain = abs(out_mean / in_mean)
+    return 20 * math.log10(gain / max(abs(out_tone) / abs(in_tone), 1e-12))
+
+
+def notch_db(parameters):
+    """Attenuation at fclk/8 of every ripple case, by name."""
+    return {case.name: ripple_attenuation_db(parameters, case) for case in RIPPLE_CASES}

@@ -1,20 +1,31 @@
-"""Model bench: the corner's block figures through the z-domain model, against a transistor step"""
+"""Model bench: the corner's block figures through the z-domain model, against transistor runs"""
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from . import measure, model, post
-from .decks import ROOT, BenchError, environment, missing_blocks, printed_values, run
-from .mismatch import CAPACITANCES, CM_LIMIT_MV
+from .decks import ROOT, BenchError, deck_text, environment, execute, missing_blocks, printed_values, run
 
 BENCHES = ROOT / "benches"
+CHARGES = BENCHES / "charges.sp"
 STEP = BENCHES / "step.sp"
+RIPPLE = BENCHES / "ripple.sp"
+
+CHARGE_FIGURES = model.UNIT_FIGURES + model.K3_FIGURES
+
+# Widest output common-mode error that still leaves the OTA at its operating point
+CM_LIMIT_MV = 50
+
+# Ripple case that the model is held to: the square with its edges on the strobe
+RIPPLE_CASE = 1
+RIPPLE_CASE_NAME = "strobe_edge"
 
 # Block decks and the figures that each must print
 DECKS = {
-    "charges": (BENCHES / "charges.sp", CAPACITANCES),
+    "charges": (CHARGES, CHARGE_FIGURES),
     "ota": (BENCHES / "ota.sp", ["vocm_mv", "a0_db", "gbw_mhz"]),
     "switch": (BENCHES / "switch.sp", ["ron_kohm"]),
     "aa": (BENCHES / "aa.sp", ["r_side_ohm", "f3db_khz"]),
@@ -22,16 +33,67 @@ DECKS = {
     "nogen": (BENCHES / "nogen.sp", ["phase_loss_ns"]),
 }
 
+# Clock of the clock generator's deck: first rising edge at half swing, 10 ns delay and 1 ns edges
+NOGEN_CLOCK_RISE_NS = 10.5
+
+# Switch instants that the model takes, each from the clock edge that leads it: the measure's name, the
+# parameter's name and whether it follows the falling edge
+EDGES = (("phi1e_fall", "sample_ns", False), ("phi2_rise", "hold_close_ns", False),
+         ("phi2e_fall", "s2_ns", True), ("phi2_fall", "hold_open_ns", True))
+
+MEASURED = re.compile(r"^\s*(phi\w+)\s*=\s*(\S+)")
+
 # Half a clock period, in ns
-HALF_PERIOD_NS = 0.5e9 * model.PERIOD
+HALF_PERIOD_NS = model.HALF_PERIOD_NS
 
 
-def parameters(figures):
+def phase_edges(text):
+    """Switch instants in ns after the clock's rising edge, from the clock generator's edge measures.
+
+    Each measure is printed once for every period that the deck measures, and every period must agree.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = MEASURED.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    period_ns = 1e9 * model.PERIOD
+    edges = {}
+    for measure_name, name, falling in EDGES:
+        if measure_name not in found:
+            raise BenchError(f"the clock log has no measure {measure_name}")
+        delays = []
+        for word in found[measure_name]:
+            try:
+                instant = float(word) * 1e9
+            except ValueError:
+                raise BenchError(f"unparsed value of {measure_name}: '{word}'") from None
+            lead = HALF_PERIOD_NS if falling else 0.0
+            delays.append(lead + (instant - NOGEN_CLOCK_RISE_NS - lead) % period_ns)
+        if max(delays) - min(delays) > 0.05:
+            raise BenchError(f"{measure_name} moves by {max(delays) - min(delays):.3f} ns between periods")
+        edges[name] = sum(delays) / len(delays)
+    return edges
+
+
+def block_figures(name, text):
+    """One block deck's figures from its log, with the switch instants of the clock generator's."""
+    names = DECKS[name][1]
+    try:
+        figures = printed_values(text, names)
+        if name == "nogen":
+            figures.update(phase_edges(text))
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return figures
+
+
+def parameters(figures, a0_second_db=None):
     """The model's parameters from the block decks' figures."""
-    charges, ota, aa = figures["charges"], figures["ota"], figures["aa"]
+    charges, ota, aa, nogen = figures["charges"], figures["ota"], figures["aa"], figures["nogen"]
     if abs(ota["vocm_mv"]) > CM_LIMIT_MV:
         raise BenchError(f"the OTA's output common mode is {ota['vocm_mv']:.1f} mV, beyond {CM_LIMIT_MV} mV of VREF")
-    coefficients = model.Coefficients.from_capacitances(charges)
+    coefficients = model.Coefficients.from_charges(charges)
 
     # Anti-aliasing node a side less the K1 branch, from the corner with K1 on it
     branch_pf = 0.5e-3 * (charges["k1p_ff"] + charges["k1n_ff"])
@@ -40,21 +102,33 @@ def parameters(figures):
         coefficients=coefficients,
         unit_ff=(charges["ca_p_ff"] + charges["ca_n_ff"]) / (2 * model.UNITS["ca"]),
         a0_db=ota["a0_db"],
+        a0_second_db=a0_second_db,
         gbw_mhz=ota["gbw_mhz"],
         ron_kohm=figures["switch"]["ron_kohm"],
-        phase_ns=HALF_PERIOD_NS - figures["nogen"]["phase_loss_ns"],
+        phase_ns=HALF_PERIOD_NS - nogen["phase_loss_ns"],
         r_side_ohm=aa["r_side_ohm"],
         source_ohm=model.SOURCE_OHM,
         node_pf=total_pf - branch_pf,
-        hold_ratio=1 + figures["hold"]["gain_error_pct"] / 100)
+        hold_ratio=1 + figures["hold"]["gain_error_pct"] / 100,
+        **{name: nogen[name] for _, name, _ in EDGES})
 
 
-def results(corner, step_gain):
-    """The model's figures at the corner, and its DC gain against the transistor step's."""
+def notch_figures(corner):
+    """The model's attenuation at fclk/8 for each ripple case, and the worst."""
+    notches = model.notch_db(corner)
+    values = {f"model_atten_{name}_db": value for name, value in notches.items()}
+    values["model_atten_db"] = min(notches.values())
+    return values
+
+
+def results(corner, step_gain, ripple_atten_db):
+    """The model's figures at the corner, its DC gain against the transistor step's, and its notch against the
+    transistor ripple run's."""
     transfer = model.transfer(corner)
     model_gain = transfer.dc_gain()
     if abs(step_gain) < 1:
         raise BenchError(f"the transistor step's gain is {step_gain:.4g}")
+    notches = notch_figures(corner)
     taus = model.time_constants(corner)
     left = model.residues(corner)
     c = corner.coefficients
@@ -64,6 +138,11 @@ def results(corner, step_gain):
         "gain_error_pct": 100 * abs(model_gain - step_gain) / abs(step_gain),
         "model_gain": model_gain,
         "step_gain": step_gain,
+        "notch_error_db": abs(notches[f"model_atten_{RIPPLE_CASE_NAME}_db"] - ripple_atten_db),
+        f"ripple_atten_{RIPPLE_CASE_NAME}_db": ripple_atten_db,
+        **notches,
+        "model_atten_strobe_db": model.attenuation_db(c, corner.a0, corner.a0_second),
+        "zero_khz": model.zero_frequency(c, corner.a0) / 1e3,
         "a0_db": corner.a0_db,
         "gbw_mhz": corner.gbw_mhz,
         "ron_kohm": corner.ron_kohm,
@@ -71,11 +150,16 @@ def results(corner, step_gain):
         "node_pf": corner.node_pf,
         "input_loss_pct": 100 * model.input_loss(corner),
         "phase_ns": corner.phase_ns,
+        "sample_ns": corner.sample_ns,
+        "s2_ns": corner.s2_ns,
+        "hold_open_ns": corner.hold_open_ns,
         "hold_ratio": corner.hold_ratio,
         "unit_ff": corner.unit_ff,
         "k1_k4": c.k1 / c.k4,
         "k6": c.k6,
         "k4_k5": c.k4 * c.k5,
+        "s2_path_ppm": 1e6 * c.s2_path,
+        "feedthrough_ppm": 1e6 * c.feedthrough,
         "tau_int1_ns": 1e9 * taus["int1"],
         "tau_int2_ns": 1e9 * taus["int2"],
         "residue_int1_ppm": 1e6 * left["int1"],
@@ -93,6 +177,25 @@ def step_gain(header, netlist, folder):
         raise BenchError(f"step: {error}") from None
 
 
+def ripple_deck(text, case):
+    """A ripple deck's text set to one case."""
+    text, count = re.subn(r"(?m)^\.param ripple_case=\S+$", f".param ripple_case={case}", text)
+    if count != 1:
+        raise BenchError("the ripple deck needs exactly one '.param ripple_case=' line")
+    return text
+
+
+def ripple_atten(header, netlist, folder):
+    """Attenuation at fclk/8 of the transistor ripple run with the square's edges on the strobe."""
+    path = Path(folder) / RIPPLE.name
+    path.write_text(ripple_deck(deck_text(RIPPLE, header, netlist, missing_blocks(RIPPLE, netlist)), RIPPLE_CASE))
+    execute(path, "model")
+    try:
+        return post.ripple(Path(folder))["atten_db"]
+    except measure.MeasureError as error:
+        raise BenchError(f"ripple: {error}") from None
+
+
 def main():
     try:
         header = environment("SIGNOFF_HEADER")
@@ -100,14 +203,11 @@ def main():
         folder = environment("SIGNOFF_DIR")
         print(f"model: {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
         figures = {}
-        for name, (deck, names) in DECKS.items():
+        for name, (deck, _) in DECKS.items():
             log = run(deck, header, netlist, folder, "model", missing_blocks(deck, netlist))
-            try:
-                figures[name] = printed_values(log, names)
-            except BenchError as error:
-                raise BenchError(f"{name}: {error}") from None
+            figures[name] = block_figures(name, log)
         corner = parameters(figures)
-        values = results(corner, step_gain(header, netlist, folder))
+        values = results(corner, step_gain(header, netlist, folder), ripple_atten(header, netlist, folder))
     except (BenchError, model.ModelError) as error:
         print(f"error: model: {error}")
         return 1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from blellip import mismatch, model
+from blellip import mismatch, model, modelbench
 
 CASES = Path(__file__).parent / "cases" / "mismatch"
 A0_70DB = 10 ** (70 / 20)
@@ -112,15 +112,53 @@ def test_transient_operating_point_fails():
 
 # Figures
 
+MODEL_CASES = Path(__file__).parent / "cases" / "model"
+
+
+def block_figures():
+    """Ideal charges of 53 fF units, and the other blocks from the model bench's tt logs."""
+    blocks = {name: modelbench.block_figures(name, (MODEL_CASES / f"{name}.log").read_text())
+              for name in modelbench.DECKS if name != "charges"}
+    blocks["charges"] = read_case("charges.log", mismatch.CHARGE_FIGURES)
+    return blocks
+
+
+def finite_gain_error(a0_db):
+    """First-order DC gain error of OTA1's finite gain: K6 (K1 + K4 + K_inj1) / (a0 K4 K5)."""
+    c = model.Coefficients.ideal()
+    return c.k6 * (c.k1 + c.k4 + c.inj1) / (10 ** (a0_db / 20) * c.k4 * c.k5)
+
+
 def test_case_figures():
-    # 70 dB in both OTAs takes 0.195% off the ideal gain of 5; a gain read as power (10^(dB/10)) would take 0.006%
+    # 70 dB in both OTAs takes 0.195% off the ideal gain of 5; a gain read as power (10^(dB/10)) would take
+    # 0.006%. The tt block logs add the input loss and +0.0865% of hold charge.
     print("figures of the case logs")
-    capacitances, ota = case_figures()
-    results = mismatch.figures(capacitances, ota)
-    expected = model.dc_gain(model.Coefficients.ideal(), A0_70DB)
-    assert results["gain"] == pytest.approx(expected, rel=1e-6)
-    assert results["gain"] == pytest.approx(4.99026, abs=1e-4)
-    assert results["atten_db"] == pytest.approx(model.attenuation_db(model.Coefficients.ideal(), A0_70DB), abs=1e-3)
+    blocks = block_figures()
+    _, ota = case_figures()
+    results = mismatch.figures(blocks, ota)
+    corner = modelbench.parameters(blocks, a0_second_db=70.0)
+    expected = 5 * (1 - finite_gain_error(70.0)) * (1 - model.input_loss(corner)) * 1.00086525
+    assert results["gain"] == pytest.approx(expected, rel=5e-5)
+    assert results["input_loss_pct"] == pytest.approx(0.21, abs=0.01)
+    assert results["atten_strobe_db"] == pytest.approx(model.attenuation_db(model.Coefficients.ideal(), 10 ** 3.5), abs=1e-3)
+    assert results["atten_db"] == min(results[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES)
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 80.0), (80.0, 60.0)])
+def test_gain_follows_ota1(first, second):
+    # OTA1's gain sets the DC gain error: 0.617% at 60 dB and 0.062% at 80 dB; OTA2's acts to second order
+    print(f"OTA1 at {first} dB, OTA2 at {second} dB")
+    blocks = block_figures()
+    _, ota = case_figures()
+    ota.update(a0_first_db=first, a0_second_db=second)
+    reference = mismatch.figures(blocks, {**ota, "a0_first_db": 160.0, "a0_second_db": 160.0})["gain"]
+    gain = mismatch.figures(blocks, ota)["gain"]
+    assert 1 - gain / reference == pytest.approx(finite_gain_error(first), rel=0.02)
+
+
+def test_ota_gains_keep_their_order():
+    print("OTA gains in order")
+    assert mismatch.ota_gains({"first_cm_mv": 1.0, "second_cm_mv": -1.0, "a0_first_db": 66.0, "a0_second_db": 77.0}) == (66.0, 77.0)
 
 
 @pytest.mark.parametrize("side", ["p", "n"])
@@ -128,27 +166,29 @@ def test_k4_side_lowers_gain(side):
     # 2% more K4 on one side is 1% on the differential path, whichever side it is. The finite-gain term also
     # follows K4, so the ratio holds to 1e-4 only.
     print(f"K4 2% larger on side {side}")
-    capacitances, ota = case_figures()
-    reference = mismatch.figures(capacitances, ota)["gain"]
-    capacitances[f"k4{side}_ff"] *= 1.02
-    assert mismatch.figures(capacitances, ota)["gain"] == pytest.approx(reference / 1.01, rel=1e-4)
+    blocks = block_figures()
+    _, ota = case_figures()
+    reference = mismatch.figures(blocks, ota)["gain"]
+    blocks["charges"][f"k4{side}_ff"] *= 1.02
+    assert mismatch.figures(blocks, ota)["gain"] == pytest.approx(reference / 1.01, rel=1e-4)
 
 
 def test_wrong_common_mode_fails():
     print("OTA output common mode 80 mV off")
-    capacitances, ota = case_figures()
+    _, ota = case_figures()
     ota["second_cm_mv"] = -80.0
     with pytest.raises(mismatch.BenchError, match="second_cm_mv"):
-        mismatch.figures(capacitances, ota)
+        mismatch.figures(block_figures(), ota)
 
 
 def test_negative_capacitance_fails():
     # A branch wired with the wrong crossing prints a negative capacitance
     print("negative K3")
-    capacitances, ota = case_figures()
-    capacitances["k3p_ff"] = -371.0
+    blocks = block_figures()
+    _, ota = case_figures()
+    blocks["charges"]["k3p_ff"] = -371.0
     with pytest.raises(model.ModelError, match="k3p_ff"):
-        mismatch.figures(capacitances, ota)
+        mismatch.figures(blocks, ota)
 
 
 # Command
@@ -161,19 +201,28 @@ def fake_ngspice(folder, script):
 
 
 def signoff_environment(monkeypatch, folder):
+    """The variables of a sign-off run, with a stand-in for its cells: one empty subcircuit of each name."""
+    cells = folder / "cells.spice"
+    cells.write_text("".join(f".subckt {name} a b\n.ends {name}\n"
+                             for name in ("core", "ota_amp", "cmfb", "nogen", "aa_filter", "bias", "inject")))
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
 
 
+COMMAND_LOGS = (f'case "$2" in charges.sp) cat {CASES}/charges.log;; ota_gain.sp) cat {CASES}/ota_gain.log;; '
+                f'*) cat {MODEL_CASES}/"${{2%.sp}}".log;; esac')
+
+
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    print("command with both logs")
-    fake_ngspice(tmp_path, f'case "$2" in charges.sp) cat {CASES}/charges.log;; *) cat {CASES}/ota_gain.log;; esac')
+    print("command with every block log")
+    fake_ngspice(tmp_path, COMMAND_LOGS)
     signoff_environment(monkeypatch, tmp_path)
     assert mismatch.main() == 0
-    printed = mismatch.printed_values(capsys.readouterr().out, ["gain", "atten_db", "k1_k4"])
-    assert printed["gain"] == pytest.approx(4.99026, abs=1e-4)
+    printed = mismatch.printed_values(capsys.readouterr().out, ["gain", "atten_db", "k1_k4", "k3p_period_ff"])
+    assert printed["gain"] == pytest.approx(mismatch.figures(block_figures(), case_figures()[1])["gain"], rel=1e-6)
+    assert printed["k3p_period_ff"] == 371.0
     assert (tmp_path / "charges.sp").read_text().startswith("* blellip core branch charges\n")
     assert (tmp_path / "charges.log").is_file()
 

@@ -1,11 +1,14 @@
 """z-domain model against hand-worked answers"""
 
+import cmath
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from blellip import model
+from blellip import measure, model
 
 A0_70DB = 10 ** (70 / 20)
 
@@ -153,8 +156,10 @@ def test_dc_gain_error_follows_ota1():
 # Corner model
 
 # Design values at tt: 53 fF units, 805 ohm a side, C_d of 100 pF and 2 pF of common mode a side
+# Switch instants after the clock's rising edge as the clock generator gives them at tt
 DESIGN = {"unit_ff": 53.0, "a0_db": 78.0, "gbw_mhz": 15.0, "ron_kohm": 1.0, "phase_ns": 365.0, "r_side_ohm": 805.0,
-          "source_ohm": 500.0, "node_pf": 202.4, "hold_ratio": 1.0}
+          "source_ohm": 500.0, "node_pf": 202.4, "hold_ratio": 1.0, "sample_ns": 0.6, "hold_close_ns": 10.5,
+          "s2_ns": 375.6, "hold_open_ns": 378.5}
 
 
 def corner(**changes):
@@ -260,7 +265,7 @@ def test_doubled_switch_tau_lowers_gain():
     ron = DESIGN["phase_ns"] * 1e-9 / 4 / (2 * 30 * DESIGN["unit_ff"] * 1e-15) / 1e3
     for factor, expected in ((1, 5 * (1 - math.exp(-4)) / (1 - math.exp(-20))), (2, 5 * (1 - math.exp(-2)) / (1 - math.exp(-10)))):
         parameters = settling_only(ron_kohm=ron * factor, gbw_mhz=1000.0)
-        assert model.transfer(parameters).dc_gain() == pytest.approx(expected, rel=2e-4)
+        assert model.transfer(parameters).dc_gain() == pytest.approx(expected, rel=2e-5)
 
 
 def test_design_input_loss():
@@ -356,3 +361,236 @@ def test_garbled_residues_fail(residues):
     print(f"garbled residues: {residues!r}")
     with pytest.raises(model.ModelError, match="residue"):
         model.polynomials(model.Coefficients.ideal(), residues=residues)
+
+
+# Hold
+
+def test_hold_sinc():
+    # A hold over one period scales a tone at fclk/4 by sin(pi/4)/(pi/4) = 2 sqrt(2)/pi and one at fclk/8 by
+    # sin(pi/8)/(pi/8) = 0.9745
+    print("hold's sinc at fclk/4 and fclk/8")
+    ideal = model.ideal_transfer()
+    for frequency, expected in ((model.FCLK / 4, 2 * math.sqrt(2) / math.pi), (model.RIPPLE, 0.974495)):
+        assert abs(ideal.continuous(frequency) / ideal.sampled(frequency)) == pytest.approx(expected, rel=1e-6)
+
+
+# K3's phi2 charges
+
+def k3_charges(period=7 * 53.0, phi2=0.0, sides="pn"):
+    """Ideal charges of 53 fF units with K3's period and phi2 figures set on the given sides."""
+    charges = model.ideal_charges(53.0)
+    for side in sides:
+        charges[model.k3_figure_name("period", side)] = period
+        charges[model.k3_figure_name("phi2", side)] = phi2
+    return charges
+
+
+def test_ideal_charges_have_no_phi2_terms():
+    print("ideal charges: no S2 path, no feedthrough")
+    coefficients = model.Coefficients.from_charges(model.ideal_charges(53.0))
+    assert coefficients == model.Coefficients.ideal()
+    assert coefficients.s2_path == 0.0 and coefficients.feedthrough == 0.0
+
+
+def test_k3_terms_from_charges():
+    # K3 of 7 units over C_B of 125: 1% less per period leaves 0.07/125 to the S2 path, and 10.6 fF of
+    # feedthrough a side is 0.2 of a unit over 125
+    print("K3 1% short per period, 10.6 fF of feedthrough")
+    coefficients = model.Coefficients.from_charges(k3_charges(0.99 * 7 * 53.0, 10.6))
+    assert coefficients.k3 == pytest.approx(7 / 125, rel=1e-12)
+    assert coefficients.s2_path == pytest.approx(0.07 / 125, rel=1e-9)
+    assert coefficients.feedthrough == pytest.approx(0.2 / 125, rel=1e-9)
+
+
+def test_one_side_feedthrough_counts_half():
+    print("feedthrough on one side only")
+    charges = k3_charges(7 * 53.0, 10.6, sides="p")
+    assert model.Coefficients.from_charges(charges).feedthrough == pytest.approx(0.1 / 125, rel=1e-9)
+
+
+def test_negative_terms_are_kept():
+    # A period charge above the phi1 figure and feedthrough against K3 are both possible on a drawn core
+    print("K3 2% long per period, feedthrough of -5.3 fF")
+    coefficients = model.Coefficients.from_charges(k3_charges(1.02 * 7 * 53.0, -5.3))
+    assert coefficients.s2_path == pytest.approx(-0.14 / 125, rel=1e-9)
+    assert coefficients.feedthrough == pytest.approx(-0.1 / 125, rel=1e-9)
+
+
+def test_missing_k3_term_fails():
+    print("missing k3n_phi2_ff")
+    charges = k3_charges()
+    del charges["k3n_phi2_ff"]
+    with pytest.raises(model.ModelError, match="k3n_phi2_ff is missing"):
+        model.Coefficients.from_charges(charges)
+
+
+@pytest.mark.parametrize("name, value", [("k3p_phi2_ff", "1x5"), ("k3p_phi2_ff", float("nan")),
+                                         ("k3n_phi2_ff", None), ("k3p_period_ff", -371.0), ("k3n_period_ff", 0.0),
+                                         ("k3n_period_ff", float("inf"))])
+def test_garbled_k3_term_fails(name, value):
+    print(f"garbled {name}: {value!r}")
+    charges = k3_charges()
+    charges[name] = value
+    with pytest.raises(model.ModelError, match=name):
+        model.Coefficients.from_charges(charges)
+
+
+def test_s2_path_in_the_numerator():
+    # N(z) = K1 K5 z + K3 (z - 1)^2 - S (w - 1)(z - 1), with w = exp(j w (t_S2 - t_sample)), at fclk/8 with ideal
+    # integrators. A period charge 1.65% short moves the 165.96 kHz zero pair towards fclk/8.
+    print("S2 path at fclk/8")
+    coefficients = model.Coefficients.from_charges(k3_charges(0.9835 * 7 * 53.0))
+    parameters = settling_only(coefficients=coefficients)
+    transfer = model.transfer(parameters)
+    z = cmath.exp(1j * math.pi / 4)
+    w = cmath.exp(2j * math.pi * model.RIPPLE * (375.6 - 0.6) * 1e-9)
+    c = coefficients
+    numerator = c.k1 * c.k5 * z + c.k3 * (z - 1) ** 2 - c.s2_path * (w - 1) * (z - 1)
+    denominator = ((1 + c.k6) * z - 1) * (z - 1) + c.k4 * c.k5 * z
+    expected = numerator / denominator / (1 + 2j * math.pi * model.RIPPLE * model.input_tau(parameters))
+    assert transfer.sampled(model.RIPPLE) == pytest.approx(expected, rel=1e-5)
+    plain = model.transfer(settling_only())
+    assert abs(transfer.sampled(model.RIPPLE)) < abs(plain.sampled(model.RIPPLE)) / 3
+
+
+# Parameters of the held output
+
+def test_second_gain_defaults_to_the_first():
+    print("OTA2's gain unless given")
+    assert corner().a0_second_db == DESIGN["a0_db"]
+    assert corner(a0_second_db=66.0).a0_second == pytest.approx(10 ** (66 / 20))
+
+
+@pytest.mark.parametrize("changes, match", [({"hold_close_ns": 0.5}, "before PHI1E"),
+                                            ({"s2_ns": 379.0}, "after PHI2"),
+                                            ({"sample_ns": None}, "sample_ns is missing"),
+                                            ({"hold_open_ns": 200.0}, "hold_open_ns")])
+def test_switch_instants_out_of_order_fail(changes, match):
+    print(f"switch instants {changes}")
+    with pytest.raises(model.ModelError, match=match):
+        corner(**changes)
+
+
+# Ripple source and anti-aliasing filter
+
+def test_ripple_source_follows_the_deck():
+    # Square of +-10 mV a side: -20 mV differential before its first edge, 0 halfway up the 2 ns edge, +20 mV
+    # from 2 ns on, and down again 2.998 us later. The sine starts at 30 degrees, so at half its amplitude.
+    print("ripple sources at chosen instants")
+    square = model.RippleCase("square", -20e-3, 0.0, 10e-3, 562e-9)
+    times = np.array([0.0, 561e-9, 563e-9, 565e-9, 3.0e-6, 3.563e-6, 3.5651e-6, 6.563e-6])
+    expected = -0.04 + np.array([-0.02, -0.02, 0.0, 0.02, 0.02, 0.0, -0.02, 0.0])
+    assert model.ripple_source(square, times) == pytest.approx(expected, abs=1e-9)
+    sine = model.RippleCase("sine", 20e-3, 10e-3, 0.0, 374.5e-9)
+    # A quarter of the ripple period later it stands at cos(30 degrees)
+    expected = [0.04 + 0.01, 0.04 + 0.02 * math.cos(math.pi / 6)]
+    assert model.ripple_source(sine, [0.0, 1.5e-6]) == pytest.approx(expected, abs=1e-9)
+
+
+def test_first_order_step_and_ramp():
+    # From rest, a step gives 1 - exp(-t/tau) and a ramp t - tau (1 - exp(-t/tau)), exactly on the grid
+    print("first-order low-pass of a step and a ramp")
+    step, tau = 0.25e-9, 266e-9
+    time = np.arange(4001) * step
+    ones = model.first_order(np.where(time > 0, 1.0, 0.0), tau, step)
+    # The step rises over the first grid step, which delays it by half a step
+    assert ones[4000] == pytest.approx(1 - math.exp(-(1e-6 - step / 2) / tau), rel=1e-6)
+    ramp = model.first_order(time / 1e-6, tau, step)
+    assert ramp == pytest.approx((time - tau * (1 - np.exp(-time / tau))) / 1e-6, abs=1e-12)
+
+
+def test_ripple_cases_match_the_deck():
+    print("ripple cases against benches/ripple.sp and the fixture's clock")
+    text = (Path(__file__).resolve().parent.parent / "benches" / "ripple.sp").read_text()
+    values = {}
+    for name in ("level", "sine", "square", "edge"):
+        match = re.search(rf"(?m)^\.param {name}={{ripple_case == (\d) \? (\S+) : (\S+)}}$", text)
+        assert match, f"no ternary .param {name} in the deck"
+        values[name] = (int(match.group(1)), spice_number(match.group(2)), spice_number(match.group(3)))
+    for index, case in enumerate(model.RIPPLE_CASES):
+        for name, (chosen, when, otherwise) in values.items():
+            assert getattr(case, name) == pytest.approx(when if index == chosen else otherwise, abs=1e-15), (case.name, name)
+    assert "sin(0 {sine} 166.6666667k 0 0 30)" in text
+    assert "pulse({-square} {square} {edge} 2n 2n 2.998u 6u)" in text
+    fixture = (Path(__file__).resolve().parent.parent / "benches" / "fixture.spice").read_text()
+    assert "vclock clocks 0 pulse(0 {vdd} 374n 1n 1n 374n 750n)" in fixture
+    assert model.CLOCK_RISE == pytest.approx(374.5e-9)
+
+
+def spice_number(word):
+    scale = {"m": 1e-3, "n": 1e-9, "u": 1e-6}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+
+# Held output in the time domain
+
+def settled_corner(**changes):
+    """Ideal integrators and sampling, with an anti-aliasing pole of 2.6 ps and no input loss."""
+    values = {"a0_db": 160.0, "gbw_mhz": 1000.0, "ron_kohm": 1e-3, "node_pf": 1.0, "r_side_ohm": 1.0,
+              "source_ohm": 0.0, **changes}
+    return corner(**values)
+
+
+def tone_gain(parameters, case, start):
+    time, output, source = model.held_output(parameters, case, start)
+    _, out_tone = measure.tone(time, output, model.SINE_HZ, start, 12)
+    _, in_tone = measure.tone(time, source, model.SINE_HZ, start, 12)
+    return abs(out_tone) / abs(in_tone)
+
+
+def test_held_output_of_a_sine_is_the_transfer():
+    # Without feedthrough, the held output of a sine is the hold of the strobe samples, so its tone is the
+    # frequency response, S2 path included. 300 us leaves the start a factor exp(-24) down.
+    print("held output of a sine at fclk/8 against the frequency response")
+    sine = model.RippleCase("sine", 0.0, 10e-3, 0.0, 374.5e-9)
+    for period in (7 * 53.0, 0.9835 * 7 * 53.0):
+        parameters = corner(coefficients=model.Coefficients.from_charges(k3_charges(period)))
+        expected = abs(model.transfer(parameters).continuous(model.SINE_HZ))
+        assert tone_gain(parameters, sine, 300e-6) == pytest.approx(expected, rel=1e-5)
+
+
+def test_feedthrough_of_a_square_in_mid_phi2():
+    # With the zero pair exactly at fclk/8 the samples carry no fclk/8, and the output's tone is the feedthrough
+    # F (x - x(sample)) alone: a pulse of F times the 40 mV step from the edge's middle (563 ns) to the next
+    # PHI2 rise (1135 ns), alternating every 3 us. Its fundamental over the square's is 2 F sin(pi d / 6 us). The
+    # trapezoidal sum places the hold's step half a grid step early.
+    print("feedthrough of a square with its edges in mid-phi2")
+    k3 = (30 / 118) * (16 / 125) / (2 - math.sqrt(2)) * 125 * 53.0
+    charges = k3_charges(k3, 0.002 * 125 * 53.0)
+    for side in "pn":
+        charges[model.figure_name("k3", side)] = k3
+    parameters = settled_corner(coefficients=model.Coefficients.from_charges(charges))
+    assert model.zero_frequency(parameters.coefficients) == pytest.approx(model.RIPPLE, rel=1e-9)
+    square = model.RippleCase("square", 0.0, 0.0, 10e-3, 562e-9)
+    length = (model.CLOCK_RISE + model.PERIOD + 10.5e-9 - model.GRID / 2) - 563e-9
+    assert tone_gain(parameters, square, 300e-6) == pytest.approx(2 * 0.002 * math.sin(math.pi * length / 6e-6),
+                                                                  rel=2e-5)
+
+
+def test_window_starts_from_the_bench_state():
+    # 40 mV of DC from t = 0 into integrators at zero leaves about 90 uV of the step at 100 us, which puts about
+    # -98 dB of the DC output into the fclk/8 bin
+    print("start-up residue in the window")
+    parameters = settled_corner()
+    dc = model.RippleCase("dc", 20e-3, 0.0, 0.0, 374.5e-9)
+    time, output, _ = model.held_output(parameters, dc)
+    mean, tone = measure.tone(time, output, model.RIPPLE, model.WINDOW_START, 12)
+    assert mean == pytest.approx(0.2, rel=1e-3)
+    assert 1e6 * abs(np.interp(model.WINDOW_START, time, output) - 0.2) == pytest.approx(90, rel=0.3)
+    assert 20 * math.log10(abs(tone) / mean) == pytest.approx(-98, abs=3)
+
+
+def test_notch_of_every_case():
+    print("notch of the three ripple cases at the design values")
+    notches = model.notch_db(corner())
+    assert list(notches) == ["sine", "strobe_edge", "phi2_edge"]
+    assert all(75 < value < 90 for value in notches.values())
+
+
+def test_feedthrough_lowers_the_notch():
+    # 15 fF a side over 6.6 pF of C_B is what the first drawn core passed to its held output
+    print("feedthrough of 15 fF a side")
+    plain = model.notch_db(corner())
+    charges = k3_charges(7 * 53.0, 15.0)
+    fed = model.notch_db(corner(coefficients=model.Coefficients.from_charges(charges)))
+    assert all(fed[name] < plain[name] - 3 for name in ("strobe_edge", "phi2_edge"))

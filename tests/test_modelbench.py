@@ -15,9 +15,12 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CELLS = ["core", "ota_amp", "cmfb", "nogen", "aa_filter", "bias", "inject"]
 
 
+def case_log(name):
+    return (CASES / ("charges_k3.log" if name == "charges" else f"{name}.log")).read_text()
+
+
 def case_figures():
-    return {name: decks.printed_values((CASES / f"{name}.log").read_text(), names)
-            for name, (_, names) in modelbench.DECKS.items()}
+    return {name: modelbench.block_figures(name, case_log(name)) for name in modelbench.DECKS}
 
 
 def cells_file(folder):
@@ -74,21 +77,39 @@ def test_case_parameters():
     assert corner.ron_kohm == pytest.approx(0.9624747, rel=1e-6)
 
 
+def test_case_edges_and_k3_terms():
+    # PHI1E falls at 1.511119 us and PHI2 rises at 1.521051 us after the clock's edge at 1.5105 us; PHI2E and
+    # PHI2 fall at 1.886135 and 1.888994 us after the falling edge at 1.8855 us. K3 takes 778.918 fF in phi1 and
+    # 766.070 fF over the period against C_B of 13888.90 fF, and 30.458 fF before PHI2 falls.
+    print("switch instants and K3's terms of the case logs")
+    corner = modelbench.parameters(case_figures())
+    assert corner.sample_ns == pytest.approx(0.619, abs=1e-6)
+    assert corner.hold_close_ns == pytest.approx(10.551, abs=1e-6)
+    assert corner.s2_ns == pytest.approx(375.635, abs=1e-6)
+    assert corner.hold_open_ns == pytest.approx(378.494, abs=1e-6)
+    assert corner.coefficients.s2_path == pytest.approx((778.91797 - 766.06984) / 13888.90382, rel=1e-6)
+    assert corner.coefficients.feedthrough == pytest.approx(30.457546 / 13888.90382, rel=1e-6)
+
+
 def test_case_results():
-    # The step of the tt run gave 4.98068
+    # The step of the tt run gave 4.98068, and the ripple run with the square's edges on the strobe 74.117 dB
     print("figures of the case logs")
-    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068)
+    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068, 74.117)
     assert values["model_gain"] == pytest.approx(4.98891, abs=1e-4)
     assert values["gain_error_pct"] == pytest.approx(100 * (values["model_gain"] / 4.98068 - 1), rel=1e-9)
     assert values["f3db_khz"] == pytest.approx(14.961, abs=0.005)
     assert values["peaking_db"] == 0.0
     assert values["input_loss_pct"] == pytest.approx(0.2185, abs=1e-3)
+    assert values["ripple_atten_strobe_edge_db"] == 74.117
+    assert values["notch_error_db"] == pytest.approx(abs(values["model_atten_strobe_edge_db"] - 74.117), rel=1e-12)
+    assert values["model_atten_db"] == min(values[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES)
+    assert 65 < values["model_atten_strobe_edge_db"] < 80
 
 
 @pytest.mark.parametrize("step_gain", [4.9, 5.1])
 def test_gain_error_is_a_magnitude(step_gain):
     print(f"step gain {step_gain}, on either side of the model")
-    values = modelbench.results(modelbench.parameters(case_figures()), step_gain)
+    values = modelbench.results(modelbench.parameters(case_figures()), step_gain, 74.0)
     assert values["gain_error_pct"] == pytest.approx(100 * abs(values["model_gain"] - step_gain) / step_gain, rel=1e-9)
     assert values["gain_error_pct"] > 1.5
 
@@ -158,6 +179,19 @@ def step_record(path, gain):
     path.write_text("\n".join(lines) + "\n")
 
 
+def ripple_record(path, atten_db):
+    """A ripple record: -40 mV of DC and a 20 mV tone at fclk/8, and an output of gain 5 with the tone atten_db
+    below it."""
+    time = np.arange(0, 172.5e-6, 25e-9)
+    clock = np.where((time % model.PERIOD) >= 0.5 * model.PERIOD, 1.8, 0.0)
+    tone = np.sin(2 * math.pi * model.RIPPLE * time)
+    source = -0.04 + 0.02 * tone
+    output = 5 * (-0.04 + 0.02 * 10 ** (-atten_db / 20) * tone)
+    rows = np.column_stack([time, output, clock, source])
+    lines = [" time vout v(clk) vin"] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def fake_ngspice(folder, script):
     """An ngspice stand-in on PATH that runs the given shell lines."""
     path = folder / "ngspice"
@@ -172,20 +206,30 @@ def signoff_environment(monkeypatch, folder):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
 
 
-def logs(record):
-    """Shell lines that answer each deck with its case log, and the step deck with a record."""
-    return f'case "$2" in step.sp) cp {record} step.txt;; *) cat {CASES}/"${{2%.sp}}".log;; esac'
+def logs(folder, step=True, ripple=True, charges="charges_k3.log"):
+    """Shell lines that answer each deck with its case log, and the step and ripple decks with records."""
+    step_record(folder / "step_record.txt", 4.95)
+    ripple_record(folder / "ripple_record.txt", 75.0)
+    answers = {"charges.sp": f"cat {CASES}/{charges}",
+               "step.sp": f"cp {folder}/step_record.txt step.txt" if step else "echo no record",
+               "ripple.sp": f"cp {folder}/ripple_record.txt ripple.txt" if ripple else "echo no record"}
+    cases = "".join(f"{deck}) {answer};; " for deck, answer in answers.items())
+    return f'case "$2" in {cases}*) cat {CASES}/"${{2%.sp}}".log;; esac'
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    # The record settles near 4.95 x 40 mV, and the model of the case logs gives 4.98891
-    print("command with every log and a step record")
-    step_record(tmp_path / "record.txt", 4.95)
-    fake_ngspice(tmp_path, logs(tmp_path / "record.txt"))
+    # The step record settles near 4.95 x 40 mV, the ripple record holds 75 dB, and the model of the case logs
+    # gives 4.98891
+    print("command with every log, a step record and a ripple record")
+    fake_ngspice(tmp_path, logs(tmp_path))
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 0
-    names = ["f3db_khz", "peaking_db", "gain_error_pct", "step_gain", "model_gain"]
+    names = ["f3db_khz", "peaking_db", "gain_error_pct", "step_gain", "model_gain", "notch_error_db",
+             "ripple_atten_strobe_edge_db", "model_atten_strobe_edge_db"]
     printed = decks.printed_values(capsys.readouterr().out, names)
+    assert printed["ripple_atten_strobe_edge_db"] == pytest.approx(75.0, abs=1e-3)
+    assert printed["notch_error_db"] == pytest.approx(abs(printed["model_atten_strobe_edge_db"] - 75.0), abs=1e-4)
+    assert ".param ripple_case=1\n" in (tmp_path / "ripple.sp").read_text()
     assert printed["step_gain"] == pytest.approx(4.95, rel=1e-3)
     assert printed["model_gain"] == pytest.approx(4.98891, abs=1e-4)
     assert printed["gain_error_pct"] == pytest.approx(100 * (printed["model_gain"] / printed["step_gain"] - 1), rel=1e-4)
@@ -195,8 +239,7 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
     print("command with ngspice stopping on the hold deck")
-    step_record(tmp_path / "record.txt", 4.95)
-    fake_ngspice(tmp_path, logs(tmp_path / "record.txt") + '\n[ "$2" = hold.sp ] && exit 1\nexit 0')
+    fake_ngspice(tmp_path, logs(tmp_path) + '\n[ "$2" = hold.sp ] && exit 1\nexit 0')
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 1
     assert "error: model: ngspice stopped with code 1 on hold.sp" in capsys.readouterr().out
@@ -204,16 +247,33 @@ def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
 
 def test_command_fails_without_step_record(tmp_path, monkeypatch, capsys):
     print("command whose step run writes no record")
-    fake_ngspice(tmp_path, f'case "$2" in step.sp) echo no record;; *) cat {CASES}/"${{2%.sp}}".log;; esac')
+    fake_ngspice(tmp_path, logs(tmp_path, step=False))
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 1
     assert "error: model: step:" in capsys.readouterr().out
 
 
+def test_command_fails_without_ripple_record(tmp_path, monkeypatch, capsys):
+    print("command whose ripple run writes no record")
+    fake_ngspice(tmp_path, logs(tmp_path, ripple=False))
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 1
+    assert "error: model: ripple:" in capsys.readouterr().out
+
+
+def test_command_fails_without_k3_terms(tmp_path, monkeypatch, capsys):
+    # A charges bench that prints K3 from a mid-phi2 step alone can't give the held output
+    print("command with a charges log that lacks K3's period and phi2 figures")
+    fake_ngspice(tmp_path, logs(tmp_path, charges="charges.log"))
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 1
+    assert "error: model: charges: no line 'k3p_period_ff = number' was printed" in capsys.readouterr().out
+
+
 def test_command_fails_on_a_garbled_log(tmp_path, monkeypatch, capsys):
     print("command with a garbled switch log")
     (tmp_path / "switch.log.case").write_text("ron_kohm = 0.9x6\n")
-    fake_ngspice(tmp_path, f'case "$2" in switch.sp) cat {tmp_path}/switch.log.case;; *) cat {CASES}/"${{2%.sp}}".log;; esac')
+    fake_ngspice(tmp_path, f'[ "$2" = switch.sp ] && exec cat {tmp_path}/switch.log.case\n' + logs(tmp_path))
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 1
     assert "error: model: switch: unparsed value of ron_kohm" in capsys.readouterr().out
@@ -225,3 +285,64 @@ def test_command_fails_without_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert modelbench.main() == 1
     assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().out
+
+
+# Switch instants
+
+def test_clock_deck_matches_the_edge_reading():
+    # The edges are read against the clock deck's own source: 10 ns delay and 1 ns edges
+    print("clock deck's source")
+    assert "vclk clksrc 0 pulse(0 {vdd} 10n 1n 1n 374n 750n)" in (BENCHES / "nogen.sp").read_text()
+    assert modelbench.NOGEN_CLOCK_RISE_NS == 10.5
+
+
+def test_edges_moving_between_periods_fail():
+    print("PHI2 falling 0.2 ns later in the last period")
+    text = case_log("nogen").replace("phi2_fall           =  3.388994e-06", "phi2_fall           =  3.389194e-06")
+    with pytest.raises(decks.BenchError, match="phi2_fall moves by 0.200 ns"):
+        modelbench.block_figures("nogen", text)
+
+
+def test_missing_edge_fails():
+    print("clock log without PHI2E's fall")
+    text = "\n".join(line for line in case_log("nogen").splitlines() if not line.startswith("phi2e_fall"))
+    with pytest.raises(decks.BenchError, match="nogen: the clock log has no measure phi2e_fall"):
+        modelbench.block_figures("nogen", text)
+
+
+def test_garbled_edge_fails():
+    print("garbled PHI1E fall")
+    text = case_log("nogen").replace("phi1e_fall          =  2.261119e-06", "phi1e_fall          =  2.26x119e-06")
+    with pytest.raises(decks.BenchError, match="unparsed value of phi1e_fall"):
+        modelbench.block_figures("nogen", text)
+
+
+# Ripple run and notch
+
+def test_ripple_deck_set_to_the_case():
+    print("ripple deck at the square with its edges on the strobe")
+    text = modelbench.ripple_deck(decks.deck_text(BENCHES / "ripple.sp", "h", "c"), 1)
+    assert text.count(".param ripple_case=1\n") == 1
+    with pytest.raises(decks.BenchError, match="ripple_case"):
+        modelbench.ripple_deck("* title\n.param level=1\n", 1)
+    with pytest.raises(decks.BenchError, match="ripple_case"):
+        modelbench.ripple_deck("* title\n.param ripple_case=1\n.param ripple_case=2\n", 1)
+
+
+@pytest.mark.parametrize("notches", [{"sine": 80.0, "strobe_edge": 72.0, "phi2_edge": 76.0},
+                                     {"sine": 72.0, "strobe_edge": 80.0, "phi2_edge": 76.0},
+                                     {"sine": 80.0, "strobe_edge": 76.0, "phi2_edge": 72.0}])
+def test_worst_notch(monkeypatch, notches):
+    print(f"worst of {notches}")
+    monkeypatch.setattr(model, "notch_db", lambda parameters: dict(notches))
+    values = modelbench.notch_figures(modelbench.parameters(case_figures()))
+    assert values["model_atten_db"] == 72.0
+    assert values["model_atten_strobe_edge_db"] == notches["strobe_edge"]
+
+
+@pytest.mark.parametrize("ripple", [70.0, 78.0])
+def test_notch_error_is_a_magnitude(monkeypatch, ripple):
+    print(f"transistor notch {ripple} dB against a model of 74 dB")
+    monkeypatch.setattr(model, "notch_db", lambda parameters: {"sine": 80.0, "strobe_edge": 74.0, "phi2_edge": 76.0})
+    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068, ripple)
+    assert values["notch_error_db"] == pytest.approx(4.0, abs=1e-12)

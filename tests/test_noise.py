@@ -1,5 +1,6 @@
 """Noise bench: kT/C, referral through the model, log reading and figures"""
 
+import cmath
 import math
 import re
 from pathlib import Path
@@ -260,3 +261,50 @@ def test_command_fails_without_temperature(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert noise.main() == 1
     assert "SIGNOFF_TEMP is not set" in capsys.readouterr().out
+
+
+# Known answers of each part
+
+def test_k3_ktc_by_hand():
+    # K3 and the INT2 injection share one floating node a side, sampled once a period when the gate opens:
+    # (2 C_node / C_B,total)^2 kT/C_node a side, through (z - 1)^2 / N(z) with N(z) = K1 K5 z + K3 (z - 1)^2.
+    # Ideal 53 fF units: C_node = 7.2333 units, C_B,total = 250 units.
+    print("kT/C of K3's floating node against a hand sum")
+    capacitances = model.ideal_capacitances(53.0)
+    unit = 53e-15
+    node, total = (7 + 7 / 30) * unit, 250 * unit
+    variance = 2 * (2 * node / total) ** 2 * noise.BOLTZMANN * KELVIN_TT / node
+    frequencies = np.linspace(0.0, 15e3, 30001)
+    z = np.exp(2j * np.pi * frequencies / (4e6 / 3))
+    k1k5, k3 = (30 / 118) * (16 / 125), (7 / 125)
+    weight = np.abs((z - 1) ** 2 / (k1k5 * z + k3 * (z - 1) ** 2)) ** 2
+    band = np.sum((weight[1:] + weight[:-1]) / 2) * (frequencies[1] - frequencies[0])
+    expected = variance * (15e3 / (2e6 / 3)) * band / 15e3
+    assert noise.ktc_parts(capacitances, KELVIN_TT)["k3"] == pytest.approx(expected, rel=1e-4, abs=0)
+
+
+def test_ota2_referral_at_15_khz():
+    # OTA2's noise leaves (K5 + K3 + inj2) v on C_B and K4 takes v on top of INT2's output, so its transfer over
+    # the signal's is (L z^2 - (L + K4 K5) z) / (K1 K5 z + K3 (z - 1)^2), with L = K5 + K3 + inj2. At 15 kHz the
+    # sign of K4 K5 moves the magnitude by about 3%.
+    print("OTA2 referral at 15 kHz against a hand expression")
+    c = model.Coefficients.ideal()
+    z = cmath.exp(2j * math.pi * 15e3 / (4e6 / 3))
+    load = c.k5 + c.k3 + c.inj2
+    expected = abs((load * z ** 2 - (load + c.k4 * c.k5) * z) / (c.k1 * c.k5 * z + c.k3 * (z - 1) ** 2))
+    flipped = abs((load * z ** 2 - (load - c.k4 * c.k5) * z) / (c.k1 * c.k5 * z + c.k3 * (z - 1) ** 2))
+    assert abs(expected / flipped - 1) > 0.02
+    assert noise.referral(noise.ota2_numerator(c), c, [15e3])[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_resistor_folding_by_hand():
+    # Above fclk/2 each poly piece folds into the band by 15 kHz / 666.67 kHz, once; in the band it counts whole.
+    # Case log, a side: body 2.2219422381 and head 0.90828958985 uV above, 0.41376249966 and 0.16913858726 uV
+    # in the band; the 500 ohm source 1.8931500472 uV above and 0.35253594147 uV in the band.
+    print("poly resistor power against a hand sum of the case log")
+    above = 2 * (2.2219422381e-6 ** 2 + 0.90828958985e-6 ** 2)
+    band = 2 * (0.41376249966e-6 ** 2 + 0.16913858726e-6 ** 2)
+    powers, _ = noise.resistor_parts(read_case("noise_aa.log"), 803.849, KELVIN_TT)
+    assert powers["resistor"] == pytest.approx(above * 15e3 / (2e6 / 3) + band, rel=1e-9, abs=0)
+    source = 2 * 1.8931500472e-6 ** 2 * 15e3 / (2e6 / 3) + 2 * 0.35253594147e-6 ** 2
+    assert powers["source"] == pytest.approx(source, rel=1e-9, abs=0)

@@ -1,6 +1,7 @@
 """Passband response: deck setting, tone gain and table"""
 
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -66,6 +67,7 @@ def test_parameters_from_the_model_logs(tmp_path):
     print("tt parameters from the block logs")
     for log in CASES.glob("*.log"):
         shutil.copy(log, tmp_path)
+    shutil.copy(CASES / "charges_k3.log", tmp_path / "charges.log")
     assert response.corner_parameters(tmp_path).unit_ff == pytest.approx(55.631, abs=1e-3)
     (tmp_path / "hold.log").unlink()
     with pytest.raises(decks.BenchError, match="hold.log is missing"):
@@ -78,3 +80,58 @@ def test_table_rows():
     rows = response.table([5e3], [abs(ideal.continuous(5e3)) * 1.001], ideal)
     assert rows[0] == "frequency_khz,transistor_gain,model_gain,difference_pct"
     assert rows[1].split(",")[0] == "5" and rows[1].endswith("+0.100")
+
+
+# Runs at a corner
+
+def model_run(base, corner):
+    """A model bench run folder of a corner, as sign-off leaves it, with its start-up file beside it."""
+    folder = base / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    for log in CASES.glob("*.log"):
+        shutil.copy(log, folder)
+    shutil.copy(CASES / "charges_k3.log", folder / "charges.log")
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in
+                                                ("core", "ota_amp", "cmfb", "nogen", "aa_filter", "bias", "inject")))
+    (base / "spice").mkdir()
+    (base / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    return folder
+
+
+def test_start_up_file_beside_the_run(tmp_path):
+    print("start-up file of the sign-off run")
+    folder = model_run(tmp_path / "run", "slow_cold")
+    assert response.start_up_folder(folder) == (tmp_path / "run" / "spice").resolve()
+    (tmp_path / "run" / "spice" / ".spiceinit").unlink()
+    with pytest.raises(decks.BenchError, match=r"\.spiceinit is missing"):
+        response.start_up_folder(folder)
+    with pytest.raises(decks.BenchError, match=r"\.spiceinit is missing"):
+        response.start_up_folder(folder, tmp_path / "elsewhere")
+
+
+def test_command_runs_a_tone_with_the_start_up_file(tmp_path, monkeypatch, capsys):
+    # The stand-in for ngspice fails unless it finds the start-up file, and answers with a gain of 4.8 at 5 kHz
+    print("one tone at slow_cold through the start-up file")
+    folder = model_run(tmp_path / "run", "slow_cold")
+    record(tmp_path / "record.txt", 5e3, 4.8)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f'#!/bin/sh\n[ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || exit 3\ncp {tmp_path}/record.txt response.txt\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    out = tmp_path / "response_slow_cold.csv"
+    assert response.main(["--folder", str(folder), "--out", str(out), "--frequencies", "5", "--jobs", "1"]) == 0
+    lines = out.read_text().splitlines()
+    assert "at slow_cold, against the z-domain model" in lines[0]
+    assert lines[2].startswith("5,4.80000,")
+
+
+def test_command_fails_without_the_start_up_file(tmp_path, monkeypatch, capsys):
+    print("tone run without the start-up file")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    folder = model_run(tmp_path / "run", "slow_cold")
+    (tmp_path / "run" / "spice" / ".spiceinit").unlink()
+    assert response.main(["--folder", str(folder), "--out", str(tmp_path / "out.csv"), "--frequencies", "5"]) == 1
+    assert ".spiceinit is missing" in capsys.readouterr().out
