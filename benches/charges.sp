@@ -3,8 +3,8 @@
 .include ../circuits/nogen.spice
 .include ../circuits/core.spice
 
-* Step sizes a side and the step now in use
-.param dx=0.05 dout=0.1 dlev=0.1 jump=2100n
+* Step sizes a side, step times and the pair now stepped
+.param dx=0.05 dout=0.1 dlev=0.1 jump=2100n back=3940n
 .param stepx=1 stepo1=0 stepo2=0 steplev=0
 
 * Supply and reference
@@ -13,18 +13,17 @@ vrefsource vrefs 0 0.9
 rref vrefs vref 1k
 
 * Summing nodes held at VREF
-* Each 0 V source stands for an OTA's virtual ground; its current is the charge into the node.
+* Each 0 V source stands for an OTA's virtual ground, and its current is the charge into the node.
 vsum sum 0 0.9
 vvg1p sum vg1p 0
 vvg1n sum vg1n 0
 vvg2p sum vg2p 0
 vvg2n sum vg2n 0
 
-* Charge meters
-* Each summing-node current is integrated on 1 pF, so 1 V is 1 pC. A meas integral of the source current was
-* 0.15 to 0.9% off, because it misses the simulator's first-order steps after each edge; a capacitor integrates
-* by the same rule as the core's own. A switch holds each meter at zero through the operating point and the first
-* period, since a meter with a DC path would drift with the junction leakage.
+* Charge meters, 1 V for 1 pC
+* Integrate each current on a capacitor, because meas integ misses the first-order steps after each edge and
+* was 0.15 to 0.9% off. A switch holds every meter at zero through the operating point, where junction
+* leakage would otherwise charge it.
 fmeter1p 0 q1p vvg1p 1
 fmeter1n 0 q1n vvg1n 1
 fmeter2p 0 q2p vvg2p 1
@@ -46,9 +45,10 @@ rclock clocks clk 200
 xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 nogen
 
 * Inputs, integrator outputs and injection levels
-* The selected pair steps in mid-phi2 of the third period, P side up and N side down.
-vxp xp 0 pwl(0 {0.9-dx*stepx} {jump} {0.9-dx*stepx} {jump+10n} {0.9+dx*stepx})
-vxn xn 0 pwl(0 {0.9+dx*stepx} {jump} {0.9+dx*stepx} {jump+10n} {0.9-dx*stepx})
+* The stepped pair moves in mid-phi2 of the third period, P side up and N side down. The input steps back in
+* mid-phi1 of the sixth period, which gives K3 with its gate closed.
+vxp xp 0 pwl(0 {0.9-dx*stepx} {jump} {0.9-dx*stepx} {jump+10n} {0.9+dx*stepx} {back} {0.9+dx*stepx} {back+10n} {0.9-dx*stepx})
+vxn xn 0 pwl(0 {0.9+dx*stepx} {jump} {0.9+dx*stepx} {jump+10n} {0.9-dx*stepx} {back} {0.9-dx*stepx} {back+10n} {0.9+dx*stepx})
 vo1p o1p 0 pwl(0 {0.9-dout*stepo1} {jump} {0.9-dout*stepo1} {jump+10n} {0.9+dout*stepo1})
 vo1n o1n 0 pwl(0 {0.9+dout*stepo1} {jump} {0.9+dout*stepo1} {jump+10n} {0.9-dout*stepo1})
 vo2p o2p 0 pwl(0 {0.9-dout*stepo2} {jump} {0.9-dout*stepo2} {jump+10n} {0.9+dout*stepo2})
@@ -74,10 +74,9 @@ cw7 phi2e 0 10f
 cw8 phi2eb 0 10f
 
 * Tighten the tolerance
-* At the default reltol of 1e-3 one side's charges were up to 1% off at slow_cold (K1, K3 and the injections), from
-* switch charge that varied from period to period. At 1e-4 with steps of at most 2 ns, K1 to K6 and the integrating
-* capacitors lie within 0.01% of a run at 1e-5 with 0.5 ns steps, and the INT2 injection within 0.2%, in 40% of its
-* time.
+* At the default reltol of 1e-3 the switch charge varied from period to period, and one side's K1, K3 and
+* injection charges were up to 1% off at slow_cold. At 1e-4 with steps of at most 2 ns every branch lies within
+* 0.01% of a run at 1e-5 with 0.5 ns steps, and the INT2 injection within 0.2%.
 .option reltol=1e-4
 
 .control
@@ -88,6 +87,10 @@ let k1p_ff = 0
 let k1n_ff = 0
 let k3p_ff = 0
 let k3n_ff = 0
+let k3p_period_ff = 0
+let k3n_period_ff = 0
+let k3p_phi2_ff = 0
+let k3n_phi2_ff = 0
 let k4p_ff = 0
 let k4n_ff = 0
 let k5p_ff = 0
@@ -104,12 +107,16 @@ let cb_p_ff = 0
 let cb_n_ff = 0
 let failed = 0
 
-* Window edges of one period each, as indices of the 0.5 ns grid
-* INT1 takes its charge in phi2, so its windows start in mid-phi1 (937.5 ns). INT2 takes its charge at the
-* start of phi1, so its windows start in mid-phi2 (1312.5 ns). The step falls in the second window of each.
+* Windows of one period, as indices of the 0.5 ns grid
+* INT1 takes its charge in phi2, so its windows start in mid-phi1 (937.5 ns); INT2 takes its charge at the start
+* of phi1, so its windows start in mid-phi2 (1312.5 ns). The first step falls in the second window of each.
 let int1_start = 1875
 let int2_start = 2625
 let period = 1500
+
+* phi2 window from just before the first step to just before CLK falls, so before PHI2 opens the hold
+let phi2_start = 4180
+let phi2_end = 4496
 
 * Step X, O2, O1 and LEV in turn
 foreach pair 1 2 3 4
@@ -135,9 +142,16 @@ foreach pair 1 2 3 4
   end
   reset
 
-  tran 0.5n 3600n 0 2n
+  * Run two periods longer for the input, to take the step back in phi1
+  if $pair eq 1
+    tran 0.5n 5070n 0 2n
+    set points = 10141
+  else
+    tran 0.5n 3600n 0 2n
+    set points = 7201
+  end
   linearize v(q1p) v(q1n) v(q2p) v(q2n) v(xp) v(xn) v(o1p) v(o1n) v(o2p) v(o2n) v(levp) v(levn)
-  let failed = failed + (length(v(q1p)) ne 7201)
+  let failed = failed + (length(v(q1p)) ne $points)
 
   * Charge in fC over each window, from the meters
   let first1p = 1e3 * (v(q1p)[int1_start + period] - v(q1p)[int1_start])
@@ -159,10 +173,14 @@ foreach pair 1 2 3 4
   let period1n = last1n - first1n
   let period2p = last2p - first2p
   let period2n = last2n - first2n
-  let once1p = middle1p - first1p
-  let once1n = middle1n - first1n
   let once2p = middle2p - last2p
   let once2n = middle2n - last2n
+  let once1p = middle1p - first1p
+  let once1n = middle1n - first1n
+
+  * INT2's charge in phi2 after the step, less that of the same stretch a period before
+  let early2p = 1e3 * (v(q2p)[phi2_end] - v(q2p)[phi2_start] - v(q2p)[phi2_end - period] + v(q2p)[phi2_start - period])
+  let early2n = 1e3 * (v(q2n)[phi2_end] - v(q2n)[phi2_start] - v(q2n)[phi2_end - period] + v(q2n)[phi2_start - period])
 
   * Step of each driven node, between the first and the last window
   let step_xp = v(xp)[6900] - v(xp)[2000]
@@ -182,8 +200,21 @@ foreach pair 1 2 3 4
     let failed = failed + (abs(step_xp) lt 10m) + (abs(step_xn) lt 10m)
     let k1p_ff = period1n / step_xp
     let k1n_ff = period1p / step_xn
-    let k3p_ff = -once2n / step_xn
-    let k3n_ff = -once2p / step_xp
+    let k3p_period_ff = -once2n / step_xn
+    let k3n_period_ff = -once2p / step_xp
+    let k3p_phi2_ff = -early2n / step_xn
+    let k3n_phi2_ff = -early2p / step_xp
+
+    * Step back in phi1, in the fourth INT2 window, against the fifth
+    let back_xp = v(xp)[10000] - v(xp)[6900]
+    let back_xn = v(xn)[10000] - v(xn)[6900]
+    let failed = failed + (abs(back_xp) lt 10m) + (abs(back_xn) lt 10m)
+    let fourth2p = 1e3 * (v(q2p)[int2_start + 4 * period] - v(q2p)[int2_start + 3 * period])
+    let fourth2n = 1e3 * (v(q2n)[int2_start + 4 * period] - v(q2n)[int2_start + 3 * period])
+    let fifth2p = 1e3 * (v(q2p)[int2_start + 5 * period] - v(q2p)[int2_start + 4 * period])
+    let fifth2n = 1e3 * (v(q2n)[int2_start + 5 * period] - v(q2n)[int2_start + 4 * period])
+    let k3p_ff = -(fourth2n - fifth2n) / back_xn
+    let k3n_ff = -(fourth2p - fifth2p) / back_xp
   end
   if $pair eq 2
     let failed = failed + (abs(step_o2p) lt 10m) + (abs(step_o2n) lt 10m)
@@ -215,7 +246,8 @@ if failed gt 0
   echo "error: $&failed checks of the charge runs failed"
 else
   let k1_k4 = (k1p_ff + k1n_ff) / (k4p_ff + k4n_ff)
-  print k1p_ff k1n_ff k3p_ff k3n_ff k4p_ff k4n_ff k5p_ff k5n_ff k6p_ff k6n_ff
+  print k1p_ff k1n_ff k3p_ff k3n_ff k3p_period_ff k3n_period_ff k3p_phi2_ff k3n_phi2_ff
+  print k4p_ff k4n_ff k5p_ff k5n_ff k6p_ff k6n_ff
   print inj1p_ff inj1n_ff inj2p_ff inj2n_ff ca_p_ff ca_n_ff cb_p_ff cb_n_ff
   print k1_k4
 end
