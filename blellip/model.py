@@ -532,7 +532,8 @@ def held_output(parameters, case, start=WINDOW_START, periods=WINDOW_PERIODS):
     The source's DC and ripple are present from t = 0 and both integrators start at zero. K1 and K3 sample the
     anti-aliasing node at PHI1E's fall, INT2 takes K3's difference and the S2 node's charge in the next phi1, and
     the hold follows OTA2 from PHI2's rise to its fall. While the hold tracks, OTA2 carries y(k) and the
-    feedthrough of the input since the sample.
+    feedthrough of the input since the sample. The hold follows OTA2 at once: its own lag in phi2 is left out,
+    which leaves the notch about 0.6 dB low against a lag of 60 ns at slow_cold.
     """
     c, terms = settled(parameters)
     stop = start + (periods + 1) * PERIOD

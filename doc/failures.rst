@@ -213,3 +213,36 @@ Noise sweep short of its band
 Noise figures lost to a new plot
   A ``let`` after an analysis lands in that analysis's new plot, so later lines of the noise decks could not find it
   by name (bench ``noise``). The decks print each figure as soon as it is made.
+
+Model blind to the held output's notch
+  The model took the notch from the strobe samples of H(z), with K3 from a charges window that ran from mid-phi2
+  to mid-phi2, so the charge that K3's floating plate puts into INT2 while the hold tracks cancelled inside the
+  window. On the present charges that notch is 85.8, 83.2 and 89.0 dB at tt, fast_hot and slow_cold, against 74.1,
+  71.6 and 76.7 dB on transistors for the square with its edges on the strobe (bench ``ripple``, extracted core).
+  The model now carries K3 from a phi1 step, the S2 node's share
+  of it taken at PHI2E's fall, and the feedthrough into the held output, and runs the three ripple cases in the
+  time domain from the bench's start state. With the square's edges on the strobe it gives 72.9, 71.1 and 74.8 dB
+  at tt, fast_hot and slow_cold against 74.1, 71.6 and 76.7 dB on transistors (bench ``model``, extracted core).
+  The model reads lower at every corner. It leaves out the hold's tracking lag in phi2, which a trial with a
+  60 ns lag at slow_cold put at about +0.6 dB.
+
+Mismatch figures on a reduced transfer
+  The mismatch bench fed the seed's capacitances and OTA gains to the bare H(z), without input loss, settling or
+  hold ratio, so its gain read 0.36 to 0.48% above the transistor step at slow_cold (bench ``mismatch``). It
+  now runs every block deck of the model bench for each seed and takes the whole transfer: 4.982 to 4.984 over
+  three seeds against 4.974 from the step (bench ``mismatch`` with three samples, and bench ``model``, both
+  slow_cold, extracted core). A sample takes 76 to 82 s with two samples running at once, of which the clock
+  generator's deck, which gives the phase length and switch instants, takes 33 to 40 s.
+
+Response command stopped at slow_cold
+  The response command ran ngspice without sign-off's start-up file, and the kit stopped with "Pclm is not
+  positive" at slow_cold. The command now points ``SPICE_USERINIT_DIR`` at the ``spice`` folder of the model bench
+  run whose figures it uses, and fails when that folder has no start-up file. One tone of 5 kHz at slow_cold then
+  gave 4.8712 on transistors against 4.8778 from the model (extracted core).
+
+Known-answer tests that could not fail
+  The first hand-sum tests of the noise parts passed with the slips that they were written for (K3's kT/C counted
+  twice, the resistor noise folded twice). Their powers are about 1e-14 V^2, under the absolute tolerance of 1e-12
+  that ``pytest.approx`` allows unless told otherwise. These tests now set ``abs=0``, and each of the five slips
+  (the hold's sinc dropped, K3's kT/C counted twice, OTA2's K4 K5 sign flipped in the noise referral, the resistor
+  noise folded twice, the two OTA gains swapped) fails at least one test on a scratch copy.
