@@ -140,7 +140,8 @@ def test_case_figures():
     expected = 5 * (1 - finite_gain_error(70.0)) * (1 - model.input_loss(corner)) * 1.00086525
     assert results["gain"] == pytest.approx(expected, rel=5e-5)
     assert results["input_loss_pct"] == pytest.approx(0.21, abs=0.01)
-    assert results["atten_strobe_db"] == pytest.approx(model.attenuation_db(model.Coefficients.ideal(), 10 ** 3.5), abs=1e-3)
+    coefficients = model.Coefficients.from_capacitances(blocks["charges"])
+    assert results["atten_strobe_db"] == pytest.approx(model.attenuation_db(coefficients, 10 ** 3.5), abs=1e-3)
     assert results["atten_db"] == min(results[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES)
 
 

@@ -268,15 +268,15 @@ def test_command_fails_without_temperature(tmp_path, monkeypatch, capsys):
 def test_k3_ktc_by_hand():
     # K3 and the INT2 injection share one floating node a side, sampled once a period when the gate opens:
     # (2 C_node / C_B,total)^2 kT/C_node a side, through (z - 1)^2 / N(z) with N(z) = K1 K5 z + K3 (z - 1)^2.
-    # Ideal 53 fF units: C_node = 7.2333 units, C_B,total = 250 units.
+    # Ideal 53 fF units, in the core's unit counts.
     print("kT/C of K3's floating node against a hand sum")
     capacitances = model.ideal_capacitances(53.0)
-    unit = 53e-15
-    node, total = (7 + 7 / 30) * unit, 250 * unit
+    unit, units = 53e-15, model.UNITS
+    node, total = (units["k3"] + units["inj2"]) * unit, 2 * units["cb"] * unit
     variance = 2 * (2 * node / total) ** 2 * noise.BOLTZMANN * KELVIN_TT / node
     frequencies = np.linspace(0.0, 15e3, 30001)
     z = np.exp(2j * np.pi * frequencies / (4e6 / 3))
-    k1k5, k3 = (30 / 118) * (16 / 125), (7 / 125)
+    k1k5, k3 = units["k1"] / units["ca"] * units["k5"] / units["cb"], units["k3"] / units["cb"]
     weight = np.abs((z - 1) ** 2 / (k1k5 * z + k3 * (z - 1) ** 2)) ** 2
     band = np.sum((weight[1:] + weight[:-1]) / 2) * (frequencies[1] - frequencies[0])
     expected = variance * (15e3 / (2e6 / 3)) * band / 15e3
