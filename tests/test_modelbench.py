@@ -80,15 +80,15 @@ def test_case_parameters():
 def test_case_edges_and_k3_terms():
     # PHI1E falls at 1.511119 us and PHI2 rises at 1.521051 us after the clock's edge at 1.5105 us; PHI2E and
     # PHI2 fall at 1.886135 and 1.888994 us after the falling edge at 1.8855 us. K3 takes 778.918 fF in phi1 and
-    # 766.070 fF over the period against C_B of 13888.90 fF, and 30.458 fF before PHI2 falls.
+    # 766.070 fF over the period against C_B of 13888.90 fF, and 30.457 fF before PHI2 falls.
     print("switch instants and K3's terms of the case logs")
     corner = modelbench.parameters(case_figures())
     assert corner.sample_ns == pytest.approx(0.619, abs=1e-6)
     assert corner.hold_close_ns == pytest.approx(10.551, abs=1e-6)
     assert corner.s2_ns == pytest.approx(375.635, abs=1e-6)
     assert corner.hold_open_ns == pytest.approx(378.494, abs=1e-6)
-    assert corner.coefficients.s2_path == pytest.approx((778.91797 - 766.06984) / 13888.90382, rel=1e-6)
-    assert corner.coefficients.feedthrough == pytest.approx(30.457546 / 13888.90382, rel=1e-6)
+    assert corner.coefficients.s2_path == pytest.approx((778.91797 - 766.06984) / 13888.90353, rel=1e-6)
+    assert corner.coefficients.feedthrough == pytest.approx(30.457482 / 13888.90353, rel=1e-6)
 
 
 def test_case_results():

@@ -4,8 +4,8 @@ These are the ngspice logs of the model bench's block decks at tt, written by
 `signoff sim signoff/blellip.toml model --corner tt` with the extracted core, on the working tree that first
 added the model bench (base commit 6fe37c5). The bench tests read them in place of a simulation.
 
-`charges_k3.log` is `charges.log` with the three figures of K3 that the model needs since it carries the held
-output: K3 from an input step in phi1 (`k3p_ff`, `k3n_ff`), INT2's charge over the period after a step in
-mid-phi2 (`k3p_period_ff`, `k3n_period_ff`) and the charge that such a step puts into INT2 before PHI2 falls
-(`k3p_phi2_ff`, `k3n_phi2_ff`). They come from a trial deck of those three runs on the same drawn core at tt, whose
-charges bench then printed the mid-phi2 figure as `k3p_ff`.
+`charges_k3.log` is the charges bench's log from `signoff sim signoff/blellip.toml model --corner tt` on the same
+drawn core, once the bench printed the three figures of K3 that the model needs since it carries the held output:
+K3 from an input step in phi1 (`k3p_ff`, `k3n_ff`), INT2's charge over the period after a step in mid-phi2
+(`k3p_period_ff`, `k3n_period_ff`) and the charge that such a step puts into INT2 before PHI2 falls
+(`k3p_phi2_ff`, `k3n_phi2_ff`). `charges.log` is the earlier bench's, which lacks them.
