@@ -1,10 +1,10 @@
 * blellip MIM mismatch scale
 
-* One unit and a group of 118 units as the core writes it, each on 1 V of AC
+* One unit and a group of 117 units as the core writes C_A, each on 1 V of AC
 vunit unit 0 dc 0 ac 1
 vgroup group 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xgroup group 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xgroup group 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 
 .control
 set num_threads=1

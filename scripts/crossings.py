@@ -27,6 +27,7 @@ BLOCKS = [
     ("output track-and-hold", ["hold"]),
     ("OTA", ["ota", "loop"]),
     ("clock generator", ["nogen"]),
+    ("test-injection levels", ["inject"]),
     ("bias", ["bias", "startup"]),
     ("whole filter", ["step"]),
 ]
