@@ -163,8 +163,9 @@ def read_response(path):
     return points
 
 
-def response(folder, table, out):
-    """The model's continuous output at each corner's parameters, with the transistor gains of make response."""
+def response(folder, tables, out):
+    """The model's continuous output at each corner's parameters, with the transistor gains of make response from a
+    mapping of corner to its table."""
     from . import decks, model
     from .response import corner_parameters
 
@@ -176,10 +177,11 @@ def response(folder, table, out):
         except (decks.BenchError, model.ModelError) as error:
             raise measure.MeasureError(f"{corner}: {error}") from None
         gains = [20 * math.log10(abs(transfer.continuous(frequency))) for frequency in frequencies]
-        axis.semilogx(frequencies, gains, linewidth=0.9, label=f"model, {CORNER_LABELS[corner]}")
-    points = read_response(table)
-    axis.semilogx([point[0] for point in points], [20 * math.log10(point[1]) for point in points], "k+",
-                  markersize=8, label="transistors with the extracted core, tt")
+        line, = axis.semilogx(frequencies, gains, linewidth=0.9, label=f"model, {CORNER_LABELS[corner]}")
+        if corner in tables:
+            points = read_response(tables[corner])
+            axis.semilogx([point[0] for point in points], [20 * math.log10(point[1]) for point in points], "+",
+                          color=line.get_color(), markersize=8, label=f"transistors, {corner}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(-80, 20)
