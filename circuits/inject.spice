@@ -37,39 +37,39 @@ xl2nr LEV2N VREF SELNB SELN VDD VSS leveltg
 xl2pt LEV2P TAP SELP SELPB VDD VSS leveltg
 xl2nt LEV2N TAP SELN SELNB VDD VSS leveltg
 
-* Divider of 30 equal segments, 20 kohm each at typical, on only while TEST is high
+* Divider of 30 equal segments, 15 kohm each at typical, on only while TEST is high
 * Each segment is its own instance, so mismatch is drawn for every one. The 5 um foot switch leaves the tap
-* about 0.02% short of 7/30, and the string takes 1.5 uA from VREF.
-xr1 VREF D1 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr4 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr5 D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr6 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr7 D6 TAP VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr8 TAP D8 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr9 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr10 D9 D10 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr11 D10 D11 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr12 D11 D12 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr13 D12 D13 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr14 D13 D14 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr15 D14 D15 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr16 D15 D16 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr17 D16 D17 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr18 D17 D18 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr19 D18 D19 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr20 D19 D20 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr21 D20 D21 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr22 D21 D22 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr23 D22 D23 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr24 D23 D24 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr25 D24 D25 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr26 D25 D26 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr27 D26 D27 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr28 D27 D28 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr29 D28 D29 VSS sky130_fd_pr__res_high_po w=0.69 l=42
-xr30 D29 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=42
+* about 0.03% short of 7/30, and the string takes 2 uA from VREF.
+xr1 VREF D1 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr2 D1 D2 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr3 D2 D3 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr4 D3 D4 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr5 D4 D5 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr6 D5 D6 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr7 D6 TAP VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr8 TAP D8 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr9 D8 D9 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr10 D9 D10 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr11 D10 D11 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr12 D11 D12 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr13 D12 D13 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr14 D13 D14 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr15 D14 D15 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr16 D15 D16 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr17 D16 D17 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr18 D17 D18 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr19 D18 D19 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr20 D19 D20 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr21 D20 D21 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr22 D21 D22 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr23 D22 D23 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr24 D23 D24 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr25 D24 D25 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr26 D25 D26 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr27 D26 D27 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr28 D27 D28 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr29 D28 D29 VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+xr30 D29 FOOT VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
 xfoot FOOT TEST VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends inject
 

@@ -315,3 +315,10 @@ Known-answer tests that could not fail
   that ``pytest.approx`` allows unless told otherwise. These tests now set ``abs=0``, and each of the five slips
   (the hold's sinc dropped, K3's kT/C counted twice, OTA2's K4 K5 sign flipped in the noise referral, the resistor
   noise folded twice, the two OTA gains swapped) fails at least one test on a scratch copy.
+
+Injection level at slow parts, 1.62 V and 125 C
+  With 20 kohm segments the INT2 injection level took 202.9 ns to settle within 0.1% of its step at ss, 1.62 V,
+  125 C with resistors and capacitors high (bench ``inject``, ``make crossings``, schematic beside the extracted
+  core), against 200 ns. The tap's source resistance, about 5.4 segments, sets the time constant with the
+  injection unit and its wiring. Segments of 15 kohm give 137 ns there and 81 to 104 ns at the three corners, for
+  2 uA from VREF while TEST is high. Own row ``inject_settle_hot`` holds the case at 1.62 V and 125 C.
