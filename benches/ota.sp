@@ -111,7 +111,9 @@ alter vshp dc = 0
 alter vshn dc = 0
 
 * Measure supply current with the CMFB switching
-* Average over the third and fourth clock periods, including the bias block.
+* Average over the third and fourth clock periods, including the bias block. Gear integration, because one mismatch
+* seed stopped the trapezoidal run with a timestep too small at a phi1 edge.
+option method=gear
 tran 0.5n 3u
 meas tran iavg avg i(vdd) from=1.5u to=3u
 let idd_ua = -iavg*1e6

@@ -322,3 +322,9 @@ Injection level at slow parts, 1.62 V and 125 C
   core), against 200 ns. The tap's source resistance, about 5.4 segments, sets the time constant with the
   injection unit and its wiring. Segments of 15 kohm give 137 ns there and 81 to 104 ns at the three corners, for
   2 uA from VREF while TEST is high. Own row ``inject_settle_hot`` holds the case at 1.62 V and 125 C.
+
+OTA bench stopped by one mismatch seed
+  With mismatch seed 4 at slow_cold the OTA deck's supply-current transient stopped at a phi1 edge with a timestep
+  too small (bench ``mismatch``, whole sign-off run), so the sample gave no figures and the three mismatch rows
+  failed. The deck now runs that transient with Gear integration, which passes the edge (the same seed gives
+  102.11 uA against the 102.11 uA that the stopped run had measured before the edge).
