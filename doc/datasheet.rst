@@ -35,9 +35,10 @@ The design target is
    H(z) = G \cdot \frac{z^2 - a z + 1}{2 - a} \cdot \frac{D(1)}{D(z)}, \qquad
    G = 5,\; a = 2\cos(\pi/4),\; D(z) = z^2 - 1.8807 z + 0.8865,
 
-an analog pole pair at 16.6 kHz with a Q of 0.65, mapped by z = exp(sT). The unit counts (C_A 118, K1 30, K4 6,
-C_B 125, K5 16, K6 16, K3 7) put the zero pair at 0.1245 fclk (166.0 kHz). The DC gain is (K1/K4)(1 - L), where L
-is the designed input loss of the anti-aliasing filter, about 0.16%.
+an analog pole pair at 16.6 kHz with a Q of 0.65, mapped by z = exp(sT). The unit counts (C_A 117, K1 30, K4 6,
+C_B 125, K5 16, K6 16, K3 7) put the zero pair within 0.01% of fclk/8 on the extracted core's charges, where C_A's
+units carry 0.11% more charge than the other branches'. The DC gain is (K1/K4)(1 - L), where L is the designed
+input loss of the anti-aliasing filter, 0.16% to 0.29% over the corners.
 
 Ports
 -----
@@ -64,13 +65,15 @@ Ports
      - 1.333 MHz, 50% duty. phi1 is high while CLK is low.
    * - TEST
      - in
-     - High for test mode. Low clears the sequencer and holds the injection levels at VREF.
+     - High for test mode. Low clears the sequencer, holds every injection level at VREF and turns off the
+       injection divider.
    * - INJ
      - in
      - Injection polarity, from the sequencer.
    * - POR_N
      - in (sequencer)
-     - Active-low power-on reset from the chip. Low clears the sequencer like TEST low.
+     - Active-low power-on reset from the chip. Low clears the sequencer, which holds INJ low. It does not reach
+       the filter.
    * - STROBE
      - out (sequencer)
      - High for the last clock period before each INJ toggle in test mode.
@@ -138,10 +141,22 @@ Test mode
 
 Set TEST high to start the sequencer. It counts CLK rising edges, toggles INJ every 128 clocks (fclk/256), and
 raises STROBE for the last clock before each toggle. INJ toggles on the CLK falling edge after STROBE falls, which
-starts phi1. The injection pairs then put a step of VREF/30 a side, 30 mV referred to the input, onto both
-integrators in the same ratio as the signal's K1 and K3 branches, so a tester sees the normal transfer, zero pair
-included. Normal inputs stay connected and add to the injected step. Setting TEST low, or asserting POR_N,
-clears the sequencer asynchronously and returns both injection plates to VREF.
+starts phi1. Two injection pairs, one unit a side each, then put a step of VREF/30 a side, 30 mV referred to the
+input, onto both integrators. The INT1 pair is switched like K1 and its levels are VREF and VSS, so its charge per
+period is one unit times VREF. The INT2 pair is switched like K3 and its levels step by 7/30 of VREF about VREF,
+taken from a divider of 30 equal poly segments. The two charges therefore stand in the ratio of K1 to K3, and a tester
+sees the normal transfer, zero pair included (the test path's notch is 86.7 dB or more on the extracted charges).
+Normal inputs stay connected and add to the injected step. The divider draws about 2 uA from VREF while TEST is
+high and nothing while it is low.
+
+Setting TEST low clears the sequencer asynchronously and returns every injection level to VREF. POR_N low also
+clears the sequencer, but it does not reach the filter: with TEST high, INJ is then held low, so the injection
+levels stay at their INJ-low state and the filter carries the injected step of -30 mV. The test-mode bench holds
+POR_N low for 9.5 us after TEST rises and shows the whole injection acting in that time.
+
+Power VREF no earlier than VDD. With VREF at 0.9 V before VDD rises, the VREF pin feeds the supply through
+forward-biased junctions, 59 to 293 uA through the bench's 1 kohm over the corners. The filter still starts and
+settles once VDD is up.
 
 Results
 -------
@@ -165,11 +180,11 @@ gates nothing.
 
 .. include:: results.rst
 
-In that run, the start-up time at fast_hot (32.4 us against 3.1 us at tt) is set by the held output's common mode, which
-settles 9.3 mV above VREF there and wanders within 1 mV of that, close to the 10 mV band that the start-up
-measure allows. The bias block alone starts within 0.6 us at every corner. The offset comes from the charge of the
-CMFB and output-hold switches, which grows at fast parts. The figures at the crossings of the specification's ranges, which
-CI does not run, are in the crossings table (``make crossings``).
+In that run the start-up bench judges settling apart from the standing offset: each quantity must stay within its
+band of its own final value, and the integrators' output common modes must end within 5 mV of VREF (own row
+``startup_cm_offset``). The notch of the model lies 2.76 dB from the transistors at slow_cold, against its 3 dB
+row, and the sine ripple's notch is 81.9 dB there, against the 80 dB own row and the 85 dB aim. The figures at the
+crossings of the specification's ranges, which CI does not run, are in the crossings table (``make crossings``).
 
 The model
 ---------
@@ -177,7 +192,11 @@ The model
 ``blellip/model.py`` is the z-domain model of the filter. It writes the charge equations of both integrators with
 every coefficient from the branch capacitances that the extracted core moves, and adds the OTAs' finite DC gain,
 incomplete settling in each phase, the designed input loss L of the anti-aliasing filter, the track-and-hold's ratio
-of held to tracked output and the zero-order hold of the output. The ``model`` bench measures its parameters at each
+of held to tracked output and the zero-order hold of the output. Two terms of the drawn core are carried as well:
+the small part of K3's charge that the S2 node takes at the PHI2E fall instead of at the end of phi1, and the charge
+that an input change in phi2 puts into INT2 while the hold tracks, which reaches the held output as
+(c/C_B)(x(k+1/2) - x(k)). The three ripple cases are judged in the time domain, from the ripple bench's start state
+and over its window, with the anti-aliasing filter's response to the square's edges. The ``model`` bench measures its parameters at each
 corner from block benches in the same command:
 
 .. list-table::
@@ -189,7 +208,7 @@ corner from block benches in the same command:
      - Use
    * - Branch capacitances, both sides
      - ``charges`` (extracted core alone)
-     - coefficients K1, K3, K4, K5, K6 and the injection pairs
+     - coefficients K1, K4, K5, K6 and the injection pairs, and K3 from a phi1 step, per period and in phi2
    * - OTA DC gain and unity-gain frequency
      - ``ota`` (bias from the bias block, phase load)
      - leak of each integrator, and its closed-loop time constant 1/(2 pi beta GBW)
@@ -199,9 +218,9 @@ corner from block benches in the same command:
    * - Anti-aliasing resistance and corner
      - ``aa``
      - input loss L and the input pole
-   * - Phase length after non-overlap
+   * - Phase length after non-overlap, switch instants
      - ``nogen``
-     - settling time and input loss
+     - settling time, input loss, and the instants of the phi2 terms and the hold
    * - Held to tracked output
      - ``hold``
      - output scale
@@ -209,21 +228,23 @@ corner from block benches in the same command:
 Each integrator settles with one pole. Slewing is left out, because a full-scale step moves an integrator output by
 a few tens of millivolts in one period, which the OTA slews in a few nanoseconds of its 365 ns phase. The OTA's
 output resistance enters through its DC gain. The same command runs its own
-transistor step of the whole filter, and ``gain_error_pct`` compares the model's DC gain with it.
+transistor step of the whole filter, and ``gain_error_pct`` compares the model's DC gain with it. It also runs the
+ripple bench with the square's edges on the strobe, and ``notch_error_db`` compares the model's notch for that case
+with the transistors'.
 
-In the run that the results tables name, the input loss L comes out at 0.16% to 0.29% over the corners, above the hand estimate of 0.10% to 0.22%,
-because the K1 branch is 1.67 pF a side at tt (1.92 pF at slow_cold) on the extracted core. The gain rows keep
-their margin.
+In the run that the results tables name, the input loss L comes out at 0.16% to 0.29% over the corners, above the
+hand estimate of 0.10% to 0.22%, because the K1 branch is 1.67 pF a side at tt (1.91 pF at slow_cold) on the
+extracted core. The gain rows keep their margin. The model's notch lies 0.73, 2.76 and 0.80 dB from the transistors'
+at tt, slow_cold and fast_hot. The hold's tracking lag is left out of the model, because no bench measures it.
 
 Frequency response
 ------------------
 
 The curves are the model's continuous output at each corner's parameters from the run that the results tables
-name. The crosses are transistor gains of the whole filter with the extracted core at tt, measured by ``make
-response`` outside CI with 5 mV tones a side through 500 ohm and a DFT over whole tone periods after 100 us. The
-table below gives them with the model's value at the same tt parameters. The tones were run on commit 663930c,
-before the lead delay of the clock generator was changed. That delay only sets which switch of a branch opens first,
-and the transistor step's gain at tt was 4.9807 before and after the change.
+name. The crosses are transistor gains of the whole filter with the extracted core at each corner, measured by
+``make response`` outside CI with 5 mV tones a side through 500 ohm and a DFT over whole tone periods after 100 us.
+The tables below give them with the model's value at the same corner's parameters, and name the commit that ran
+them.
 
 .. include:: response.rst
 
@@ -243,8 +264,8 @@ Ripple
 
 The plot shows the input and the settled held output at tt over sixteen clock periods, with 20 mV of square ripple
 at fclk/8 whose edges fall on the strobe, from the ripple bench of the same run. The component at 166.7 kHz is
-26 uV, 74 dB below the DC gain. What remains visible is mostly at 500 kHz, where the ripple's third and fifth
-harmonics land after sampling and the zero pair does not reach.
+91.1 dB below the DC gain. What remains visible is mostly at 500 kHz, where the ripple's third and fifth harmonics
+land after sampling and the zero pair does not reach.
 
 .. image:: ripple_tt.png
 
@@ -261,9 +282,8 @@ Mismatch
 
 Each point is one of the 30 fixed mismatch seeds at slow_cold. The bench measures the branch charges of the
 extracted core alone and both OTAs' DC gain for each seed, and the z-domain model gives the gain and the attenuation
-at 166.7 kHz. The charge model takes only the charge that each branch moves over a period, so it gives a deeper
-notch than the transistor transient, in which the coupling between K3's floating plate and INT2's summing node
-acts within the period.
+at 166.7 kHz, the worst of the three ripple cases in the time domain, through the whole transfer with the seed's
+own block figures.
 
 .. image:: mismatch.png
 

@@ -57,7 +57,7 @@ First review
      - The test-mode run was about twice the longest budgeted transient.
      - moderate
      - TEST rises at 10.5 us together with a normal-path step, and the two paths are separated by superposition
-       within 204 us of simulated time.
+       within 214 us of simulated time.
      - Bench ``testmode`` run time, printed by signoff.
 
 Second review
@@ -167,3 +167,133 @@ architecture, so the change was reviewed again by a reviewer with no part in it 
        while TEST is low or ``por_n`` is low.
      - Bench ``logic`` (row ``logic_bench``): reset cases ``test_high_at_power_up`` and ``reset_while_counting``
        in Icarus, and the cocotb test ``power_on_reset_while_counting``.
+
+Review of the signed-off filter
+-------------------------------
+
+The signed-off filter, with its core drawn and extracted, was read as a design review: netlists, benches, the drawn
+core and its extraction, the model, the logic and the documents. Its benches were run on the extracted core at the
+three corners and at ss and ff with 1.62 V and 125 C. Figures below come from the whole sign-off run of commit
+1c986bb (core extracted, other blocks as schematics) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - INT2's summing-node tracks ran over K3's floating plates (S3P to VG2N 21.2 fF), so an input step in mid-phi2
+       put 15 fF a side into INT2 before PHI2 fell, and the hold passed it on: 71.6 dB at fclk/8 at fast_hot.
+     - serious
+     - The C_B units of a row that holds K3 join the next row of their side through bridges, K3's spine lies
+       outermost behind a VREF guard and a VSS mesh fills the gaps between tiles. The extracted S3 to VG2 coupling
+       is 2.7 fF, the phi2 charge 1.7 fF a side, and the notch 81.9 to 94.8 dB over the three ripple cases and
+       corners.
+     - Own row ``phi2_charge`` (at most 5 fF, bench ``charges`` in ``signoff/core.toml``), row ``atten_166k`` and own
+       rows ``atten_166k_margin`` and ``atten_166k_margin_cases`` (at least 80 dB, bench ``ripple``).
+   * - 15
+     - The S2 spine beside K3's node is driven in phi2, so 1.65% of K3's charge was taken at the PHI2E fall.
+     - moderate
+     - The VREF guard spine between S2 and S3 leaves 0.45 fF. K3's charge per period is within 0.1% of its charge
+       from a phi1 step.
+     - Bench ``charges`` prints K3 from a phi1 step and from a phi2 step; own row ``zero_placement``.
+   * - 16
+     - The model took the notch on phi1 samples, so it read 83 to 89 dB where the transistors gave 71.6 to 76.7 dB,
+       and the mismatch rows used a reduced transfer.
+     - serious
+     - The charges bench measures K3 from a phi1 step, the charge per period from a phi2 step and the phi2
+       feedthrough. The model carries the S2 path and the held-output term and judges the three ripple cases in the
+       time domain from the bench's start state. The mismatch bench uses the whole transfer. The model lies 0.73,
+       2.76 and 0.80 dB from the transistors at tt, slow_cold and fast_hot (square ripple with its edges on the
+       strobe).
+     - Own row ``model_notch`` (at most 3 dB, bench ``model``), rows ``mismatch_gain`` and ``mismatch_atten`` and own
+       row ``mismatch_atten_margin`` (at least 80 dB over 30 seeds).
+   * - 17
+     - The zero sat at 165.96 kHz, because a = 2 - (30/118)(16/7) = 1.4189, and K3's extracted units carried 1.35%
+       less charge than the other branches'.
+     - moderate
+     - After the redraw K3's charge per unit matches the other branches', and C_A of 117 units puts the zero within
+       0.008% of fclk/8 at every corner on the extracted charges.
+     - Own row ``zero_placement`` (within 0.05%, bench ``charges``) and row ``atten_166k``.
+   * - 18
+     - The OTA's open-loop gain fell to 58 dB at +-0.2 V a side and 46 dB at +-0.28 V at ff, 1.62 V, 125 C, because
+       the Sooch cascode biases did not track temperature.
+     - moderate
+     - Cascode biases from diodes on res_high_po drops, a bias reference whose n+ diffusion loop resistor holds its
+       current to 8.3 to 12.4 uA, an input pair of standard devices at L = 1. The gain at +-0.28 V is 76.5 dB or
+       more at the three corners and 71.5 dB at ff, 1.62 V, 125 C.
+     - Own rows ``ota_gain_swing`` and ``ota_gain_swing_hot`` (at least 70 dB, bench ``ota``).
+   * - 19
+     - The OTA and loop benches loaded each output with 30 fF against about 385 fF in the extraction.
+     - moderate
+     - Both benches carry the extracted core's capacitance on outputs, summing nodes and beside each feedback
+       capacitor. The tail has 18 units and the compensation 6 units: 12.6 MHz at slow_cold and at least 68.4
+       degrees of phase margin.
+     - Rows ``ota_gbw``, ``ota_gbw_hot``, ``stability`` and ``stability_cm``.
+   * - 20
+     - The start-up row measured a standing offset: the held output's common mode settled 9.2 to 9.6 mV above VREF
+       at fast_hot against a 10 mV band.
+     - moderate
+     - The CMFB's IBIAS- and CMC-side switches open on the early phases, with a half-size dummy at CMC. The settled
+       common modes lie within 1.6 mV of VREF. The start-up measure judges settling against each quantity's own
+       final value, checks the held differential output too, and reports the offset apart.
+     - Own row ``startup_cm_offset`` (within 5 mV) and rows ``startup`` and ``startup_low_supply``.
+   * - 21
+     - The INT2 injection was one 2.3 um square, 0.217 to 0.248 of a unit against 7/30, so the test path's zero sat
+       at 160.6 kHz (62 dB), and its levels were single-sided and referenced to VSS.
+     - moderate
+     - The INT2 injection is one whole unit a side on its own levels, which step differentially by 7/30 of VREF
+       about VREF from a divider of 30 equal poly segments that draws current only in test mode. The injection
+       charges stand in the K1 to K3 ratio, and the test path's notch is 86.7 to 89.5 dB on the extracted charges.
+     - Own rows ``test_notch`` (bench ``charges``), ``inject_settle``, ``inject_settle_hot`` and ``inject_tap``
+       (bench ``inject``), and rows ``test_gain_match`` and ``test_step_match``.
+   * - 22
+     - ``make sim`` stopped on a fresh clone, because its target did not draw the core.
+     - moderate
+     - ``make sim`` depends on the layout. The README gives the Python version and the run times.
+     - ``make sim`` on a fresh clone of commit 1c986bb with an empty HOME: 2 min 56 s.
+   * - 23
+     - The ripple bench ran its three cases in one process, about 15 minutes on one thread, and passed signoff's
+       30-minute limit on a loaded machine.
+     - moderate
+     - One case a run, selected by ``ripple_case``; each takes about 2 minutes on one thread.
+     - Run times printed by signoff in CI.
+   * - 24
+     - POR_N did not clear the injection levels, while the datasheet said it did.
+     - minor
+     - The datasheet now says what happens. POR_N only clears the sequencer, which holds INJ low, so with TEST high
+       the levels stay at their INJ-low state.
+     - Bench ``testmode`` holds POR_N low across TEST's rise and prints ``por_injection_pct``, the share of the
+       injection that acts while POR_N is low (103% at tt).
+   * - 25
+     - The model's tests passed with five planted slips.
+     - minor
+     - Known-answer tests for the hold's sinc, K3's kT/C counted once, OTA2's K4 K5 sign in the noise referral,
+       the resistor-noise folding and the order of the two OTA gains, each shown to fail on a copy with its slip.
+     - ``tests/test_model.py`` and ``tests/test_noise.py``.
+   * - 26
+     - ``make response`` stopped at slow_cold with "Pclm is not positive", because it ran ngspice without signoff's
+       start-up file.
+     - minor
+     - The response command runs through the sign-off run's start-up file and covers the three corners.
+     - ``make response`` at tt, slow_cold and fast_hot.
+   * - 27
+     - The smallest non-overlap, 3.70 ns, was at ff, 1.98 V, -40 C with capacitors low, which no row reached.
+     - minor
+     - Own row at that case: 3.72 ns.
+     - Own row ``nonoverlap_fast_cold`` (at fast_hot with temp = -40).
+   * - 28
+     - XP ran beside O2N on the bus (23.6 fF against 7.0 fF for XN to O2P).
+     - minor
+     - VREF runs between the input and OTA2's outputs on the bus and in the spines: 2.2 and 2.4 fF.
+     - Rows ``atten_166k`` and ``atten_166k_margin_cases``.
+   * - 29
+     - With VREF present before VDD rises, about 0.3 mA flowed from the VREF pin through forward-biased junctions.
+     - minor
+     - The start-up bench has a case with VREF first. The current is limited only by VREF's source, 59 to 293 uA
+       through 1 kohm, and the datasheet states the sequencing.
+     - Bench ``startup`` (``vref_first_ua``), rows ``startup`` and ``startup_cm_offset``.

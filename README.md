@@ -11,7 +11,7 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
                  | 805 ohm, 100 pF       switches,         ota      ota     (phi2), 2 pF  |
                  |                       unit capacitors   (drawn and extracted core)     |
  ---CLK--------->| nogen: phi1, phi2, early phases, complements                          |
- ---TEST, INJ--->| inject: injection levels LEVP/LEVN into the core                      |
+ ---TEST, INJ--->| inject: injection levels LEVP/LEVN and LEV2P/LEV2N into the core      |
  ---VREF-------->| bias: constant-gm reference, 10 uA to each OTA at tt                  |
                  +-----------------------------------------------------------------------+
  sequencer (SystemVerilog): CLK, TEST, POR_N --> INJ, STROBE
@@ -23,8 +23,8 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
 |---|---|---|
 | blellip | `circuits/blellip.spice` | top level with estimated wire loads between blocks |
 | aa_filter | `circuits/aa_filter.spice` | res_high_po 805 ohm a side, 100 pF differential and 2 pF a side of cap_mim_m3_1 |
-| core | `circuits/core.spice`, drawn by `layout/core.py` | unit-capacitor arrays, transmission gates (nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 8/0.35), K3's gate to INT2, the output track-and-hold (1/0.15 and 1/0.35 into 2 pF a side), injection pairs, 10 pF VREF decoupling |
-| inject | `circuits/inject.spice` | injection-level logic and level switches |
+| core | `circuits/core.spice`, drawn by `layout/core.py` | unit-capacitor arrays (C_A 117, K1 30, K4 6, C_B 125, K5 16, K6 16, K3 7), transmission gates (nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 8/0.35), K3's gate to INT2, the output track-and-hold (1/0.15 and 1/0.35 into 2 pF a side), one injection unit a side into each integrator, 10 pF VREF decoupling |
+| inject | `circuits/inject.spice` | injection-level logic, level switches, and a divider of 30 poly segments for the INT2 levels, on only in test mode |
 | ota | `circuits/ota.spice` | folded-cascode amplifier (`ota_amp`) and switched-capacitor CMFB (`cmfb`), used twice |
 | nogen | `circuits/nogen.spice` | non-overlapping two-phase generator with early phases and complementary drivers |
 | bias | `circuits/bias.spice` | constant-gm reference with start-up, two 10 uA outputs at tt |
@@ -40,50 +40,53 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
 | OUTP, OUTN | out | held differential output, common mode near VREF, for a comparator of about 200 fF a side |
 | VREF | in | 0.9 V reference, through up to 1 kohm |
 | CLK | in | 1.333 MHz, 50% duty. phi1 is high while CLK is low |
-| TEST | in | high for test mode. The injection levels follow INJ while it is high |
+| TEST | in | high for test mode. The injection levels follow INJ while it is high, and sit at VREF while it is low |
 | INJ | in | injection polarity, from the sequencer |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-The sequencer takes CLK, TEST and POR_N, the chip's active-low power-on reset, and drives INJ and STROBE. TEST low or POR_N low clears it.
+The sequencer takes CLK, TEST and POR_N, the chip's active-low power-on reset, and drives INJ and STROBE. TEST low or POR_N low clears it. POR_N does not reach the filter: with TEST high and POR_N low, INJ is held low and the injection stays at its INJ-low level. Power VREF no earlier than VDD, because VREF ahead of VDD feeds the supply through forward-biased junctions (59 to 293 uA through 1 kohm in the start-up bench).
 
 INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after the CLK rising edge that ends phi1, and hold it until the next phi2. Sample the output on the falling edge of STROBE, which follows the rising edge of CLK that ends phi1 by less than the non-overlap, so the read at strobe k is y(k-1): the output lags by one clock period. INJ toggles on the next falling edge of CLK, which starts phi1. `doc/output_periods.png` shows the settled output over two clock periods: it moves by about 0.5 mV while the hold tracks at the start of phi2 and stays flat through phi1.
 
 ## Results
 
-`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. The table below is a summary of the CI run (`make test` in `.ci/run`, on a fresh clone with an empty HOME) of commit d8ed5b9, which ended in SIGNOFF PASS for both configurations. The CI run of commit fa4f7de, which changed only documents, CI's print of the open items and the datasheet script, gave the same tables. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner.
+`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. The table below is a summary of the whole sign-off run (`make signoff`) of commit 1c986bb in the working tree, which ended in SIGNOFF PASS for both configurations. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner.
 
 | Figure | Limit | Worst over tt, slow_cold, fast_hot | Source |
 |---|---|---|---|
-| DC gain from a 40 mV step | 4.90 to 5.10 | 4.974 to 4.984 | transistors |
-| Step overshoot | at most 5% | 2.30% | transistors |
-| Attenuation at 166.7 kHz, worst of sine and square ripple | at least 60 dB | 71.6 dB | transistors |
-| -3 dB frequency | 14.25 to 15.75 kHz | 14.96 kHz | model |
+| DC gain from a 40 mV step | 4.90 to 5.10 | 4.975 to 4.984 | transistors |
+| Step overshoot | at most 5% | 2.40% | transistors |
+| Attenuation at 166.7 kHz, worst of the sine and the two square ripple cases | at least 60 dB (own row 80 dB) | 81.9 dB | transistors |
+| Transmission zero against fclk/8 | within 0.05% (own row) | -0.0072% | extracted core's charges |
+| -3 dB frequency | 14.25 to 15.75 kHz | 15.11 kHz | model |
 | Passband peaking | at most 0.1 dB | 0 dB | model |
-| Model DC gain against the transistor step | at most 0.5% | 0.19% | model and transistors |
-| Gain over 30 mismatch seeds at slow_cold | 4.85 to 5.15 | 4.9923 to 4.9982 | model on extracted-core charges |
-| Attenuation over 30 mismatch seeds | at least 55 dB | 87.55 dB | model on extracted-core charges |
-| Test-mode gain against the normal path | at most 2% | 0.42% | transistors |
-| Supply current at tt | at most 300 uA | 186.6 uA | transistors |
-| Input-referred noise to 15 kHz (stretch, an estimate) | at most 60 uV | 44.2 uV | .noise, kT/C and the model |
+| Model DC gain against the transistor step | at most 0.5% | 0.18% | model and transistors |
+| Model notch against the transistors, square ripple on the strobe | at most 3 dB (own row) | 2.76 dB | model and transistors |
+| Gain over 30 mismatch seeds at slow_cold | 4.85 to 5.15 | 4.9806 to 4.9871 | model on extracted-core charges |
+| Attenuation over 30 mismatch seeds | at least 55 dB (own row 80 dB) | 89.0 dB | model on extracted-core charges |
+| Test-mode gain against the normal path | at most 2% | 0.52% | transistors |
+| Test path's notch | at least 60 dB (own row) | 86.7 dB | extracted core's charges |
+| Supply current at tt | at most 300 uA | 199.2 uA | transistors |
+| Input-referred noise to 15 kHz (stretch, an estimate) | at most 60 uV | 45.1 uV | .noise, kT/C and the model |
 | Sequencer bench failures | 0 | 0 | RTL |
 | Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | 0.874 ns and 0.246 ns | routed layout |
 
-`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI on commit d8ed5b9 with the extracted core, holds every block's shortest bench at the four crossings of process, supply, temperature and passives.
+`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI on commit 1c986bb with the extracted core, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed.
 
 ## Use
 
 You need the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. A SIGNOFF OPEN verdict means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
-You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the SKY130 PDK under `$PDK_ROOT`. The Python packages (NumPy, Matplotlib, pytest, gdstk, cocotb) come from `requirements.txt`.
+You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 or newer (the scripts read TOML with `tomllib`) and the SKY130 PDK under `$PDK_ROOT`. The Python packages (NumPy, Matplotlib, pytest, gdstk, cocotb) come from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `build/hall_tt.png` |
-| `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml` |
+| `make sim` | installs the Python packages, draws the core, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `build/hall_tt.png`; 3 minutes on a fresh clone with an empty HOME |
+| `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml`; about 25 to 30 minutes on 8 cores (the sign-off run of commit 1c986bb took 30.6 minutes with other simulations beside it) |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make layout-png` | draws `doc/core_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes `doc/crossings.rst` |
-| `make response` | runs the whole filter with tones across the passband at tt and writes `doc/response_tt.csv` against the model |
+| `make response` | runs the whole filter with tones across the passband at tt, slow_cold and fast_hot and writes `doc/response_CORNER.csv` against the model; about 15 minutes a corner |
 | `make datasheet RUN_LABEL="..."` | writes the datasheet's tables and plots (`doc/*.png` but the layout, `doc/results.rst`, `doc/noise.rst`, `doc/response.rst`) from the records of the last whole sign-off run |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners, in `build/gmid/` |
 | `python3 -m blellip.gmid DEVICE L GMID` | a device's operating point at a gm/ID, from those tables |
