@@ -16,6 +16,24 @@ xn A G B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58
 xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends holdgate
 
+* Wide transmission gate for the K1 branch's sampling instant
+* Eight times the tgate, in 8 um fingers, so that the switches' share of K1's lag (12 ns at slow_cold with
+* the tgate) falls under the corner-stable share of its poly resistor.
+.subckt widegate A B G GB VDD VSS
+xn1 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn3 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn4 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp3 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp4 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp6 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp7 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp8 A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends widegate
+
 .subckt core XP XN VG1P VG1N O1P O1N VG2P VG2N O2P O2N OUTP OUTN LEVP LEVN LEV2P LEV2N VREF
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB VDD VSS
 * Unit capacitor: cap_mim_m3_1 5 um x 5 um, 53 fF at tt
@@ -30,10 +48,14 @@ xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 
 * K1 input branches, 30 units: sample XP/XN in phi1, dump into INT1 in phi2
 * K1/K4 = 30/6 sets the gain to exactly 5.
+* The poly resistor gives K1 a lag of about 5 ns, which matches K3's, set by OTA2's summing node, because both
+* follow the corners by about the same factor. K1's wide switches keep their own share near 2 ns at slow_cold.
+xrk1p XP K1RP VSS sky130_fd_pr__res_high_po w=0.69 l=3.8
+xrk1n XN K1RN VSS sky130_fd_pr__res_high_po w=0.69 l=3.8
 xk1p S1P K1LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
 xk1n S1N K1LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
-xsk1pi XP K1LP PHI1 PHI1B VDD VSS tgate
-xsk1ni XN K1LN PHI1 PHI1B VDD VSS tgate
+xsk1pi K1RP K1LP PHI1 PHI1B VDD VSS widegate
+xsk1ni K1RN K1LN PHI1 PHI1B VDD VSS widegate
 xsk1pr K1LP VREF PHI2 PHI2B VDD VSS tgate
 xsk1nr K1LN VREF PHI2 PHI2B VDD VSS tgate
 
@@ -55,8 +77,8 @@ xsinr IJLN VREF PHI2 PHI2B VDD VSS tgate
 
 * INT1 right plates, shared by K1, K4 and the injection pair
 * Early phases open these first, so the sampled charge does not depend on the signal
-xs1pr S1P VREF PHI1E PHI1EB VDD VSS tgate
-xs1nr S1N VREF PHI1E PHI1EB VDD VSS tgate
+xs1pr S1P VREF PHI1E PHI1EB VDD VSS widegate
+xs1nr S1N VREF PHI1E PHI1EB VDD VSS widegate
 xs1pv S1P VG1N PHI2E PHI2EB VDD VSS tgate
 xs1nv S1N VG1P PHI2E PHI2EB VDD VSS tgate
 

@@ -31,6 +31,8 @@ MET4 = (71, 20)
 VIA4 = (71, 44)
 MET5 = (72, 20)
 CAPM = (89, 44)
+POLYRES = (66, 13)
+RPM = (86, 20)
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 
 # Design rules, named as in the kit's rule deck (rule in brackets), at the value this script uses
@@ -67,6 +69,20 @@ CAPM_WIDTH = 5.0                   # the unit, far above capm.1
 LINE_WIDTH = 0.3                   # every met1 and met2 line, m1.1, m2.1 and the mcon and via enclosures
 MET3_ENCLOSURE_CAPM = 0.14         # capm.3
 
+# res_high_po ends as the kit's device generator draws them, from each end of the resistor body
+RES_HEAD = 2.08                    # poly beyond the body, round the contact slot
+RES_SLOT = 2.0                     # licon.1c, the slot's length
+RES_SLOT_WIDTH = 0.19              # licon.1b
+RES_RPM_END = 2.28                 # rpm beyond the body
+RES_RPM_SIDE = 0.29                # rpm beside the poly
+RES_PSDM_END = 2.19
+RES_PSDM_SIDE = 0.11
+RES_NPC_END = 2.175
+RES_NPC_SIDE = 0.095
+RES_MCON_PITCH = 0.36
+RES_MCON_ROWS = (-0.18, 0.18)
+RES_CLEARANCE = 0.8                # rpm.3 and rpm.7 to the diffusion and poly of the cells beside
+
 # Unit capacitor tile
 UNIT = CAPM_WIDTH
 PITCH_X = 6.84
@@ -94,8 +110,10 @@ CELL_H = 4.44
 # a VREF guard between it and the spines that join INT2 in phi1.
 SIDES = {
     "int1": {
-        "P": {"vg": "VG1N", "spines": ["VREF", "O2N", "O1P", "K1LP", "K4LP", "IJLP", "XP", "LEVP", "VG1N", "S1P"]},
-        "N": {"vg": "VG1P", "spines": ["VREF", "O2P", "O1N", "K1LN", "K4LN", "IJLN", "XN", "LEVN", "VG1P", "S1N"]},
+        "P": {"vg": "VG1N",
+              "spines": ["VREF", "O2N", "O1P", "K1LP", "K4LP", "IJLP", "K1RP", "XP", "LEVP", "VG1N", "S1P"]},
+        "N": {"vg": "VG1P",
+              "spines": ["VREF", "O2P", "O1N", "K1LN", "K4LN", "IJLN", "K1RN", "XN", "LEVN", "VG1P", "S1N"]},
     },
     "int2": {
         "P": {"vg": "VG2N",
@@ -131,8 +149,8 @@ FLOATING = {"K3", "J3"}
 
 # Switch columns, bottom to top, by instance name
 COLUMNS = {
-    ("int1", "P"): ["xsk1pi", "xsk1pr", "xsk4pi", "xsk4pr", "xsipi", "xsipr", "xs1pr", "xs1pv"],
-    ("int1", "N"): ["xsk1ni", "xsk1nr", "xsk4ni", "xsk4nr", "xsini", "xsinr", "xs1nr", "xs1nv"],
+    ("int1", "P"): ["xrk1p", "xsk1pi", "xsk1pr", "xsk4pi", "xsk4pr", "xsipi", "xsipr", "xs1pr", "xs1pv"],
+    ("int1", "N"): ["xrk1n", "xsk1ni", "xsk1nr", "xsk4ni", "xsk4nr", "xsini", "xsinr", "xs1nr", "xs1nv"],
     ("int2", "P"): ["xsk5pi", "xsk5pr", "xsk6po", "xsk6pr", "xs2pr", "xs2pv", "xs3pv"],
     ("int2", "N"): ["xsk5ni", "xsk5nr", "xsk6no", "xsk6nr", "xs2nr", "xs2nv", "xs3nv"],
 }
@@ -247,8 +265,11 @@ def read_core(path):
         if "sky130_fd_pr__cap_mim_m3_1" in words:
             caps[name] = {"top": words[1], "bottom": words[2], "w": float(parameters["w"]),
                           "l": float(parameters["l"]), "m": int(parameters.get("m", 1))}
-        elif words[-1] in ("tgate", "holdgate"):
+        elif words[-1] in ("tgate", "holdgate", "widegate"):
             switches[name] = {"pins": dict(zip("A B G GB VDD VSS".split(), words[1:7])), "kind": words[-1]}
+        elif "sky130_fd_pr__res_high_po" in words:
+            switches[name] = {"pins": dict(zip("A B VSS".split(), words[1:4])), "kind": "resistor",
+                              "w": float(parameters["w"]), "l": float(parameters["l"])}
         else:
             raise ValueError(f"{path}: no drawing for {line.strip()}")
     if not ports:
@@ -257,7 +278,7 @@ def read_core(path):
 
 
 def read_switch_sizes(path):
-    """Widths and lengths of the devices inside tgate and holdgate."""
+    """Widths, lengths and finger counts of the devices inside tgate, holdgate and widegate."""
     sizes = {}
     current = None
     for line in path.read_text().splitlines():
@@ -268,10 +289,16 @@ def read_switch_sizes(path):
             current = words[1]
         elif words[0].lower() == ".ends":
             current = None
-        elif current in ("tgate", "holdgate") and words[0].startswith("x"):
+        elif current in ("tgate", "holdgate", "widegate") and words[0].startswith("x"):
             parameters = dict(re.findall(r"(\w+)=([\w.]+)", line))
             kind = "n" if "nfet" in line else "p"
-            sizes.setdefault(current, {})[kind] = (float(parameters["w"]), float(parameters["l"]))
+            size = (float(parameters["w"]), float(parameters["l"]))
+            known = sizes.setdefault(current, {})
+            if kind in known and known[kind] != size:
+                raise ValueError(f"{path}: the fingers of {current} differ in size")
+            known[kind] = size
+            fingers = sizes.setdefault(f"{current}_fingers", {})
+            fingers[kind] = fingers.get(kind, 0) + 1
     return sizes
 
 
@@ -672,30 +699,179 @@ def draw_switch(draw, x0, y0, flip, sizes):
     }
 
 
+def draw_fingers(cell, w, l, fingers, y0, kind):
+    """Gate fingers across one diffusion, joined by a poly comb on the left. Returns the strip centres, bottom up,
+    and the gate contact's height."""
+    pitch = SOURCE_LENGTH + l
+    height = SOURCE_LENGTH + fingers * pitch
+    cell.box(DIFF, 0, y0, w, y0 + height)
+    head = LICON_WIDTH + 2 * POLY_ENCLOSURE_LICON
+    gates = [y0 + SOURCE_LENGTH + k * pitch for k in range(fingers)]
+    for y_gate in gates:
+        cell.box(POLY, -POLY_SPACING_DIFF, y_gate, w + POLY_EXTENSION_DIFF, y_gate + l)
+
+    # Contact every finger on the comb, and join the contacts in li
+    x_licon = -POLY_SPACING_DIFF - head / 2
+    centres = [y_gate + l / 2 for y_gate in gates]
+    reach = LICON_WIDTH / 2 + POLY_ENCLOSURE_LICON_END
+    cell.box(POLY, -POLY_SPACING_DIFF - head, min(gates[0], centres[0] - reach), -POLY_SPACING_DIFF,
+             max(gates[-1] + l, centres[-1] + reach))
+    for centre in centres:
+        cell.square(LICON, x_licon, centre, LICON_WIDTH)
+    npc = LICON_WIDTH / 2 + NPC_ENCLOSURE_LICON
+    cell.box(NPC, x_licon - npc, centres[0] - npc, x_licon + npc, centres[-1] + npc)
+    cell.box(LI, x_licon - LICON_WIDTH / 2 - LI_ENCLOSURE_LICON, centres[0] - LICON_WIDTH / 2,
+             x_licon + LICON_WIDTH / 2 + LI_ENCLOSURE_LICON, centres[-1] + LICON_WIDTH / 2)
+    gate = centres[len(centres) // 2]
+    cell.square(MCON, x_licon, gate, MCON_WIDTH)
+
+    implant = NSDM if kind == "n" else PSDM
+    cell.box(implant, -IMPLANT_ENCLOSURE_DIFF, y0 - IMPLANT_ENCLOSURE_DIFF, w + IMPLANT_ENCLOSURE_DIFF,
+             y0 + height + IMPLANT_ENCLOSURE_DIFF)
+    strips = [y0 + SOURCE_LENGTH / 2 + k * pitch for k in range(fingers + 1)]
+    for y_centre in strips:
+        contacts(cell, w, y_centre)
+    return strips, gate
+
+
+def strip_via(draw, cell, x, y):
+    """A via1 on a source or drain strip, its met1 pad no taller than the strip's line."""
+    draw.square(VIA1, cell.x(x), cell.y(y), VIA_WIDTH)
+    half = VIA_WIDTH / 2 + VIA_ENCLOSURE_MET1
+    cell.box(MET1, x - half, y - LINE_WIDTH / 2, x + half, y + LINE_WIDTH / 2)
+
+
+def draw_widegate(draw, x0, y0, flip, sizes, fingers):
+    """A transmission gate of several fingers a device, NMOS over a p-tap, PMOS in its n-well above.
+
+    The even strips of both devices are A and the odd ones B, each set joined by a met2 bar over the diffusion.
+    """
+    (n_width, n_length), (p_width, p_length) = sizes["n"], sizes["p"]
+    cell = Mirror(draw, x0, y0, flip)
+    vss = draw_tap(cell, n_width, 0.0, "p")
+    y_nmos = TAP_HEIGHT + TAP_SPACING_DIFF
+    n_strips, g_n = draw_fingers(cell, n_width, n_length, fingers["n"], y_nmos, "n")
+    y_nmos_top = y_nmos + SOURCE_LENGTH + fingers["n"] * (SOURCE_LENGTH + n_length)
+    well = y_nmos_top + NWELL_SPACING_DIFF
+    y_pmos = well + NWELL_ENCLOSURE_DIFF
+    p_strips, g_p = draw_fingers(cell, p_width, p_length, fingers["p"], y_pmos, "p")
+    y_pmos_top = y_pmos + SOURCE_LENGTH + fingers["p"] * (SOURCE_LENGTH + p_length)
+    y_tap = y_pmos_top + TAP_SPACING_DIFF
+    vdd = draw_tap(cell, p_width, y_tap, "n")
+    top = y_tap + TAP_HEIGHT + NWELL_ENCLOSURE_DIFF
+    cell.box(NWELL, -NWELL_ENCLOSURE_DIFF, well, p_width + NWELL_ENCLOSURE_DIFF, top)
+    cell.box(LVTN, -LVTN_ENCLOSURE_GATE, y_nmos - LVTN_ENCLOSURE_GATE, max(n_width, p_width) + LVTN_ENCLOSURE_GATE,
+             y_pmos_top + LVTN_ENCLOSURE_GATE)
+
+    # Join the strips of each terminal
+    width = min(n_width, p_width)
+    bars = {"A": width - 0.7, "B": width - 1.7}
+    strips = n_strips + p_strips
+    for pin, x_bar in bars.items():
+        own = [y for k, y in enumerate(n_strips) if k % 2 == (pin == "B")]
+        own += [y for k, y in enumerate(p_strips) if k % 2 == (pin == "B")]
+        for y in own:
+            strip_via(draw, cell, x_bar, y)
+        pad = VIA_WIDTH / 2 + VIA_ENCLOSURE_MET2
+        cell.box(MET2, x_bar - pad, min(own) - pad, x_bar + pad, max(own) + pad)
+
+    # Leave A from the top strip and B from the one below it, each along its own strip
+    edge = DIFF_ENCLOSURE_LICON - LI_ENCLOSURE_LICON
+    x_gate = -POLY_SPACING_DIFF - (LICON_WIDTH / 2 + POLY_ENCLOSURE_LICON) + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
+    x_head = -POLY_SPACING_DIFF - (LICON_WIDTH + 2 * POLY_ENCLOSURE_LICON) / 2
+    for y in (g_n, g_p):
+        half = MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
+        cell.box(MET1, x_head - half, y - LINE_WIDTH / 2, x_head + half, y + LINE_WIDTH / 2)
+    if len(strips) < 2:
+        raise ValueError("a wide gate needs at least one finger a device")
+    return {
+        "A": (cell.x(width - edge), cell.y(p_strips[-1])), "B": (cell.x(width - edge), cell.y(p_strips[-2])),
+        "G": (cell.x(x_gate), cell.y(g_n)), "GB": (cell.x(x_gate), cell.y(g_p)),
+        "VSS": (cell.x(edge), cell.y(vss)), "VDD": (cell.x(edge), cell.y(vdd)),
+        "right": cell.x(width - edge), "top": cell.y(top),
+    }
+
+
+def draw_resistor(draw, x0, y0, flip, width, length):
+    """A res_high_po lying along x, its heads as the kit's generator draws them. Returns pin positions."""
+    cell = Mirror(draw, x0, y0, flip)
+    half = length / 2
+    centre_x = RES_RPM_END + half
+    centre_y = RES_CLEARANCE + width / 2 + RES_RPM_SIDE
+    def box(layer, x_half, y_half):
+        cell.box(layer, centre_x - x_half, centre_y - y_half, centre_x + x_half, centre_y + y_half)
+
+    box(POLY, half + RES_HEAD, width / 2)
+    box(POLYRES, half, width / 2)
+    box(RPM, half + RES_RPM_END, width / 2 + RES_RPM_SIDE)
+    box(PSDM, half + RES_PSDM_END, width / 2 + RES_PSDM_SIDE)
+    box(NPC, half + RES_NPC_END, width / 2 + RES_NPC_SIDE)
+
+    # Contact slot, li and met1 at each head
+    heads = {}
+    for pin, sign in (("A", -1), ("B", 1)):
+        inner = centre_x + sign * half
+        outer = inner + sign * RES_SLOT
+        cell.box(LICON, inner, centre_y - RES_SLOT_WIDTH / 2, outer, centre_y + RES_SLOT_WIDTH / 2)
+        cell.box(LI, inner - sign * LI_ENCLOSURE_LICON, centre_y - width / 2, inner + sign * RES_HEAD,
+                 centre_y + width / 2)
+        count = int((RES_SLOT - MCON_WIDTH) / RES_MCON_PITCH + 1e-6) + 1
+        first = inner + sign * (MET1_ENCLOSURE_MCON + MCON_WIDTH / 2 - 0.045)
+        for k in range(count):
+            for offset in RES_MCON_ROWS:
+                cell.square(MCON, first + sign * k * RES_MCON_PITCH, centre_y + offset, MCON_WIDTH)
+        metal_half = RES_MCON_ROWS[1] + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
+        cell.box(MET1, inner - sign * 0.055, centre_y - metal_half, inner + sign * (RES_SLOT + 0.05),
+                 centre_y + metal_half)
+        heads[pin] = (cell.x(inner + sign * RES_SLOT / 2), cell.y(centre_y))
+    top = centre_y + width / 2 + RES_RPM_SIDE + RES_CLEARANCE
+    return {**heads, "top": cell.y(top)}
+
+
 def line(draw, layer, x0, y, x1, width=0.3):
     draw.box(layer, x0, y - width / 2, x1, y + width / 2)
 
 
 def column(draw, x_gates, y0, flip, names, switches, sizes, spines, phases, wires):
-    """Stack switches; gate and supply lines run to the phase spines, A and B to the signal spines."""
+    """Stack switches; gate and supply lines run to the phase spines, A and B to the signal spines.
+
+    A resistor's far head crosses its near one on met2."""
+    y = y0
     top = y0
-    for k, name in enumerate(names):
+    for name in names:
         instance = switches[name]
-        pins = draw_switch(draw, x_gates, y0 + k * CELL_H, flip, sizes[instance["kind"]])
+        kind = instance["kind"]
+        if kind == "resistor":
+            pins = draw_resistor(draw, x_gates, y, flip, instance["w"], instance["l"])
+        elif kind == "widegate":
+            pins = draw_widegate(draw, x_gates, y, flip, sizes[kind], sizes[f"{kind}_fingers"])
+        else:
+            pins = draw_switch(draw, x_gates, y, flip, sizes[kind])
         for pin in ("G", "GB", "VDD", "VSS"):
+            if pin not in pins:
+                continue
             net = instance["pins"][pin]
-            x, y = pins[pin]
-            line(draw, MET1, x, y, phases[net])
-            draw.via1(phases[net], y)
-            wires.setdefault(net, []).append(y)
+            x, y_pin = pins[pin]
+            line(draw, MET1, x, y_pin, phases[net])
+            draw.via1(phases[net], y_pin)
+            wires.setdefault(net, []).append(y_pin)
         for pin in ("A", "B"):
             net = instance["pins"][pin]
-            x, y = pins[pin]
+            x, y_pin = pins[pin]
             x_spine, layer = spines[net]
-            line(draw, MET1, x, y, x_spine)
-            draw.stack(x_spine, y, MET1, layer)
-            wires.setdefault(net, []).append(y)
+            low = MET2 if kind == "resistor" and pin == "A" else MET1
+            if low == MET2:
+                draw.via1(x, y_pin)
+            line(draw, low, x, y_pin, x_spine)
+            draw.stack(x_spine, y_pin, low, layer)
+            wires.setdefault(net, []).append(y_pin)
         top = pins["top"]
+        if kind == "resistor":
+            y = top
+        elif kind == "widegate":
+            y = top + TAP_SPACING_DIFF
+        else:
+            y += CELL_H
     return top
 
 
