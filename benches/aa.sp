@@ -11,10 +11,12 @@ rsp sp inp 500
 rsn sn inn 500
 xaa inp inn xp xn 0 aa_filter
 
-* Next stage: the K1 branch through its closed input switch, and K3
+* Next stage: the K1 branch through its resistor and closed input switch, and K3
 vsupply vdd 0 {vdd}
-xk1gatep xp k1p vdd 0 vdd 0 tgate
-xk1gaten xn k1n vdd 0 vdd 0 tgate
+xk1rp xp k1rp 0 sky130_fd_pr__res_high_po w=0.69 l=3.8
+xk1rn xn k1rn 0 sky130_fd_pr__res_high_po w=0.69 l=3.8
+xk1gatep k1rp k1p vdd 0 vdd 0 widegate
+xk1gaten k1rn k1n vdd 0 vdd 0 widegate
 xk1p k1p ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
 xk1n k1n ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
 xk3p xp ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7

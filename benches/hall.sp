@@ -27,6 +27,7 @@ save v(outp) v(outn) v(clk) v(field) v(hp) v(hn)
 tran 5n 200u 0 20n
 let vout = v(outp) - v(outn)
 let vhall = v(field)
-wrdata hall.txt vout v(clk) vhall
+let vin = v(hp) - v(hn)
+wrdata hall.txt vout v(clk) vhall vin
 .endc
 .end

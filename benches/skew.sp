@@ -7,14 +7,15 @@
 .include ../circuits/inject.spice
 
 * Input move, its kind and its side
-* kind 0 holds the input, 1 steps it in mid-phi1, 2 ramps it to PHI1E's fall of the measured period. The move
-* and the ramp's length are set in the control section.
+* kind 0 holds the input, 1 steps it in mid-phi1, 2 ramps it to PHI1E's fall of the measured period. Side 1 moves
+* XP, side 2 XN, and side 0 both, in opposite directions. The move and the ramp's length are set in the control
+* section.
 .param dx=0 kind=0 side=1 ramp=1n
 .param rise=1874.5n stepat={rise-200n} tend=1876n
 .param tstart={kind == 2 ? tend-ramp : stepat}
 .param tstop={kind == 2 ? tend : stepat+1n}
-.param movep={kind == 0 ? 0 : (side == 1 ? dx : 0)}
-.param moven={kind == 0 ? 0 : (side == 1 ? 0 : dx)}
+.param movep={kind == 0 ? 0 : (side == 1 ? dx : (side == 2 ? 0 : dx/2))}
+.param moven={kind == 0 ? 0 : (side == 1 ? 0 : (side == 2 ? dx : -dx/2))}
 
 * Supply and reference
 vsupply vdd 0 {vdd}

@@ -173,9 +173,10 @@ def supply(folder):
     return {"idd_ua": current * 1e6}
 
 
-def hall(folder):
-    """Full-scale gain from a field reversal, on strobe samples averaged over one ripple period."""
-    data = measure.read_wrdata(folder / "hall.txt", ["vout", "v(clk)", "vhall"])
+def hall(folder, periods=96):
+    """Full-scale gain from a field reversal, on strobe samples averaged over one ripple period, and the offset
+    ripple left at fclk/8 over the last 96 clock periods against that gain."""
+    data = measure.read_wrdata(folder / "hall.txt", ["vout", "v(clk)", "vhall", "vin"])
     instants, values = strobe_samples(data)
     reversal = 100e-6
     end = data["time"][-1]
@@ -187,7 +188,16 @@ def hall(folder):
     field_after = measure.average(data["time"], data["vhall"], end - 8 * PERIOD, end)
     if abs(field_after - field_before) < 1e-3:
         raise measure.MeasureError("the Hall field does not reverse")
-    return {"gain": (after.mean() - before.mean()) / (field_after - field_before)}
+    gain = (after.mean() - before.mean()) / (field_after - field_before)
+
+    # Take the ripple at fclk/8 from the demodulated input and from the continuous output
+    start = end - periods * PERIOD
+    _, out_tone = measure.tone(data["time"], data["vout"], RIPPLE, start, periods // 8)
+    _, in_tone = measure.tone(data["time"], data["vin"], RIPPLE, start, periods // 8)
+    if abs(in_tone) < 1e-3:
+        raise measure.MeasureError("the demodulated input carries no ripple at fclk/8")
+    residue = 20 * math.log10(abs(gain) * abs(in_tone) / max(abs(out_tone), 1e-15))
+    return {"gain": gain, "ripple_residue_db": residue}
 
 
 STARTUP_CASES = ("vref_first", "together")

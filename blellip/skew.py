@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,8 +10,13 @@ from . import model
 from .decks import BenchError, printed_values
 
 # Input sides of the bench: the side that moves, its sign in the differential input, and the K1 and K3 branches
-# that it feeds (K3 is crossed, so XP feeds K3N)
+# that it feeds (K3 is crossed, so XP feeds K3N). Side 0 moves both inputs apart, which gives both branches'
+# differential instants.
 SIDES = ((1, 1.0, "k1p", "k3n"), (2, -1.0, "k1n", "k3p"))
+BOTH = (0, 1.0, "k1", "k3")
+
+# The deck's loop over the sides
+SIDE_LOOP = re.compile(r"(?m)^foreach side 1 2$")
 
 # K4 over K1, the share of INT2's move that K4 takes back from INT1 in the same period
 K4_OVER_K1 = model.UNITS["k4"] / model.UNITS["k1"]
@@ -24,10 +30,25 @@ SHARE_RANGE = (0.5, 1.1)
 
 STAGES = ("step", "ramp")
 INTEGRATORS = ("int1", "int2", "k4")
-NAMES = (["ramp_end_ns", "ramp_ns", "move_v", "clock_rise_ns"]
-         + [f"base_{integrator}_{pole}" for integrator in INTEGRATORS for pole in "pn"]
-         + [f"{stage}_{integrator}_{pole}_{side}" for stage in STAGES for integrator in INTEGRATORS for pole in "pn"
-            for side, *_ in SIDES])
+COMMON = (["ramp_end_ns", "ramp_ns", "move_v", "clock_rise_ns"]
+          + [f"base_{integrator}_{pole}" for integrator in INTEGRATORS for pole in "pn"])
+
+
+def side_names(side):
+    return [f"{stage}_{integrator}_{pole}_{side}" for stage in STAGES for integrator in INTEGRATORS for pole in "pn"]
+
+
+NAMES = COMMON + [name for side, *_ in SIDES for name in side_names(side)]
+BOTH_NAMES = COMMON + side_names(BOTH[0])
+
+
+def both_sides_deck(text):
+    """The skew deck's text set to move both inputs at once, which gives the differential instants in three runs
+    instead of five."""
+    text, count = SIDE_LOOP.subn(f"foreach side {BOTH[0]}", text)
+    if count != 1:
+        raise BenchError("the skew deck needs exactly one 'foreach side 1 2' line")
+    return text
 
 
 def differential(values, prefix):
@@ -43,8 +64,8 @@ def share(name, reached, full):
     return value
 
 
-def instants(values):
-    """Each branch's instant in ns after the clock's rising edge, and the skew of the two sides.
+def branch_instants(values, side, sign, first, third):
+    """K1's and K3's instants in ns after the clock's rising edge, for the runs of one side.
 
     A branch that samples the node through a lag tau takes, at the ramp's end, the value the ramp had tau earlier, so
     it reaches the share 1 - tau/T of a step of the same size. INT2's move in phi2 holds K3's charge alone. INT1's
@@ -54,28 +75,42 @@ def instants(values):
     ramp, end, move = values["ramp_ns"], values["ramp_end_ns"], values["move_v"]
     if ramp <= 0 or move <= 0:
         raise BenchError(f"the ramp of {ramp:g} ns and the move of {move:g} V must both be positive")
-    figures = {}
-    for side, sign, first, third in SIDES:
-        input_move = sign * move
-        int2 = {stage: differential(values, f"{stage}_int2_{{pole}}_{side}") - differential(values, "base_int2_{pole}")
-                for stage in STAGES}
-        int1 = {stage: differential(values, f"{stage}_int1_{{pole}}_{side}") - differential(values, "base_int1_{pole}")
-                for stage in STAGES}
-        k4 = {stage: differential(values, f"{stage}_k4_{{pole}}_{side}") - differential(values, "base_k4_{pole}")
-              for stage in STAGES}
-        if abs(int2["step"]) < SMALLEST_INT2_V or abs(int1["step"]) < SMALLEST_INT1_V:
-            raise BenchError(f"side {side}: the step moved INT1 by {int1['step']:.3g} V and INT2 by {int2['step']:.3g} V, "
-                             "too little to resolve an instant")
+    input_move = sign * move
+    moves = {}
+    for integrator in INTEGRATORS:
+        base = differential(values, f"base_{integrator}_{{pole}}")
+        moves[integrator] = {stage: differential(values, f"{stage}_{integrator}_{{pole}}_{side}") - base
+                             for stage in STAGES}
+    int1, int2, k4 = moves["int1"], moves["int2"], moves["k4"]
+    if abs(int2["step"]) < SMALLEST_INT2_V or abs(int1["step"]) < SMALLEST_INT1_V:
+        raise BenchError(f"side {side}: the step moved INT1 by {int1['step']:.3g} V and INT2 by {int2['step']:.3g} V, "
+                         "too little to resolve an instant")
 
-        # K1's gain from the step, with K4's share taken back
-        gain = int1["step"] / (input_move - K4_OVER_K1 * k4["step"])
-        reached = int1["ramp"] / gain + K4_OVER_K1 * k4["ramp"]
-        for branch, fraction in ((first, share(first, reached, input_move)),
-                                 (third, share(third, int2["ramp"], int2["step"]))):
-            figures[f"{branch}_instant_ns"] = end - ramp * (1 - fraction) - values["clock_rise_ns"]
+    # K1's gain from the step, with K4's share taken back
+    gain = int1["step"] / (input_move - K4_OVER_K1 * k4["step"])
+    reached = int1["ramp"] / gain + K4_OVER_K1 * k4["ramp"]
+    figures = {}
+    for branch, fraction in ((first, share(first, reached, input_move)),
+                             (third, share(third, int2["ramp"], int2["step"]))):
+        figures[f"{branch}_instant_ns"] = end - ramp * (1 - fraction) - values["clock_rise_ns"]
+    return figures
+
+
+def instants(values):
+    """Each branch's instant of each side, both branches' mean instants, and the skew of the two sides."""
+    figures = {}
+    for side in SIDES:
+        figures.update(branch_instants(values, *side))
+    for branch in ("k1", "k3"):
+        figures[f"{branch}_instant_ns"] = 0.5 * (figures[f"{branch}p_instant_ns"] + figures[f"{branch}n_instant_ns"])
     figures["skew_ns"] = max(abs(figures[f"{first}_instant_ns"] - figures[f"{third}_instant_ns"])
                              for _, _, first, third in SIDES)
     return figures
+
+
+def both_instants(values):
+    """K1's and K3's differential instants from the runs that move both inputs."""
+    return branch_instants(values, *BOTH)
 
 
 def read(folder):

@@ -320,13 +320,35 @@ def test_testmode_without_toggles_fails(tmp_path):
         post.testmode(tmp_path)
 
 
-def test_hall_gain_of_a_known_reversal(tmp_path):
+def write_hall(path, residue_db):
+    """A reversal from -80 to +80 mV under 20 mV of square ripple, passed by a gain of 4.95 less residue_db."""
     time = fine_time(200e-6, 40)
     field = np.where(time < 100e-6, -0.08, 0.08)
-    ripple = 0.02 * np.sign(np.sin(2 * math.pi * post.RIPPLE * time))
-    vout = 4.95 * field + 1e-3 * ripple
-    write_wrdata(tmp_path / "hall.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vhall": field})
+    ripple = 0.02 * np.sign(np.sin(2 * math.pi * post.RIPPLE * time + 0.3))
+    vout = 4.95 * field + 4.95 * 10 ** (-residue_db / 20) * ripple
+    write_wrdata(path / "hall.txt", {"time": time, "vout": vout, "v(clk)": clock(time), "vhall": field,
+                                     "vin": field + ripple})
+
+
+def test_hall_gain_of_a_known_reversal(tmp_path):
+    write_hall(tmp_path, 80.0)
     assert post.hall(tmp_path)["gain"] == pytest.approx(4.95, rel=1e-3)
+
+
+def test_hall_residue_of_a_known_ripple(tmp_path):
+    print("residue of a ripple passed 80 dB down, and 74 dB down")
+    write_hall(tmp_path, 80.0)
+    assert post.hall(tmp_path)["ripple_residue_db"] == pytest.approx(80.0, abs=0.1)
+    write_hall(tmp_path, 74.0)
+    assert post.hall(tmp_path)["ripple_residue_db"] == pytest.approx(74.0, abs=0.1)
+
+
+def test_hall_without_its_input_fails(tmp_path):
+    time = fine_time(200e-6, 40)
+    field = np.where(time < 100e-6, -0.08, 0.08)
+    write_wrdata(tmp_path / "hall.txt", {"time": time, "vout": 4.95 * field, "v(clk)": clock(time), "vhall": field})
+    with pytest.raises(measure.MeasureError, match="vin"):
+        post.hall(tmp_path)
 
 
 def test_post_reports_a_missing_record(tmp_path, capsys):
