@@ -18,7 +18,7 @@ xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.5
 
 * Wide transmission gate for the K1 branch's sampling instant
 * Eight times the tgate, in 8 um fingers, so that the switches' share of K1's lag (12 ns at slow_cold with
-* the tgate) falls under the corner-stable share of its poly resistor.
+* the tgate) falls near 2 ns, under the corner-stable share of the K1A resistor.
 .subckt widegate A B G GB VDD VSS
 xn1 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -48,16 +48,24 @@ xcan VG1P O1N sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 
 * K1 input branches, 30 units: sample XP/XN in phi1, dump into INT1 in phi2
 * K1/K4 = 30/6 sets the gain to exactly 5.
-* The poly resistor gives K1 a lag of about 5 ns, which matches K3's, set by OTA2's summing node, because both
-* follow the corners by about the same factor. K1's wide switches keep their own share near 2 ns at slow_cold.
-xrk1p XP K1RP VSS sky130_fd_pr__res_high_po w=0.69 l=3.8
-xrk1n XN K1RN VSS sky130_fd_pr__res_high_po w=0.69 l=3.8
-xk1p S1P K1LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
-xk1n S1N K1LN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
-xsk1pi K1RP K1LP PHI1 PHI1B VDD VSS widegate
-xsk1ni K1RN K1LN PHI1 PHI1B VDD VSS widegate
-xsk1pr K1LP VREF PHI2 PHI2B VDD VSS tgate
-xsk1nr K1LN VREF PHI2 PHI2B VDD VSS tgate
+* K3's sample lags the input by about 5.6 ns at tt through OTA2's summing node, and that lag builds up with
+* OTA2's closed-loop time constant of about 12 ns. K1 copies both: 14 of its units (K1A) sample through a
+* 10.9 kohm poly resistor, 11 ns with their switch, and 16 (K1B) through a wide gate, so K1's lag is 14/30 of
+* 11 ns and builds up in 11 ns. Poly and MIM follow the corners by about the factor that OTA2's speed does.
+xk1ap S1P K1ALP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=14 mult=14
+xk1an S1N K1ALN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=14 mult=14
+xk1bp S1P K1BLP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
+xk1bn S1N K1BLN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
+xrk1p XP K1RP VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xrk1n XN K1RN VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xsk1pa K1RP K1ALP PHI1 PHI1B VDD VSS tgate
+xsk1na K1RN K1ALN PHI1 PHI1B VDD VSS tgate
+xsk1pb XP K1BLP PHI1 PHI1B VDD VSS widegate
+xsk1nb XN K1BLN PHI1 PHI1B VDD VSS widegate
+xsk1par K1ALP VREF PHI2 PHI2B VDD VSS tgate
+xsk1nar K1ALN VREF PHI2 PHI2B VDD VSS tgate
+xsk1pbr K1BLP VREF PHI2 PHI2B VDD VSS tgate
+xsk1nbr K1BLN VREF PHI2 PHI2B VDD VSS tgate
 
 * K4 feedback branches, 6 units: sample the crossed INT2 outputs in phi1, dump into INT1 in phi2
 xk4p S1P K4LP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=6 mult=6

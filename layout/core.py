@@ -75,12 +75,13 @@ RES_SLOT = 2.0                     # licon.1c, the slot's length
 RES_SLOT_WIDTH = 0.19              # licon.1b
 RES_RPM_END = 2.28                 # rpm beyond the body
 RES_RPM_SIDE = 0.29                # rpm beside the poly
+RES_RPM_WIDTH = 1.27               # rpm.1a
 RES_PSDM_END = 2.19
 RES_PSDM_SIDE = 0.11
 RES_NPC_END = 2.175
 RES_NPC_SIDE = 0.095
 RES_MCON_PITCH = 0.36
-RES_MCON_ROWS = (-0.18, 0.18)
+RES_MCON_ROWS = {0.35: (0.0,), 0.69: (-0.18, 0.18)}
 RES_CLEARANCE = 0.8                # rpm.3 and rpm.7 to the diffusion and poly of the cells beside
 
 # Unit capacitor tile
@@ -111,9 +112,11 @@ CELL_H = 4.44
 SIDES = {
     "int1": {
         "P": {"vg": "VG1N",
-              "spines": ["VREF", "O2N", "O1P", "K1LP", "K4LP", "IJLP", "K1RP", "XP", "LEVP", "VG1N", "S1P"]},
+              "spines": ["VREF", "O2N", "O1P", "K1ALP", "K1BLP", "K4LP", "IJLP", "K1RP", "XP", "LEVP", "VG1N",
+                         "S1P"]},
         "N": {"vg": "VG1P",
-              "spines": ["VREF", "O2P", "O1N", "K1LN", "K4LN", "IJLN", "K1RN", "XN", "LEVN", "VG1P", "S1N"]},
+              "spines": ["VREF", "O2P", "O1N", "K1ALN", "K1BLN", "K4LN", "IJLN", "K1RN", "XN", "LEVN", "VG1P",
+                         "S1N"]},
     },
     "int2": {
         "P": {"vg": "VG2N",
@@ -131,7 +134,8 @@ SPINE_NET = {"GUARD": "VREF"}
 GROUPS = {
     "int1": {
         "CA": {"cap": {"P": "xcap", "N": "xcan"}, "top": "vg", "slot": 0.0},
-        "K1": {"cap": {"P": "xk1p", "N": "xk1n"}, "top": "s", "slot": -1.0},
+        "K1A": {"cap": {"P": "xk1ap", "N": "xk1an"}, "top": "s", "slot": -1.0},
+        "K1B": {"cap": {"P": "xk1bp", "N": "xk1bn"}, "top": "s", "slot": -1.0},
         "K4": {"cap": {"P": "xk4p", "N": "xk4n"}, "top": "s", "slot": -2.0},
         "IJ": {"cap": {"P": "xcip", "N": "xcin"}, "top": "s", "slot": 1.5},
     },
@@ -149,12 +153,16 @@ FLOATING = {"K3", "J3"}
 
 # Switch columns, bottom to top, by instance name
 COLUMNS = {
-    ("int1", "P"): ["xrk1p", "xsk1pi", "xsk1pr", "xsk4pi", "xsk4pr", "xsipi", "xsipr", "xs1pr", "xs1pv"],
-    ("int1", "N"): ["xrk1n", "xsk1ni", "xsk1nr", "xsk4ni", "xsk4nr", "xsini", "xsinr", "xs1nr", "xs1nv"],
+    ("int1", "P"): ["xsk1pb", "xsk1pbr", "xsk1pa", "xsk1par", "xsk4pi", "xsk4pr", "xsipi", "xsipr", "xs1pr", "xs1pv"],
+    ("int1", "N"): ["xsk1nb", "xsk1nbr", "xsk1na", "xsk1nar", "xsk4ni", "xsk4nr", "xsini", "xsinr", "xs1nr", "xs1nv"],
     ("int2", "P"): ["xsk5pi", "xsk5pr", "xsk6po", "xsk6pr", "xs2pr", "xs2pv", "xs3pv"],
     ("int2", "N"): ["xsk5ni", "xsk5nr", "xsk6no", "xsk6nr", "xs2nr", "xs2nv", "xs3nv"],
 }
 HOLD = {"P": ("xshp", "xchp"), "N": ("xshn", "xchn")}
+
+# K1A's resistor of each side, drawn under the INT1 array beside its spines
+RESISTORS = {"P": "xrk1p", "N": "xrk1n"}
+RESISTOR_GAP = 1.5
 
 PHASE_PITCH = 0.9
 PHASE_GAP = 1.3
@@ -324,11 +332,12 @@ def int1_pattern():
     grid = {}
 
     # Switched units spread four to a row, never side by side
+    # K1A takes the K1 units of the odd row pairs and K1B those of the even ones, so that no row holds both.
     special = {0: [2, 6, 10, 14], 1: [5, 9, 13, 1], 2: [8, 12, 0, 4], 3: [11, 15, 3], 4: [14, 2, 6]}
     k4 = {(0, 10), (2, 4), (4, 6)}
     for pr, places in special.items():
         for c in places:
-            grid[(pr, c)] = "K4" if (pr, c) in k4 else "K1"
+            grid[(pr, c)] = "K4" if (pr, c) in k4 else ("K1A" if pr % 2 else "K1B")
     grid[(0, 0)] = "IJ"
     grid[(rows - 1, columns - 1)] = "spare"
     for pr in (1, 3):
@@ -794,16 +803,20 @@ def draw_widegate(draw, x0, y0, flip, sizes, fingers):
 
 def draw_resistor(draw, x0, y0, flip, width, length):
     """A res_high_po lying along x, its heads as the kit's generator draws them. Returns pin positions."""
+    if width not in RES_MCON_ROWS:
+        raise ValueError(f"no drawing for a res_high_po {width} um wide")
+    rows = RES_MCON_ROWS[width]
     cell = Mirror(draw, x0, y0, flip)
     half = length / 2
+    rpm_side = max(RES_RPM_SIDE, (RES_RPM_WIDTH - width) / 2)
     centre_x = RES_RPM_END + half
-    centre_y = RES_CLEARANCE + width / 2 + RES_RPM_SIDE
+    centre_y = RES_CLEARANCE + width / 2 + rpm_side
     def box(layer, x_half, y_half):
         cell.box(layer, centre_x - x_half, centre_y - y_half, centre_x + x_half, centre_y + y_half)
 
     box(POLY, half + RES_HEAD, width / 2)
     box(POLYRES, half, width / 2)
-    box(RPM, half + RES_RPM_END, width / 2 + RES_RPM_SIDE)
+    box(RPM, half + RES_RPM_END, width / 2 + rpm_side)
     box(PSDM, half + RES_PSDM_END, width / 2 + RES_PSDM_SIDE)
     box(NPC, half + RES_NPC_END, width / 2 + RES_NPC_SIDE)
 
@@ -818,13 +831,13 @@ def draw_resistor(draw, x0, y0, flip, width, length):
         count = int((RES_SLOT - MCON_WIDTH) / RES_MCON_PITCH + 1e-6) + 1
         first = inner + sign * (MET1_ENCLOSURE_MCON + MCON_WIDTH / 2 - 0.045)
         for k in range(count):
-            for offset in RES_MCON_ROWS:
+            for offset in rows:
                 cell.square(MCON, first + sign * k * RES_MCON_PITCH, centre_y + offset, MCON_WIDTH)
-        metal_half = RES_MCON_ROWS[1] + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
+        metal_half = max(rows) + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
         cell.box(MET1, inner - sign * 0.055, centre_y - metal_half, inner + sign * (RES_SLOT + 0.05),
                  centre_y + metal_half)
         heads[pin] = (cell.x(inner + sign * RES_SLOT / 2), cell.y(centre_y))
-    top = centre_y + width / 2 + RES_RPM_SIDE + RES_CLEARANCE
+    top = centre_y + width / 2 + rpm_side + RES_CLEARANCE
     return {**heads, "top": cell.y(top)}
 
 
@@ -833,23 +846,17 @@ def line(draw, layer, x0, y, x1, width=0.3):
 
 
 def column(draw, x_gates, y0, flip, names, switches, sizes, spines, phases, wires):
-    """Stack switches; gate and supply lines run to the phase spines, A and B to the signal spines.
-
-    A resistor's far head crosses its near one on met2."""
+    """Stack switches; gate and supply lines run to the phase spines, A and B to the signal spines."""
     y = y0
     top = y0
     for name in names:
         instance = switches[name]
         kind = instance["kind"]
-        if kind == "resistor":
-            pins = draw_resistor(draw, x_gates, y, flip, instance["w"], instance["l"])
-        elif kind == "widegate":
+        if kind == "widegate":
             pins = draw_widegate(draw, x_gates, y, flip, sizes[kind], sizes[f"{kind}_fingers"])
         else:
             pins = draw_switch(draw, x_gates, y, flip, sizes[kind])
         for pin in ("G", "GB", "VDD", "VSS"):
-            if pin not in pins:
-                continue
             net = instance["pins"][pin]
             x, y_pin = pins[pin]
             line(draw, MET1, x, y_pin, phases[net])
@@ -859,16 +866,11 @@ def column(draw, x_gates, y0, flip, names, switches, sizes, spines, phases, wire
             net = instance["pins"][pin]
             x, y_pin = pins[pin]
             x_spine, layer = spines[net]
-            low = MET2 if kind == "resistor" and pin == "A" else MET1
-            if low == MET2:
-                draw.via1(x, y_pin)
-            line(draw, low, x, y_pin, x_spine)
-            draw.stack(x_spine, y_pin, low, layer)
+            line(draw, MET1, x, y_pin, x_spine)
+            draw.stack(x_spine, y_pin, MET1, layer)
             wires.setdefault(net, []).append(y_pin)
         top = pins["top"]
-        if kind == "resistor":
-            y = top
-        elif kind == "widegate":
+        if kind == "widegate":
             y = top + TAP_SPACING_DIFF
         else:
             y += CELL_H
@@ -915,6 +917,23 @@ def build(spice, out):
         tops.append(column(draw, x_gates, y_columns, side == "N", COLUMNS[(name, side)],
                            switches, sizes, spines, phases, wires.setdefault((name, side), {})))
     y_array = max(tops) + 2.5 + PLATE_IN + PITCH_Y
+
+    # K1A's resistors under the INT1 array, the far head crossing the near one on met2
+    for side, name in RESISTORS.items():
+        instance = switches[name]
+        x_gates, spines = plan[("int1", side)]
+        x_inner = spines["VREF"][0]
+        x0 = x_inner + RESISTOR_GAP if side == "P" else x_inner - RESISTOR_GAP
+        pins = draw_resistor(draw, x0, bus_top + 0.5, side == "N", instance["w"], instance["l"])
+        for pin, low in (("A", MET1), ("B", MET2)):
+            net = instance["pins"][pin]
+            x, y_pin = pins[pin]
+            x_spine, layer = spines[net]
+            if low == MET2:
+                draw.via1(x, y_pin)
+            line(draw, low, x, y_pin, x_spine)
+            draw.stack(x_spine, y_pin, low, layer)
+            wires[("int1", side)].setdefault(net, []).append(y_pin)
     counts = {}
     for name, array in arrays.items():
         array.place(array.left, y_array)

@@ -111,12 +111,23 @@ def test_n_side_mirrors_p_side(name):
 
 
 def test_switched_groups_are_never_side_by_side():
-    print("int1: K1 and K4 never side by side")
+    print("int1: K1A, K1B and K4 never side by side")
     found, _ = arrays()
     array = found["int1"]
-    switched = {(c, row) for c, row, s, g in array.units() if g in ("K1", "K4")}
+    switched = {(c, row) for c, row, s, g in array.units() if g in ("K1A", "K1B", "K4")}
     for c, row in switched:
         assert (c + 1, row) not in switched and (c, row + 1) not in switched
+
+
+def test_k1_groups_never_share_a_row():
+    print("int1: K1A and K1B share their track slot, so no row holds both")
+    found, _ = arrays()
+    rows = {}
+    for c, row, side, group in found["int1"].units():
+        if group in ("K1A", "K1B"):
+            rows.setdefault((row, side), set()).add(group)
+    assert rows
+    assert all(len(groups) == 1 for groups in rows.values())
 
 
 @pytest.mark.parametrize("row, partner", [(8, 7), (7, 8), (9, 10), (10, 9), (1, 2), (3, 4)])
