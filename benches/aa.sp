@@ -11,14 +11,18 @@ rsp sp inp 500
 rsn sn inn 500
 xaa inp inn xp xn 0 aa_filter
 
-* Next stage: the K1 branch through its resistor and closed input switch, and K3
+* Next stage: the K1 branch's two groups through their closed input switches, K1A behind its resistor, and K3
 vsupply vdd 0 {vdd}
-xk1rp xp k1rp 0 sky130_fd_pr__res_high_po w=0.69 l=3.8
-xk1rn xn k1rn 0 sky130_fd_pr__res_high_po w=0.69 l=3.8
-xk1gatep k1rp k1p vdd 0 vdd 0 widegate
-xk1gaten k1rn k1n vdd 0 vdd 0 widegate
-xk1p k1p ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
-xk1n k1n ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=30 mult=30
+xk1rp xp k1rp 0 sky130_fd_pr__res_high_po w=0.35 l=10
+xk1rn xn k1rn 0 sky130_fd_pr__res_high_po w=0.35 l=10
+xk1agatep k1rp k1ap vdd 0 vdd 0 tgate
+xk1agaten k1rn k1an vdd 0 vdd 0 tgate
+xk1bgatep xp k1bp vdd 0 vdd 0 widegate
+xk1bgaten xn k1bn vdd 0 vdd 0 widegate
+xk1ap k1ap ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=14 mult=14
+xk1an k1an ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=14 mult=14
+xk1bp k1bp ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
+xk1bn k1bn ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xk3p xp ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 xk3n xn ref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=7 mult=7
 
