@@ -516,13 +516,16 @@ def first_order(signal, tau, step):
     decay = math.exp(-step / tau)
     now = 1 - decay
     ramp = 1 - tau / step * now
-    values = signal.tolist()
-    output = [values[0]] * len(values)
-    level = values[0]
-    for index in range(len(values) - 1):
-        level = decay * level + now * values[index] + ramp * (values[index + 1] - values[index])
-        output[index + 1] = level
-    return np.array(output)
+    values = np.asarray(signal, dtype=float)
+    drive = now * values[:-1] + ramp * np.diff(values)
+
+    # Solve y(n + 1) = d y(n) + u(n) by doubling: each pass adds the share of the points twice as far back
+    output = np.concatenate((values[:1], drive))
+    shift, share = 1, decay
+    while shift < output.size and share > 0:
+        output[shift:] += share * output[:-shift]
+        shift, share = 2 * shift, share * share
+    return output
 
 
 def held_output(parameters, case, start=WINDOW_START, periods=WINDOW_PERIODS):
