@@ -5,11 +5,14 @@
 * Ripple case, one a run
 * 0: a sine on +40 mV. 1: the Hall plate's square with its edges on the strobe, on -40 mV, which is the
 * worst case on the drawn core and the default. 2: the square with its edges in mid-phi2, on +40 mV.
+* 3: the square on +40 mV with its edges at worst_edge after phi1 starts, the phase of the clock period
+* that the model's sweep of 16 phases finds worst at slow_cold.
 .param ripple_case=1
+.param worst_edge=328.125n
 .param level={ripple_case == 1 ? -20m : 20m}
 .param sine={ripple_case == 0 ? 10m : 0}
 .param square={ripple_case == 0 ? 0 : 10m}
-.param edge={ripple_case == 2 ? 562n : 374.5n}
+.param edge={ripple_case == 2 ? 562n : (ripple_case == 3 ? worst_edge : 374.5n)}
 
 * Source per side: DC, a sine at fclk/8, and the Hall plate's +-20 mV differential square pattern
 vdcp dcp hcm {level}

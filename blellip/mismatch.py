@@ -24,7 +24,8 @@ def ota_gains(figures):
 def figures(blocks, ota):
     """The sample's figures from its block figures, as the model bench reads them, and both OTAs' gains.
 
-    The sample's own OTA gains replace the OTA deck's, which has one OTA.
+    The sample's own OTA gains replace the OTA deck's, which has one OTA. Its attenuation is the worst of the ripple
+    cases and the swept edge phases, each with the sample's own sampling instants.
     """
     first, second = ota_gains(ota)
     blocks = {**blocks, "ota": {**blocks["ota"], "a0_db": first}}
@@ -36,6 +37,8 @@ def figures(blocks, ota):
             **notches,
             "atten_strobe_db": model.attenuation_db(c, corner.a0, corner.a0_second),
             "k1_k4": c.k1 / c.k4,
+            "k1_instant_ns": corner.k1_instant_ns,
+            "k3_instant_ns": corner.k3_instant_ns,
             "input_loss_pct": 100 * model.input_loss(corner),
             "hold_ratio": corner.hold_ratio}
 

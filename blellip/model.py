@@ -193,15 +193,30 @@ def integrators(coefficients, a0=math.inf, a0_second=None, residues=(0.0, 0.0)):
     return Integrators(g1, h1, 1 - left1, g2, h2, 1 - left2)
 
 
+def numerator_parts(coefficients, terms):
+    """The parts of N(z) by the instant at which each takes the input: K1's, K3's and the S2 node's.
+
+    K1's part is s1 s2 K1 K5 z and K3's s2 K3 (z - 1)(g1 z - h1). The S2 node holds the share S of K3's charge
+    that the input moved between K3's sample and PHI2E's fall, and INT2 takes it in the next phi1, so the S2 part
+    -s2 S (g1 z - h1) samples at PHI2E's fall and is taken back from K3's.
+    """
+    c, i = coefficients, terms
+    first = i.s1 * i.s2 * c.k1 * c.k5 * np.array([1.0, 0.0])
+    third = i.s2 * c.k3 * np.polymul([1, -1], [i.g1, -i.h1])
+    returned = -i.s2 * c.s2_path * np.array([i.g1, -i.h1])
+    return first, third, returned
+
+
 def polynomials(coefficients, a0=math.inf, a0_second=None, residues=(0.0, 0.0)):
-    """Numerator and denominator of H(z) = Y/X in descending powers of z, for the strobe samples."""
+    """Numerator and denominator of H(z) = Y/X in descending powers of z, for the strobe samples with every branch
+    taking the input at the same instant."""
     c = coefficients
     i = integrators(coefficients, a0, a0_second, residues)
 
     # D(z) = (g2 z - h2)(g1 z - h1) + s1 s2 K4 K5 z, N(z) = s1 s2 K1 K5 z + s2 K3 (z - 1)(g1 z - h1)
     denominator = np.polymul([i.g2, -i.h2], [i.g1, -i.h1]) + np.array([0, i.s1 * i.s2 * c.k4 * c.k5, 0])
-    numerator = i.s1 * i.s2 * c.k1 * c.k5 * np.array([0, 1, 0]) + i.s2 * c.k3 * np.polymul([1, -1], [i.g1, -i.h1])
-    return numerator, denominator
+    first, third, _ = numerator_parts(c, i)
+    return np.polyadd(first, third), denominator
 
 
 def response(coefficients, frequency, a0=math.inf, a0_second=None):
@@ -227,15 +242,9 @@ def normalised_denominator(coefficients, a0=math.inf):
     return denominator / denominator[0]
 
 
-def zero_frequency(coefficients, a0=math.inf):
-    """Frequency in Hz of the upper zero of the pair."""
-    numerator, _ = polynomials(coefficients, a0)
-    roots = np.roots(numerator)
-    return max(abs(cmath.phase(root)) for root in roots) / (2 * math.pi) * FCLK
-
-
 # Range of each corner parameter, in the unit of its name
-# The switch instants count from the clock's rising edge at half its swing.
+# The switch and sampling instants count from the clock's rising edge at half its swing, and a sampling instant
+# before that edge is negative.
 HALF_PERIOD_NS = 0.5e9 * PERIOD
 RANGES = {
     "unit_ff": (1.0, 1000.0),
@@ -248,7 +257,8 @@ RANGES = {
     "source_ohm": (0.0, 1e5),
     "node_pf": (1.0, 1e4),
     "hold_ratio": (0.9, 1.1),
-    "sample_ns": (0.0, 50.0),
+    "k1_instant_ns": (-50.0, 50.0),
+    "k3_instant_ns": (-50.0, 50.0),
     "hold_close_ns": (0.0, 50.0),
     "s2_ns": (HALF_PERIOD_NS, HALF_PERIOD_NS + 50.0),
     "hold_open_ns": (HALF_PERIOD_NS, HALF_PERIOD_NS + 50.0),
@@ -261,9 +271,9 @@ class Parameters:
 
     unit_ff is the unit capacitor, node_pf the anti-aliasing node a side without the K1 branch, phase_ns the shorter
     phase after non-overlap, and hold_ratio the track-and-hold's held over tracked output. a0_second_db is OTA2's
-    gain where it differs from OTA1's. The switch instants after the clock's rising edge are PHI1E's fall
-    (sample_ns), which samples K1 and K3, PHI2's rise (hold_close_ns), PHI2E's fall (s2_ns) and PHI2's fall
-    (hold_open_ns).
+    gain where it differs from OTA1's. The instants after the clock's rising edge are K1's and K3's effective
+    sampling instants (k1_instant_ns, k3_instant_ns), each the mean of its two sides with both loops closed, PHI2's
+    rise (hold_close_ns), PHI2E's fall (s2_ns) and PHI2's fall (hold_open_ns).
     """
     coefficients: Coefficients = None
     unit_ff: float = None
@@ -275,7 +285,8 @@ class Parameters:
     source_ohm: float = None
     node_pf: float = None
     hold_ratio: float = None
-    sample_ns: float = None
+    k1_instant_ns: float = None
+    k3_instant_ns: float = None
     hold_close_ns: float = None
     s2_ns: float = None
     hold_open_ns: float = None
@@ -299,9 +310,11 @@ class Parameters:
             if not low <= value <= high:
                 raise ModelError(f"parameter {name} = {value:g} lies outside {low:g} to {high:g}")
             object.__setattr__(self, name, float(value))
-        if not self.sample_ns < self.hold_close_ns:
-            raise ModelError(f"PHI2 closes the hold at {self.hold_close_ns:g} ns, before PHI1E samples at "
-                             f"{self.sample_ns:g} ns")
+        for branch in ("k1", "k3"):
+            instant = getattr(self, f"{branch}_instant_ns")
+            if not instant < self.hold_close_ns:
+                raise ModelError(f"PHI2 closes the hold at {self.hold_close_ns:g} ns, before {branch.upper()} samples "
+                                 f"at {instant:g} ns")
         if not self.s2_ns <= self.hold_open_ns:
             raise ModelError(f"PHI2E falls at {self.s2_ns:g} ns, after PHI2 at {self.hold_open_ns:g} ns")
 
@@ -375,22 +388,28 @@ class Transfer:
     """H(z) of the strobe samples, with what lies outside the loop.
 
     scale takes the input loss and the hold ratio, input_tau is the anti-aliasing filter's time constant, and the
-    continuous output is a zero-order hold of the samples. The S2 path takes a sample s2_delay after the strobe
-    sample and adds (exp(j w s2_delay) - 1) s2_numerator(z) to N(z).
+    continuous output is a zero-order hold of the samples. numerator takes the input at the clock's rising edge.
+    instants pairs parts of it with the instants, in s after that edge, at which they take the input instead: a
+    part sampled at t adds (exp(j w t) - 1) part(z) to N(z).
     """
     numerator: np.ndarray
     denominator: np.ndarray
     scale: float = 1.0
     input_tau: float = 0.0
-    s2_numerator: np.ndarray = (0.0,)
-    s2_delay: float = 0.0
+    instants: tuple = ()
+
+    def sampled_numerator(self, frequency):
+        """N at a frequency, with each part taken at its own instant."""
+        z = cmath.exp(2j * math.pi * frequency / FCLK)
+        numerator = np.polyval(self.numerator, z)
+        for part, instant in self.instants:
+            numerator += (cmath.exp(2j * math.pi * frequency * instant) - 1) * np.polyval(part, z)
+        return numerator
 
     def sampled(self, frequency):
         z = cmath.exp(2j * math.pi * frequency / FCLK)
-        late = cmath.exp(2j * math.pi * frequency * self.s2_delay)
-        numerator = np.polyval(self.numerator, z) + (late - 1) * np.polyval(self.s2_numerator, z)
         filtered = 1 / (1 + 2j * math.pi * frequency * self.input_tau)
-        return self.scale * filtered * numerator / np.polyval(self.denominator, z)
+        return self.scale * filtered * self.sampled_numerator(frequency) / np.polyval(self.denominator, z)
 
     def continuous(self, frequency):
         angle = math.pi * frequency * PERIOD
@@ -399,6 +418,21 @@ class Transfer:
 
     def dc_gain(self):
         return self.sampled(0.0).real
+
+    def attenuation_db(self, frequency=RIPPLE):
+        """Attenuation of the strobe samples at a frequency, fclk/8 unless given, relative to DC."""
+        return 20 * math.log10(abs(self.dc_gain()) / abs(self.sampled(frequency)))
+
+    def zero_hz(self):
+        """Frequency of the upper zero of the pair.
+
+        Parts sampled at other instants leave no exact zero on the unit circle, and the figure is then the deepest
+        point of |N| within 1% of the pair.
+        """
+        pair = max(abs(cmath.phase(root)) for root in np.roots(self.numerator)) / (2 * math.pi) * FCLK
+        if not self.instants:
+            return pair
+        return deepest(lambda frequency: abs(self.sampled_numerator(frequency)), 0.99 * pair, 1.01 * pair)
 
     def relative_db(self, frequency):
         """Continuous output against DC, in dB."""
@@ -436,6 +470,39 @@ def ideal_transfer():
     return Transfer(*polynomials(Coefficients.ideal()))
 
 
+def strobe_transfer(coefficients, a0=math.inf, s2_delay=0.0):
+    """H(z) of the strobe samples from the charges alone: K1 and K3 sampled at the same instant, and the S2 node
+    s2_delay later, in s."""
+    numerator, denominator = polynomials(coefficients, a0)
+    if not s2_delay:
+        return Transfer(numerator, denominator)
+    *_, returned = numerator_parts(coefficients, integrators(coefficients, a0))
+    return Transfer(numerator, denominator, instants=((returned, s2_delay),))
+
+
+def zero_frequency(coefficients, a0=math.inf, s2_delay=0.0):
+    """Frequency in Hz of the upper zero of the pair, with the S2 node sampled s2_delay after K3, in s."""
+    return strobe_transfer(coefficients, a0, s2_delay).zero_hz()
+
+
+def deepest(function, low, high, tolerance=1e-12):
+    """The argument of a function's least value between low and high, by golden section, for a function with one
+    minimum there."""
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    at_left, at_right = function(left), function(right)
+    while high - low > tolerance * abs(high):
+        if at_left < at_right:
+            high, right, at_right = right, left, at_left
+            left = high - ratio * (high - low)
+            at_left = function(left)
+        else:
+            low, left, at_left = left, right, at_right
+            right = low + ratio * (high - low)
+            at_right = function(right)
+    return (low + high) / 2
+
+
 def settled(parameters):
     """The corner's coefficients with each sampled branch at the charge that it reached, and the integrators'
     charge equations with finite OTA gain and settling."""
@@ -455,16 +522,23 @@ def input_tau(parameters):
 
 def transfer(parameters):
     """The corner's H(z): sampled branches and integrators that settle in part, finite OTA gain, input loss,
-    hold ratio and K3's S2 path."""
+    hold ratio, K3's S2 path and each branch at its own sampling instant."""
     sampled, terms = settled(parameters)
     numerator, denominator = polynomials(sampled, parameters.a0, parameters.a0_second,
                                          (1 - terms.s1, 1 - terms.s2))
 
-    # The S2 node returns K3's charge that it took from VREF, sampled at PHI2E's fall
-    s2_numerator = -terms.s2 * sampled.s2_path * np.array([terms.g1, -terms.h1])
+    # Take K1's part at K1's instant, K3's at K3's, and the S2 node's return at PHI2E's fall
+    first, third, returned = numerator_parts(sampled, terms)
+    instants = ((first, parameters.k1_instant_ns * 1e-9),
+                (np.polysub(third, returned), parameters.k3_instant_ns * 1e-9),
+                (returned, parameters.s2_ns * 1e-9))
     scale = (1 - input_loss(parameters)) * parameters.hold_ratio
-    delay = (parameters.s2_ns - parameters.sample_ns) * 1e-9
-    return Transfer(numerator, denominator, scale, input_tau(parameters), s2_numerator, delay)
+    return Transfer(numerator, denominator, scale, input_tau(parameters), instants)
+
+
+def s2_delay(parameters):
+    """PHI2E's fall after K3's sample, in s."""
+    return (parameters.s2_ns - parameters.k3_instant_ns) * 1e-9
 
 
 # Ripple bench
@@ -492,9 +566,16 @@ class RippleCase:
     edge: float
 
 
+# The square's edge phase that the model finds worst at slow_cold, in s after phi1 starts, as the deck fixes it
+WORST_EDGE = 328.125e-9
+
 RIPPLE_CASES = (RippleCase("sine", 20e-3, 10e-3, 0.0, 374.5e-9),
                 RippleCase("strobe_edge", -20e-3, 0.0, 10e-3, 374.5e-9),
-                RippleCase("phi2_edge", 20e-3, 0.0, 10e-3, 562e-9))
+                RippleCase("phi2_edge", 20e-3, 0.0, 10e-3, 562e-9),
+                RippleCase("worst_edge", 20e-3, 0.0, 10e-3, WORST_EDGE))
+
+# Edge phases of the swept square, evenly over the clock period
+SWEEP_PHASES = 16
 
 
 def ripple_source(case, time):
@@ -532,11 +613,11 @@ def held_output(parameters, case, start=WINDOW_START, periods=WINDOW_PERIODS):
     """The held differential output and the source of a ripple case on a uniform grid, from the bench's start
     state.
 
-    The source's DC and ripple are present from t = 0 and both integrators start at zero. K1 and K3 sample the
-    anti-aliasing node at PHI1E's fall, INT2 takes K3's difference and the S2 node's charge in the next phi1, and
-    the hold follows OTA2 from PHI2's rise to its fall. While the hold tracks, OTA2 carries y(k) and the
-    feedthrough of the input since the sample. The hold follows OTA2 at once: its own lag in phi2 is left out,
-    which leaves the notch about 0.6 dB low against a lag of 60 ns at slow_cold.
+    The source's DC and ripple are present from t = 0 and both integrators start at zero. K1 and K3 each sample the
+    anti-aliasing node at their own effective instant, INT2 takes K3's difference and the S2 node's charge in the
+    next phi1, and the hold follows OTA2 from PHI2's rise to its fall. While the hold tracks, OTA2 carries y(k) and
+    the feedthrough of the input since K3's sample. The hold follows OTA2 at once: its own lag in phi2 is left
+    out, which leaves the notch about 0.6 dB low against a lag of 60 ns at slow_cold.
     """
     c, terms = settled(parameters)
     stop = start + (periods + 1) * PERIOD
@@ -544,29 +625,31 @@ def held_output(parameters, case, start=WINDOW_START, periods=WINDOW_PERIODS):
     source = ripple_source(case, time)
     node = (1 - input_loss(parameters)) * first_order(source, input_tau(parameters), GRID)
 
-    # Grid offsets of the switch instants from each rising clock edge
+    # Grid offsets of the hold's switch instants from each rising clock edge
     per_period = round(PERIOD / GRID)
     first_edge = round(CLOCK_RISE / GRID)
-    sample, close, s2, release = (round(getattr(parameters, name) * 1e-9 / GRID)
-                                  for name in ("sample_ns", "hold_close_ns", "s2_ns", "hold_open_ns"))
+    close, release = (round(getattr(parameters, name) * 1e-9 / GRID) for name in ("hold_close_ns", "hold_open_ns"))
+    edges = np.arange(first_edge, time.size - per_period - close, per_period)
+
+    # Sample the node at K1's and K3's instants and at PHI2E's fall
+    samples = [np.interp(time[edges] + getattr(parameters, name) * 1e-9, time, node)
+               for name in ("k1_instant_ns", "k3_instant_ns", "s2_ns")]
 
     output = np.zeros_like(time)
     first, second, previous, returned = 0.0, 0.0, node[0], 0.0
-    for edge in range(first_edge, time.size - per_period - close, per_period):
-        now = node[edge + sample]
-
+    for edge, k1_sample, k3_sample, s2_sample in zip(edges, *samples):
         # INT2 in phi1: K5's sample of INT1, K3's difference and the S2 node's charge
-        charge = c.k5 * first + c.k3 * (now - previous) + returned
+        charge = c.k5 * first + c.k3 * (k3_sample - previous) + returned
         second = (terms.h2 * second + terms.s2 * charge) / terms.g2
 
         # INT1 in phi2
-        first = (terms.h1 * first + terms.s1 * (c.k1 * now - c.k4 * second)) / terms.g1
-        returned = -c.s2_path * (node[edge + s2] - now)
-        previous = now
+        first = (terms.h1 * first + terms.s1 * (c.k1 * k1_sample - c.k4 * second)) / terms.g1
+        returned = -c.s2_path * (s2_sample - k3_sample)
+        previous = k3_sample
 
         # Hold: track OTA2 in phi2, then keep its value at PHI2's fall
-        tracked = second + c.feedthrough * (node[edge + close:edge + release] - now)
-        held = second + c.feedthrough * (node[edge + release] - now)
+        tracked = second + c.feedthrough * (node[edge + close:edge + release] - k3_sample)
+        held = second + c.feedthrough * (node[edge + release] - k3_sample)
         output[edge + close:edge + release] = tracked
         output[edge + release:edge + per_period + close] = parameters.hold_ratio * held
     return time, output, source
@@ -587,3 +670,20 @@ def ripple_attenuation_db(parameters, case, start=WINDOW_START, periods=WINDOW_P
 def notch_db(parameters):
     """Attenuation at fclk/8 of every ripple case, by name."""
     return {case.name: ripple_attenuation_db(parameters, case) for case in RIPPLE_CASES}
+
+
+def square_at(phase):
+    """The square ripple case with its edges at a phase of the clock period, in s after phi1 starts."""
+    return RippleCase(f"edge_{1e9 * phase:g}ns", 20e-3, 0.0, 10e-3, phase)
+
+
+def sweep(parameters, phases=SWEEP_PHASES):
+    """The worst attenuation of the square over edge phases evenly spread over the clock period, and its phase in
+    ns after phi1 starts."""
+    if phases < 1:
+        raise ModelError(f"a sweep needs at least one phase, not {phases}")
+    results = []
+    for index in range(phases):
+        phase_ns = round(index * 2 * HALF_PERIOD_NS / phases, 6)
+        results.append((ripple_attenuation_db(parameters, square_at(1e-9 * phase_ns)), phase_ns))
+    return min(results)

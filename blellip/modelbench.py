@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure, model, post
+from . import measure, model, post, skew
 from .decks import ROOT, BenchError, deck_text, environment, execute, missing_blocks, printed_values, run
 
 BENCHES = ROOT / "benches"
@@ -19,9 +19,8 @@ CHARGE_FIGURES = model.UNIT_FIGURES + model.K3_FIGURES
 # Widest output common-mode error that still leaves the OTA at its operating point
 CM_LIMIT_MV = 50
 
-# Ripple case that the model is held to: the square with its edges on the strobe
-RIPPLE_CASE = 1
-RIPPLE_CASE_NAME = "strobe_edge"
+# Bench parameter that selects the transistor ripple case of a run
+CASE_VARIABLE = "SIGNOFF_RIPPLE_CASE"
 
 # Block decks and the figures that each must print
 DECKS = {
@@ -31,6 +30,7 @@ DECKS = {
     "aa": (BENCHES / "aa.sp", ["r_side_ohm", "f3db_khz"]),
     "hold": (BENCHES / "hold.sp", ["gain_error_pct"]),
     "nogen": (BENCHES / "nogen.sp", ["phase_loss_ns"]),
+    "skew": (BENCHES / "skew.sp", skew.NAMES),
 }
 
 # Clock of the clock generator's deck: first rising edge at half swing, 10 ns delay and 1 ns edges
@@ -38,8 +38,7 @@ NOGEN_CLOCK_RISE_NS = 10.5
 
 # Switch instants that the model takes, each from the clock edge that leads it: the measure's name, the
 # parameter's name and whether it follows the falling edge
-EDGES = (("phi1e_fall", "sample_ns", False), ("phi2_rise", "hold_close_ns", False),
-         ("phi2e_fall", "s2_ns", True), ("phi2_fall", "hold_open_ns", True))
+EDGES = (("phi2_rise", "hold_close_ns", False), ("phi2e_fall", "s2_ns", True), ("phi2_fall", "hold_open_ns", True))
 
 MEASURED = re.compile(r"^\s*(phi\w+)\s*=\s*(\S+)")
 
@@ -77,15 +76,23 @@ def phase_edges(text):
 
 
 def block_figures(name, text):
-    """One block deck's figures from its log, with the switch instants of the clock generator's."""
+    """One block deck's figures from its log, with the switch instants of the clock generator's, and the sampling
+    instants in place of the skew deck's raw figures."""
     names = DECKS[name][1]
     try:
         figures = printed_values(text, names)
         if name == "nogen":
             figures.update(phase_edges(text))
+        if name == "skew":
+            figures = skew.instants(figures)
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
     return figures
+
+
+def mean_instant(instants, branch):
+    """A branch's sampling instant, the mean of its two sides."""
+    return 0.5 * (instants[f"{branch}p_instant_ns"] + instants[f"{branch}n_instant_ns"])
 
 
 def parameters(figures, a0_second_db=None):
@@ -110,39 +117,33 @@ def parameters(figures, a0_second_db=None):
         source_ohm=model.SOURCE_OHM,
         node_pf=total_pf - branch_pf,
         hold_ratio=1 + figures["hold"]["gain_error_pct"] / 100,
+        k1_instant_ns=mean_instant(figures["skew"], "k1"),
+        k3_instant_ns=mean_instant(figures["skew"], "k3"),
         **{name: nogen[name] for _, name, _ in EDGES})
 
 
 def notch_figures(corner):
-    """The model's attenuation at fclk/8 for each ripple case, and the worst."""
+    """The model's attenuation at fclk/8 for each ripple case and at the worst of the swept edge phases, and the
+    worst of all."""
     notches = model.notch_db(corner)
     values = {f"model_atten_{name}_db": value for name, value in notches.items()}
-    values["model_atten_db"] = min(notches.values())
+    worst, phase = model.sweep(corner)
+    values["model_sweep_atten_db"] = worst
+    values["model_sweep_phase_ns"] = phase
+    values["model_atten_db"] = min(worst, *notches.values())
     return values
 
 
-def results(corner, step_gain, ripple_atten_db):
-    """The model's figures at the corner, its DC gain against the transistor step's, and its notch against the
-    transistor ripple run's."""
-    transfer = model.transfer(corner)
-    model_gain = transfer.dc_gain()
-    if abs(step_gain) < 1:
-        raise BenchError(f"the transistor step's gain is {step_gain:.4g}")
-    notches = notch_figures(corner)
+def corner_figures(corner):
+    """The model's parameters and the figures of its charges at the corner, which every run prints."""
     taus = model.time_constants(corner)
     left = model.residues(corner)
     c = corner.coefficients
+    zero = model.zero_frequency(c, s2_delay=model.s2_delay(corner))
     return {
-        "f3db_khz": transfer.f3db_hz() / 1e3,
-        "peaking_db": transfer.peaking_db(),
-        "gain_error_pct": 100 * abs(model_gain - step_gain) / abs(step_gain),
-        "model_gain": model_gain,
-        "step_gain": step_gain,
-        "notch_error_db": abs(notches[f"model_atten_{RIPPLE_CASE_NAME}_db"] - ripple_atten_db),
-        f"ripple_atten_{RIPPLE_CASE_NAME}_db": ripple_atten_db,
-        **notches,
         "model_atten_strobe_db": model.attenuation_db(c, corner.a0, corner.a0_second),
-        "zero_khz": model.zero_frequency(c, corner.a0) / 1e3,
+        "zero_khz": zero / 1e3,
+        "zero_error_pct": 100 * (zero / model.RIPPLE - 1),
         "a0_db": corner.a0_db,
         "gbw_mhz": corner.gbw_mhz,
         "ron_kohm": corner.ron_kohm,
@@ -150,7 +151,9 @@ def results(corner, step_gain, ripple_atten_db):
         "node_pf": corner.node_pf,
         "input_loss_pct": 100 * model.input_loss(corner),
         "phase_ns": corner.phase_ns,
-        "sample_ns": corner.sample_ns,
+        "k1_instant_ns": corner.k1_instant_ns,
+        "k3_instant_ns": corner.k3_instant_ns,
+        "k1_k3_skew_ns": corner.k1_instant_ns - corner.k3_instant_ns,
         "s2_ns": corner.s2_ns,
         "hold_open_ns": corner.hold_open_ns,
         "hold_ratio": corner.hold_ratio,
@@ -166,6 +169,52 @@ def results(corner, step_gain, ripple_atten_db):
         "residue_int2_ppm": 1e6 * left["int2"],
         "residue_k1_ppm": 1e6 * left["k1"],
     }
+
+
+def results(corner, step_gain):
+    """The model's figures at the corner and its DC gain against the transistor step's."""
+    transfer = model.transfer(corner)
+    model_gain = transfer.dc_gain()
+    if abs(step_gain) < 1:
+        raise BenchError(f"the transistor step's gain is {step_gain:.4g}")
+    return {
+        "f3db_khz": transfer.f3db_hz() / 1e3,
+        "peaking_db": transfer.peaking_db(),
+        "gain_error_pct": 100 * abs(model_gain - step_gain) / abs(step_gain),
+        "model_gain": model_gain,
+        "step_gain": step_gain,
+        **notch_figures(corner),
+        **corner_figures(corner),
+    }
+
+
+def case_results(corner, case, ripple_atten_db):
+    """The model's notch in one ripple case against the transistor ripple run's."""
+    name = model.RIPPLE_CASES[case].name
+    notch = model.ripple_attenuation_db(corner, model.RIPPLE_CASES[case])
+    return {
+        "notch_error_db": abs(notch - ripple_atten_db),
+        "model_less_ripple_db": notch - ripple_atten_db,
+        f"ripple_atten_{name}_db": ripple_atten_db,
+        f"model_atten_{name}_db": notch,
+        "ripple_case": case,
+        **corner_figures(corner),
+    }
+
+
+def ripple_case():
+    """The transistor ripple case of this run, or None for the run without one."""
+    word = os.environ.get(CASE_VARIABLE)
+    if word is None:
+        return None
+    try:
+        number = float(word)
+    except ValueError:
+        raise BenchError(f"{CASE_VARIABLE} is not a number: '{word}'") from None
+    if number not in range(len(model.RIPPLE_CASES)):
+        raise BenchError(f"{CASE_VARIABLE} = {word} names no ripple case; the cases are 0 to "
+                         f"{len(model.RIPPLE_CASES) - 1}")
+    return int(number)
 
 
 def step_gain(header, netlist, folder):
@@ -185,10 +234,10 @@ def ripple_deck(text, case):
     return text
 
 
-def ripple_atten(header, netlist, folder):
-    """Attenuation at fclk/8 of the transistor ripple run with the square's edges on the strobe."""
+def ripple_atten(header, netlist, folder, case):
+    """Attenuation at fclk/8 of the transistor ripple run of one case."""
     path = Path(folder) / RIPPLE.name
-    path.write_text(ripple_deck(deck_text(RIPPLE, header, netlist, missing_blocks(RIPPLE, netlist)), RIPPLE_CASE))
+    path.write_text(ripple_deck(deck_text(RIPPLE, header, netlist, missing_blocks(RIPPLE, netlist)), case))
     execute(path, "model")
     try:
         return post.ripple(Path(folder))["atten_db"]
@@ -201,13 +250,20 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         folder = environment("SIGNOFF_DIR")
-        print(f"model: {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
+        case = ripple_case()
+        label = "the step" if case is None else f"ripple case {case}"
+        print(f"model: {os.environ.get('SIGNOFF_CORNER', 'no corner')}, {label}", file=sys.stderr)
         figures = {}
         for name, (deck, _) in DECKS.items():
             log = run(deck, header, netlist, folder, "model", missing_blocks(deck, netlist))
             figures[name] = block_figures(name, log)
         corner = parameters(figures)
-        values = results(corner, step_gain(header, netlist, folder), ripple_atten(header, netlist, folder))
+
+        # Run the step for the locked rows, or one ripple case for its notch row
+        if case is None:
+            values = results(corner, step_gain(header, netlist, folder))
+        else:
+            values = case_results(corner, case, ripple_atten(header, netlist, folder, case))
     except (BenchError, model.ModelError) as error:
         print(f"error: model: {error}")
         return 1

@@ -123,6 +123,13 @@ def block_figures():
     return blocks
 
 
+@pytest.fixture
+def fixed_notches(monkeypatch):
+    """Fixed notches in place of the 20 time-domain runs a sample takes, for tests of the gain alone."""
+    monkeypatch.setattr(model, "notch_db", lambda parameters: {case.name: 90.0 for case in model.RIPPLE_CASES})
+    monkeypatch.setattr(model, "sweep", lambda parameters: (85.0, 328.125))
+
+
 def finite_gain_error(a0_db):
     """First-order DC gain error of OTA1's finite gain: K6 (K1 + K4 + K_inj1) / (a0 K4 K5)."""
     c = model.Coefficients.ideal()
@@ -142,11 +149,25 @@ def test_case_figures():
     assert results["input_loss_pct"] == pytest.approx(0.21, abs=0.01)
     coefficients = model.Coefficients.from_capacitances(blocks["charges"])
     assert results["atten_strobe_db"] == pytest.approx(model.attenuation_db(coefficients, 10 ** 3.5), abs=1e-3)
-    assert results["atten_db"] == min(results[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES)
+    notches = [results[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES]
+    assert results["atten_db"] == min(notches + [results["model_sweep_atten_db"]])
+    assert 0 <= results["model_sweep_phase_ns"] < 750
+    assert results["k1_instant_ns"] == pytest.approx((-2.47337 - 2.48146) / 2, abs=1e-5)
+    assert results["k3_instant_ns"] == pytest.approx((-5.12638 - 5.06972) / 2, abs=1e-5)
+
+
+@pytest.mark.parametrize("cases, sweep, worst", [(80.0, (70.0, 328.125), 70.0), (70.0, (80.0, 328.125), 70.0)])
+def test_attenuation_is_the_worst_of_cases_and_sweep(monkeypatch, cases, sweep, worst):
+    print(f"ripple cases at {cases} dB against a sweep of {sweep}")
+    monkeypatch.setattr(model, "notch_db", lambda parameters: {case.name: cases for case in model.RIPPLE_CASES})
+    monkeypatch.setattr(model, "sweep", lambda parameters: sweep)
+    results = mismatch.figures(block_figures(), case_figures()[1])
+    assert results["atten_db"] == worst
+    assert results["model_sweep_phase_ns"] == 328.125
 
 
 @pytest.mark.parametrize("first, second", [(60.0, 80.0), (80.0, 60.0)])
-def test_gain_follows_ota1(first, second):
+def test_gain_follows_ota1(first, second, fixed_notches):
     # OTA1's gain sets the DC gain error: 0.617% at 60 dB and 0.062% at 80 dB; OTA2's acts to second order
     print(f"OTA1 at {first} dB, OTA2 at {second} dB")
     blocks = block_figures()
@@ -163,7 +184,7 @@ def test_ota_gains_keep_their_order():
 
 
 @pytest.mark.parametrize("side", ["p", "n"])
-def test_k4_side_lowers_gain(side):
+def test_k4_side_lowers_gain(side, fixed_notches):
     # 2% more K4 on one side is 1% on the differential path, whichever side it is. The finite-gain term also
     # follows K4, so the ratio holds to 1e-4 only.
     print(f"K4 2% larger on side {side}")
@@ -221,11 +242,25 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     fake_ngspice(tmp_path, COMMAND_LOGS)
     signoff_environment(monkeypatch, tmp_path)
     assert mismatch.main() == 0
-    printed = mismatch.printed_values(capsys.readouterr().out, ["gain", "atten_db", "k1_k4", "k3p_period_ff"])
+    printed = mismatch.printed_values(capsys.readouterr().out, ["gain", "atten_db", "k1_k4", "k3p_period_ff",
+                                                                "k1_instant_ns", "model_sweep_atten_db"])
     assert printed["gain"] == pytest.approx(mismatch.figures(block_figures(), case_figures()[1])["gain"], rel=1e-6)
     assert printed["k3p_period_ff"] == 371.0
+    assert printed["atten_db"] <= printed["model_sweep_atten_db"]
     assert (tmp_path / "charges.sp").read_text().startswith("* blellip core branch charges\n")
     assert (tmp_path / "charges.log").is_file()
+    assert (tmp_path / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
+    assert (tmp_path / "skew.log").is_file()
+
+
+def test_command_fails_on_a_garbled_skew_log(tmp_path, monkeypatch, capsys):
+    print("command whose skew deck prints a garbled figure")
+    line = next(line for line in (MODEL_CASES / "skew.log").read_text().splitlines() if line.startswith("ramp_ns"))
+    (tmp_path / "skew.log.case").write_text((MODEL_CASES / "skew.log").read_text().replace(line, "ramp_ns = 1x50"))
+    fake_ngspice(tmp_path, f'[ "$2" = skew.sp ] && exec cat {tmp_path}/skew.log.case\n' + COMMAND_LOGS)
+    signoff_environment(monkeypatch, tmp_path)
+    assert mismatch.main() == 1
+    assert "error: mismatch: skew: unparsed value of ramp_ns" in capsys.readouterr().out
 
 
 def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):

@@ -156,10 +156,11 @@ def test_dc_gain_error_follows_ota1():
 # Corner model
 
 # Design values at tt: 53 fF units, 805 ohm a side, C_d of 100 pF and 2 pF of common mode a side
-# Switch instants after the clock's rising edge as the clock generator gives them at tt
+# Switch instants after the clock's rising edge as the clock generator gives them at tt, and K1's and K3's
+# sampling instants as the skew bench gives them there
 DESIGN = {"unit_ff": 53.0, "a0_db": 78.0, "gbw_mhz": 15.0, "ron_kohm": 1.0, "phase_ns": 365.0, "r_side_ohm": 805.0,
-          "source_ohm": 500.0, "node_pf": 202.4, "hold_ratio": 1.0, "sample_ns": 0.6, "hold_close_ns": 10.5,
-          "s2_ns": 375.6, "hold_open_ns": 378.5}
+          "source_ohm": 500.0, "node_pf": 202.4, "hold_ratio": 1.0, "k1_instant_ns": -2.5, "k3_instant_ns": -5.1,
+          "hold_close_ns": 10.5, "s2_ns": 375.6, "hold_open_ns": 378.5}
 
 
 def corner(**changes):
@@ -168,8 +169,10 @@ def corner(**changes):
 
 
 def settling_only(**changes):
-    """Ideal ratios, OTA gain near infinite, switches of 1 ohm, no input loss or hold error: settling alone."""
-    values = {"a0_db": 160.0, "ron_kohm": 1e-3, "node_pf": 1e4, "r_side_ohm": 1.0, "source_ohm": 0.0, **changes}
+    """Ideal ratios, OTA gain near infinite, switches of 1 ohm, no input loss or hold error, and both branches
+    sampled at PHI1E's fall: settling alone."""
+    values = {"a0_db": 160.0, "ron_kohm": 1e-3, "node_pf": 1e4, "r_side_ohm": 1.0, "source_ohm": 0.0,
+              "k1_instant_ns": 0.6, "k3_instant_ns": 0.6, **changes}
     return corner(**values)
 
 
@@ -437,16 +440,17 @@ def test_garbled_k3_term_fails(name, value):
 
 
 def test_s2_path_in_the_numerator():
-    # N(z) = K1 K5 z + K3 (z - 1)^2 - S (w - 1)(z - 1), with w = exp(j w (t_S2 - t_sample)), at fclk/8 with ideal
-    # integrators and a period charge 1.65% short
-    print("S2 path at fclk/8")
+    # N(z) = e1 K1 K5 z + e3 (K3 (z - 1)^2 - S (w - 1)(z - 1)), with e1 and e3 the phases of K1's and K3's instants
+    # and w = exp(j w (t_S2 - t3)), at fclk/8 with ideal integrators and a period charge 1.65% short
+    print("S2 path at fclk/8, counted from K3's instant")
     coefficients = model.Coefficients.from_charges(k3_charges(0.9835 * 7 * 53.0))
-    parameters = settling_only(coefficients=coefficients)
+    parameters = settling_only(coefficients=coefficients, k1_instant_ns=-11.6, k3_instant_ns=-6.4)
     transfer = model.transfer(parameters)
     z = cmath.exp(1j * math.pi / 4)
-    w = cmath.exp(2j * math.pi * model.RIPPLE * (375.6 - 0.6) * 1e-9)
+    first, third = (cmath.exp(2j * math.pi * model.RIPPLE * instant * 1e-9) for instant in (-11.6, -6.4))
+    w = cmath.exp(2j * math.pi * model.RIPPLE * (375.6 + 6.4) * 1e-9)
     c = coefficients
-    numerator = c.k1 * c.k5 * z + c.k3 * (z - 1) ** 2 - c.s2_path * (w - 1) * (z - 1)
+    numerator = first * c.k1 * c.k5 * z + third * (c.k3 * (z - 1) ** 2 - c.s2_path * (w - 1) * (z - 1))
     denominator = ((1 + c.k6) * z - 1) * (z - 1) + c.k4 * c.k5 * z
     expected = numerator / denominator / (1 + 2j * math.pi * model.RIPPLE * model.input_tau(parameters))
     assert transfer.sampled(model.RIPPLE) == pytest.approx(expected, rel=1e-5)
@@ -460,9 +464,15 @@ def test_second_gain_defaults_to_the_first():
     assert corner(a0_second_db=66.0).a0_second == pytest.approx(10 ** (66 / 20))
 
 
-@pytest.mark.parametrize("changes, match", [({"hold_close_ns": 0.5}, "before PHI1E"),
+@pytest.mark.parametrize("changes, match", [({"hold_close_ns": 0.5, "k1_instant_ns": 0.6, "k3_instant_ns": 0.2},
+                                             "before K1 samples at 0.6 ns"),
+                                            ({"k3_instant_ns": 12.0}, "before K3 samples at 12 ns"),
                                             ({"s2_ns": 379.0}, "after PHI2"),
-                                            ({"sample_ns": None}, "sample_ns is missing"),
+                                            ({"k1_instant_ns": None}, "k1_instant_ns is missing"),
+                                            ({"k3_instant_ns": None}, "k3_instant_ns is missing"),
+                                            ({"k3_instant_ns": float("nan")}, "k3_instant_ns is nan"),
+                                            ({"k1_instant_ns": "-2.5"}, "k1_instant_ns is not a number"),
+                                            ({"k1_instant_ns": -60.0}, "k1_instant_ns = -60 lies outside"),
                                             ({"hold_open_ns": 200.0}, "hold_open_ns")])
 def test_switch_instants_out_of_order_fail(changes, match):
     print(f"switch instants {changes}")
@@ -498,22 +508,48 @@ def test_first_order_step_and_ramp():
     assert ramp == pytest.approx((time - tau * (1 - np.exp(-time / tau))) / 1e-6, abs=1e-12)
 
 
+def deck_value(expression, case, names):
+    """A deck's .param expression for one ripple case: nested 'ripple_case == N ? A : B' terms, names and numbers."""
+    expression = expression.strip()
+    if expression.startswith("(") and expression.endswith(")"):
+        expression = expression[1:-1].strip()
+    match = re.fullmatch(r"ripple_case == (\d) \? (\S+) : (.+)", expression)
+    if match:
+        chosen, when, otherwise = match.groups()
+        return deck_value(when if case == int(chosen) else otherwise, case, names)
+    return names[expression] if expression in names else spice_number(expression)
+
+
 def test_ripple_cases_match_the_deck():
     print("ripple cases against benches/ripple.sp and the fixture's clock")
     text = (Path(__file__).resolve().parent.parent / "benches" / "ripple.sp").read_text()
-    values = {}
+    worst = re.search(r"(?m)^\.param worst_edge=(\S+)$", text)
+    assert worst, "no .param worst_edge in the deck"
+    assert spice_number(worst.group(1)) == pytest.approx(model.WORST_EDGE, abs=1e-15)
+    assert re.search(r"(?m)^\.param ripple_case=1$", text)
+    names = {"worst_edge": spice_number(worst.group(1))}
+    expressions = {}
     for name in ("level", "sine", "square", "edge"):
-        match = re.search(rf"(?m)^\.param {name}={{ripple_case == (\d) \? (\S+) : (\S+)}}$", text)
-        assert match, f"no ternary .param {name} in the deck"
-        values[name] = (int(match.group(1)), spice_number(match.group(2)), spice_number(match.group(3)))
+        match = re.search(rf"(?m)^\.param {name}={{(.+)}}$", text)
+        assert match, f"no .param {name} in the deck"
+        expressions[name] = match.group(1)
+    assert len(model.RIPPLE_CASES) == 4
     for index, case in enumerate(model.RIPPLE_CASES):
-        for name, (chosen, when, otherwise) in values.items():
-            assert getattr(case, name) == pytest.approx(when if index == chosen else otherwise, abs=1e-15), (case.name, name)
+        for name, expression in expressions.items():
+            assert getattr(case, name) == pytest.approx(deck_value(expression, index, names), abs=1e-15), (case.name, name)
+    assert model.RIPPLE_CASES[3].edge == model.WORST_EDGE
     assert "sin(0 {sine} 166.6666667k 0 0 30)" in text
     assert "pulse({-square} {square} {edge} 2n 2n 2.998u 6u)" in text
     fixture = (Path(__file__).resolve().parent.parent / "benches" / "fixture.spice").read_text()
     assert "vclock clocks 0 pulse(0 {vdd} 374n 1n 1n 374n 750n)" in fixture
     assert model.CLOCK_RISE == pytest.approx(374.5e-9)
+
+
+def test_deck_value_reads_nested_cases():
+    print("nested case expressions")
+    expression = "ripple_case == 2 ? 562n : (ripple_case == 3 ? worst_edge : 374.5n)"
+    values = [deck_value(expression, case, {"worst_edge": 1e-7}) for case in range(4)]
+    assert values == pytest.approx([374.5e-9, 374.5e-9, 562e-9, 1e-7], abs=1e-18)
 
 
 def spice_number(word):
@@ -524,9 +560,10 @@ def spice_number(word):
 # Held output in the time domain
 
 def settled_corner(**changes):
-    """Ideal integrators and sampling, with an anti-aliasing pole of 2.6 ps and no input loss."""
+    """Ideal integrators and sampling, with an anti-aliasing pole of 2.6 ps, no input loss, and both branches
+    sampled at PHI1E's fall unless given."""
     values = {"a0_db": 160.0, "gbw_mhz": 1000.0, "ron_kohm": 1e-3, "node_pf": 1.0, "r_side_ohm": 1.0,
-              "source_ohm": 0.0, **changes}
+              "source_ohm": 0.0, "k1_instant_ns": 0.6, "k3_instant_ns": 0.6, **changes}
     return corner(**values)
 
 
@@ -581,9 +618,9 @@ def test_window_starts_from_the_bench_state():
 
 
 def test_notch_of_every_case():
-    print("notch of the three ripple cases at the design values")
+    print("notch of the four ripple cases at the design values")
     notches = model.notch_db(corner())
-    assert list(notches) == ["sine", "strobe_edge", "phi2_edge"]
+    assert list(notches) == ["sine", "strobe_edge", "phi2_edge", "worst_edge"]
     assert all(70 < value < 110 for value in notches.values())
 
 
@@ -594,3 +631,181 @@ def test_feedthrough_lowers_the_notch():
     charges = k3_charges(7 * 53.0, 15.0)
     fed = model.notch_db(corner(coefficients=model.Coefficients.from_charges(charges)))
     assert all(fed[name] < plain[name] - 3 for name in ("strobe_edge", "phi2_edge"))
+
+
+def test_feedthrough_of_a_step_in_mid_phi2():
+    # A phi2 charge of 1% of C_B a side per volt is F = 0.01. The input steps from 0 to +40 mV differential at
+    # 562 ns, in mid-phi2 of the first period, after K3's sample at 375.1 ns and with the integrators at rest. The
+    # tracked output is F (x - x(K3's sample)): 0 before the step and +0.4 mV after it, the same sign as the
+    # input's. PHI2's fall at 753 ns keeps it, times the hold ratio of 1.01, until PHI2 rises at 1135 ns.
+    print("feedthrough of one step in mid-phi2: sign and size")
+    charges = k3_charges(7 * 53.0, 0.01 * model.UNITS["cb"] * 53.0)
+    parameters = settled_corner(coefficients=model.Coefficients.from_charges(charges), hold_ratio=1.01)
+    step = model.RippleCase("step", 10e-3, 0.0, 10e-3, 561e-9)
+    time, output, source = model.held_output(parameters, step, start=0.0, periods=2)
+    assert source[(time > 0) & (time < 560e-9)] == pytest.approx(0.0, abs=1e-15)
+    assert source[(time > 564e-9) & (time < 3e-6)] == pytest.approx(0.04, abs=1e-15)
+    before = (time > 390e-9) & (time < 560e-9)
+    tracked = (time > 566e-9) & (time < 752e-9)
+    held = (time > 754e-9) & (time < 1134e-9)
+    assert output[before] == pytest.approx(0.0, abs=1e-12)
+    assert output[tracked] == pytest.approx(0.01 * 0.04, rel=1e-6)
+    assert output[held] == pytest.approx(1.01 * 0.01 * 0.04, rel=1e-6)
+
+
+def zero_on_the_ripple():
+    """Charges of 53 fF units with K3 such that the zero pair sits exactly on fclk/8."""
+    units = model.UNITS
+    k3 = units["k1"] / units["ca"] * units["k5"] / (2 - math.sqrt(2)) * 53.0
+    charges = k3_charges(k3)
+    for side in "pn":
+        charges[model.figure_name("k3", side)] = k3
+    return model.Coefficients.from_charges(charges)
+
+
+def skewed_notch(c, first, third):
+    """H of the strobe samples at fclk/8 by hand, with the zero on fclk/8 and ideal integrators: N = K1 K5 z (e1 - e3)
+    with e = exp(j w t) of each branch's instant, D = ((1 + K6) z - 1)(z - 1) + K4 K5 z, and the DC gain K1/K4."""
+    z = cmath.exp(1j * math.pi / 4)
+    e1, e3 = (cmath.exp(2j * math.pi * model.RIPPLE * instant * 1e-9) for instant in (first, third))
+    numerator = c.k1 * c.k5 * z * (e1 - e3)
+    denominator = ((1 + c.k6) * z - 1) * (z - 1) + c.k4 * c.k5 * z
+    return numerator / denominator, 20 * math.log10((c.k1 / c.k4) / abs(numerator / denominator))
+
+
+@pytest.mark.parametrize("first, third", [(-11.6, -6.4), (-6.4, -11.6), (-9.0, -6.4), (-4.7, -1.0)])
+def test_skew_sets_the_strobe_notch(first, third):
+    # K1 at -11.6 ns and K3 at -6.4 ns: w (t1 - t3) = 5.445 mrad, so |e1 - e3| = 5.445e-3. With |D| = 0.6233 and
+    # K1 K5 = (30/117)(16/125), the notch is 20 log(5 x 0.6233 / (0.03282 x 5.445e-3)) = 84.83 dB, and half the skew
+    # would give 90.85 dB. Swapping the two instants flips the sign of H.
+    print(f"K1 at {first} ns, K3 at {third} ns: strobe notch by hand")
+    c = zero_on_the_ripple()
+    parameters = settled_corner(coefficients=c, k1_instant_ns=first, k3_instant_ns=third)
+    transfer = model.transfer(parameters)
+    expected, notch = skewed_notch(c, first, third)
+    assert transfer.sampled(model.RIPPLE) == pytest.approx(expected, rel=1e-4)
+    assert transfer.attenuation_db() == pytest.approx(notch, abs=0.01)
+    if abs(first - third) == pytest.approx(5.2):
+        assert transfer.attenuation_db() == pytest.approx(84.83, abs=0.01)
+
+
+def test_skew_sets_the_held_notch_of_a_sine():
+    # The held output of a sine is the hold of the strobe samples, so its tone is |H| sin(pi/8)/(pi/8) with H by hand
+    print("held output of a sine with K1 5.2 ns ahead of K3")
+    c = zero_on_the_ripple()
+    sine = model.RippleCase("sine", 0.0, 10e-3, 0.0, 374.5e-9)
+    expected, _ = skewed_notch(c, -11.6, -6.4)
+    parameters = settled_corner(coefficients=c, k1_instant_ns=-11.6, k3_instant_ns=-6.4)
+    sinc = math.sin(math.pi / 8) / (math.pi / 8)
+    assert tone_gain(parameters, sine, 300e-6) == pytest.approx(abs(expected) * sinc, rel=1e-3)
+
+
+def test_each_branch_takes_its_own_sample():
+    # The input steps by A = 40 mV at 365.5 ns, between K1's instant (362.9 ns) and K3's (368.1 ns). K3 takes the
+    # step in period 0 and K1 only in period 1, so y(0) = K3 A / (1 + K6) and
+    # y(1) = (y(0) - K5 K4 y(0) + K5 K1 x1(0)) / (1 + K6) with x1(0) = 0.
+    print("a step between K1's and K3's instants")
+    c = model.Coefficients.ideal()
+    parameters = settled_corner(k1_instant_ns=-11.6, k3_instant_ns=-6.4)
+    step = model.RippleCase("step", 10e-3, 0.0, 10e-3, 364.5e-9)
+    time, output, _ = model.held_output(parameters, step, start=0.0, periods=3)
+    first = c.k3 * 0.04 / (1 + c.k6)
+    second = first * (1 - c.k4 * c.k5) / (1 + c.k6)
+    assert np.interp(model.CLOCK_RISE + 200e-9, time, output) == pytest.approx(first, rel=1e-6)
+    assert np.interp(model.CLOCK_RISE + model.PERIOD + 200e-9, time, output) == pytest.approx(second, rel=1e-6)
+
+
+# Zero with the S2 path
+
+def s2_coefficients(short=0.015):
+    """Ideal charges with K3's period charge short by a share of its phi1 charge."""
+    return model.Coefficients.from_charges(k3_charges((1 - short) * 7 * 53.0))
+
+
+def closed_form_zero(k3_units):
+    """Upper zero of K3 z^2 + (K1 K5 - 2 K3) z + K3 at the ideal counts with K3 of the given units."""
+    units = model.UNITS
+    a = 2 - units["k1"] / units["ca"] * units["k5"] / k3_units
+    return math.acos(a / 2) / (2 * math.pi) * model.FCLK
+
+
+def test_s2_sample_a_period_late_is_the_period_charge():
+    # With w = z the S2 term is -S (z - 1)^2, so N(z) = K1 K5 z + (K3 - S)(z - 1)^2 exactly
+    print("S2 path sampled one period after K3")
+    zero = model.zero_frequency(s2_coefficients(), s2_delay=model.PERIOD)
+    assert zero == pytest.approx(closed_form_zero(7 * 0.985), rel=1e-9)
+
+
+def test_s2_sample_half_a_period_late_takes_half():
+    # With w = z^(1/2), the S2 term acts as K3 less S (w - 1)/(z - 1) = S/(1 + z^(1/2)), whose real part is S/2 at
+    # any frequency, so to first order the zero is that of K3 - S/2. The zero moves by 0.66 kHz from that of K3.
+    print("S2 path sampled half a period after K3")
+    plain = closed_form_zero(7)
+    zero = model.zero_frequency(s2_coefficients(), s2_delay=model.PERIOD / 2)
+    expected = closed_form_zero(7 * (1 - 0.015 / 2))
+    assert abs(zero - expected) < 0.01 * abs(expected - plain)
+    assert model.zero_frequency(s2_coefficients(), s2_delay=0.0) == pytest.approx(plain, rel=1e-9)
+
+
+def test_zero_search_finds_the_root():
+    # Without an S2 path the search over |N| and the root of N agree
+    print("deepest point of an exact zero")
+    transfer = model.strobe_transfer(model.Coefficients.ideal(), s2_delay=model.PERIOD / 2)
+    assert transfer.instants
+    assert transfer.zero_hz() == pytest.approx(model.zero_frequency(model.Coefficients.ideal()), rel=1e-10)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 3.0), (-1.0, 2.0)])
+def test_deepest_point_of_a_parabola(low, high):
+    print(f"least of (x - 1.25)^2 between {low} and {high}")
+    assert model.deepest(lambda x: (x - 1.25) ** 2, low, high) == pytest.approx(1.25, abs=1e-9)
+
+
+def test_strobe_attenuation_of_a_transfer():
+    print("strobe attenuation of the ideal transfer against the coefficients'")
+    c = model.Coefficients.ideal()
+    assert model.ideal_transfer().attenuation_db() == pytest.approx(model.attenuation_db(c), abs=1e-9)
+
+
+# Sweep of the square's edge phase
+
+def square_notches(monkeypatch, notch):
+    """Replace each case's attenuation by a function of its edge, and keep the cases asked for."""
+    asked = []
+
+    def attenuation(parameters, case, *_):
+        asked.append(case)
+        return notch(case.edge)
+
+    monkeypatch.setattr(model, "ripple_attenuation_db", attenuation)
+    return asked
+
+
+@pytest.mark.parametrize("notch, worst, phase", [(lambda edge: 90 - 1e7 * edge, 90 - 7.03125, 703.125),
+                                                 (lambda edge: 80 + 1e7 * edge, 80.0, 0.0),
+                                                 (lambda edge: 85 + abs(edge - 328.125e-9) * 1e7, 85.0, 328.125)])
+def test_sweep_takes_the_worst_phase(monkeypatch, notch, worst, phase):
+    print(f"sweep whose worst phase is {phase} ns")
+    asked = square_notches(monkeypatch, notch)
+    result = model.sweep(corner())
+    assert result[0] == pytest.approx(worst, abs=1e-9)
+    assert result[1] == pytest.approx(phase, abs=1e-9)
+    assert [case.edge for case in asked] == pytest.approx([k * 46.875e-9 for k in range(16)], abs=1e-18)
+    assert all((case.level, case.sine, case.square) == (20e-3, 0.0, 10e-3) for case in asked)
+
+
+def test_sweep_of_the_design_values():
+    # K1 2.6 ns ahead of K3 at tt leaves its worst where the edge's exponential is steepest at the samples, late in
+    # phi1, and the sweep holds the worst case's own notch there
+    print("sweep at the design values")
+    parameters = corner()
+    worst, phase = model.sweep(parameters)
+    assert 0 <= phase < 750
+    assert worst == pytest.approx(model.ripple_attenuation_db(parameters, model.square_at(phase * 1e-9)), abs=1e-9)
+    assert worst < model.ripple_attenuation_db(parameters, model.RIPPLE_CASES[1])
+
+
+def test_sweep_without_phases_fails():
+    print("sweep of no phases")
+    with pytest.raises(model.ModelError, match="at least one phase"):
+        model.sweep(corner(), phases=0)

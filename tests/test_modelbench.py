@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from blellip import decks, model, modelbench
+from blellip import charges, decks, model, modelbench, skew
 
 CASES = Path(__file__).parent / "cases" / "model"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -78,12 +78,11 @@ def test_case_parameters():
 
 
 def test_case_edges_and_k3_terms():
-    # PHI1E falls at 1.511119 us and PHI2 rises at 1.521051 us after the clock's edge at 1.5105 us; PHI2E and
-    # PHI2 fall at 1.886135 and 1.888994 us after the falling edge at 1.8855 us. K3 takes 778.918 fF in phi1 and
-    # 766.070 fF over the period against C_B of 13888.90 fF, and 30.457 fF before PHI2 falls.
+    # PHI2 rises at 1.521051 us after the clock's edge at 1.5105 us; PHI2E and PHI2 fall at 1.886135 and
+    # 1.888994 us after the falling edge at 1.8855 us. K3 takes 778.918 fF in phi1 and 766.070 fF over the period
+    # against C_B of 13888.90 fF, and 30.457 fF before PHI2 falls.
     print("switch instants and K3's terms of the case logs")
     corner = modelbench.parameters(case_figures())
-    assert corner.sample_ns == pytest.approx(0.619, abs=1e-6)
     assert corner.hold_close_ns == pytest.approx(10.551, abs=1e-6)
     assert corner.s2_ns == pytest.approx(375.635, abs=1e-6)
     assert corner.hold_open_ns == pytest.approx(378.494, abs=1e-6)
@@ -91,25 +90,36 @@ def test_case_edges_and_k3_terms():
     assert corner.coefficients.feedthrough == pytest.approx(30.457482 / 13888.90353, rel=1e-6)
 
 
+def test_case_instants():
+    # The skew log of the tt run gives K1 at -2.47337 and -2.48146 ns and K3 at -5.12638 and -5.06972 ns
+    print("sampling instants of the skew log")
+    corner = modelbench.parameters(case_figures())
+    assert corner.k1_instant_ns == pytest.approx((-2.47337 - 2.48146) / 2, abs=1e-5)
+    assert corner.k3_instant_ns == pytest.approx((-5.12638 - 5.06972) / 2, abs=1e-5)
+    assert modelbench.mean_instant({"k1p_instant_ns": -1.0, "k1n_instant_ns": -4.0}, "k1") == -2.5
+
+
 def test_case_results():
-    # The step of the tt run gave 4.98068, and the ripple run with the square's edges on the strobe 74.117 dB
+    # The step of the tt run gave 4.98068
     print("figures of the case logs")
-    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068, 74.117)
+    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068)
     assert values["model_gain"] == pytest.approx(4.98891, abs=1e-4)
     assert values["gain_error_pct"] == pytest.approx(100 * (values["model_gain"] / 4.98068 - 1), rel=1e-9)
     assert values["f3db_khz"] == pytest.approx(14.961, abs=0.005)
     assert values["peaking_db"] == 0.0
     assert values["input_loss_pct"] == pytest.approx(0.2185, abs=1e-3)
-    assert values["ripple_atten_strobe_edge_db"] == 74.117
-    assert values["notch_error_db"] == pytest.approx(abs(values["model_atten_strobe_edge_db"] - 74.117), rel=1e-12)
-    assert values["model_atten_db"] == min(values[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES)
+    assert values["k1_k3_skew_ns"] == pytest.approx(2.62, abs=0.01)
+    notches = [values[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES]
+    assert values["model_atten_db"] == min(notches + [values["model_sweep_atten_db"]])
+    assert 0 <= values["model_sweep_phase_ns"] < 750
     assert 65 < values["model_atten_strobe_edge_db"] < 80
+    assert "notch_error_db" not in values
 
 
 @pytest.mark.parametrize("step_gain", [4.9, 5.1])
 def test_gain_error_is_a_magnitude(step_gain):
     print(f"step gain {step_gain}, on either side of the model")
-    values = modelbench.results(modelbench.parameters(case_figures()), step_gain, 74.0)
+    values = modelbench.results(modelbench.parameters(case_figures()), step_gain)
     assert values["gain_error_pct"] == pytest.approx(100 * abs(values["model_gain"] - step_gain) / step_gain, rel=1e-9)
     assert values["gain_error_pct"] > 1.5
 
@@ -218,23 +228,65 @@ def logs(folder, step=True, ripple=True, charges="charges_k3.log"):
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    # The step record settles near 4.95 x 40 mV, the ripple record holds 75 dB, and the model of the case logs
-    # gives 4.98891
-    print("command with every log, a step record and a ripple record")
+    # The step record settles near 4.95 x 40 mV, and the model of the case logs gives 4.98891
+    print("command without a ripple case: every log and a step record")
     fake_ngspice(tmp_path, logs(tmp_path))
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 0
-    names = ["f3db_khz", "peaking_db", "gain_error_pct", "step_gain", "model_gain", "notch_error_db",
-             "ripple_atten_strobe_edge_db", "model_atten_strobe_edge_db"]
-    printed = decks.printed_values(capsys.readouterr().out, names)
-    assert printed["ripple_atten_strobe_edge_db"] == pytest.approx(75.0, abs=1e-3)
-    assert printed["notch_error_db"] == pytest.approx(abs(printed["model_atten_strobe_edge_db"] - 75.0), abs=1e-4)
-    assert ".param ripple_case=1\n" in (tmp_path / "ripple.sp").read_text()
+    names = ["f3db_khz", "peaking_db", "gain_error_pct", "step_gain", "model_gain", "model_atten_db",
+             "model_sweep_atten_db", "model_sweep_phase_ns", "k1_instant_ns", "k3_instant_ns", "zero_error_pct"]
+    out = capsys.readouterr().out
+    printed = decks.printed_values(out, names)
     assert printed["step_gain"] == pytest.approx(4.95, rel=1e-3)
     assert printed["model_gain"] == pytest.approx(4.98891, abs=1e-4)
     assert printed["gain_error_pct"] == pytest.approx(100 * (printed["model_gain"] / printed["step_gain"] - 1), rel=1e-4)
     assert printed["f3db_khz"] == pytest.approx(14.961, abs=0.005)
+    assert printed["k1_instant_ns"] == pytest.approx(-2.4774, abs=1e-4)
     assert (tmp_path / "step.sp").read_text().startswith("* blellip step response\n")
+    assert (tmp_path / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
+    assert not (tmp_path / "ripple.sp").exists()
+    assert "notch_error_db" not in out
+
+
+@pytest.mark.parametrize("case", [0, 1, 2, 3])
+def test_case_command_prints_the_notch(tmp_path, monkeypatch, capsys, case):
+    # The ripple record holds 75 dB, whatever the case
+    name = model.RIPPLE_CASES[case].name
+    print(f"command with ripple case {case} ({name}): every log and a ripple record")
+    fake_ngspice(tmp_path, logs(tmp_path))
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_RIPPLE_CASE", str(case))
+    assert modelbench.main() == 0
+    out = capsys.readouterr().out
+    printed = decks.printed_values(out, ["notch_error_db", "model_less_ripple_db", f"ripple_atten_{name}_db",
+                                         f"model_atten_{name}_db", "ripple_case"])
+    assert printed[f"ripple_atten_{name}_db"] == pytest.approx(75.0, abs=1e-3)
+    assert printed["model_less_ripple_db"] == pytest.approx(printed[f"model_atten_{name}_db"] - 75.0, abs=1e-4)
+    assert printed["notch_error_db"] == pytest.approx(abs(printed["model_less_ripple_db"]), abs=1e-6)
+    assert printed["ripple_case"] == case
+    assert f".param ripple_case={case}\n" in (tmp_path / "ripple.sp").read_text()
+    assert not (tmp_path / "step.sp").exists()
+    assert "gain_error_pct" not in out and "f3db_khz" not in out
+
+
+@pytest.mark.parametrize("word", ["x", "4", "-1", "1.5", ""])
+def test_garbled_ripple_case_fails(tmp_path, monkeypatch, capsys, word):
+    print(f"ripple case '{word}'")
+    fake_ngspice(tmp_path, logs(tmp_path))
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_RIPPLE_CASE", word)
+    assert modelbench.main() == 1
+    assert "error: model: SIGNOFF_RIPPLE_CASE" in capsys.readouterr().out
+    assert not (tmp_path / "charges.sp").exists()
+
+
+def test_ripple_case_as_signoff_gives_it(monkeypatch):
+    print("ripple case written as an integer or a float")
+    for word, case in (("3", 3), ("0", 0), ("2.0", 2)):
+        monkeypatch.setenv("SIGNOFF_RIPPLE_CASE", word)
+        assert modelbench.ripple_case() == case
+    monkeypatch.delenv("SIGNOFF_RIPPLE_CASE")
+    assert modelbench.ripple_case() is None
 
 
 def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
@@ -254,9 +306,10 @@ def test_command_fails_without_step_record(tmp_path, monkeypatch, capsys):
 
 
 def test_command_fails_without_ripple_record(tmp_path, monkeypatch, capsys):
-    print("command whose ripple run writes no record")
+    print("command with ripple case 3 whose ripple run writes no record")
     fake_ngspice(tmp_path, logs(tmp_path, ripple=False))
     signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_RIPPLE_CASE", "3")
     assert modelbench.main() == 1
     assert "error: model: ripple:" in capsys.readouterr().out
 
@@ -268,6 +321,16 @@ def test_command_fails_without_k3_terms(tmp_path, monkeypatch, capsys):
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 1
     assert "error: model: charges: no line 'k3p_period_ff = number' was printed" in capsys.readouterr().out
+
+
+def test_command_fails_without_skew_figures(tmp_path, monkeypatch, capsys):
+    print("command whose skew deck stops before its last ramp")
+    text = "\n".join(line for line in case_log("skew").splitlines() if not line.startswith("ramp_int1_n_2"))
+    (tmp_path / "skew.log.case").write_text(text + "\n")
+    fake_ngspice(tmp_path, f'[ "$2" = skew.sp ] && exec cat {tmp_path}/skew.log.case\n' + logs(tmp_path))
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 1
+    assert "error: model: skew: no line 'ramp_int1_n_2 = number' was printed" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_garbled_log(tmp_path, monkeypatch, capsys):
@@ -311,38 +374,35 @@ def test_missing_edge_fails():
 
 
 def test_garbled_edge_fails():
-    print("garbled PHI1E fall")
-    text = case_log("nogen").replace("phi1e_fall          =  2.261119e-06", "phi1e_fall          =  2.26x119e-06")
-    with pytest.raises(decks.BenchError, match="unparsed value of phi1e_fall"):
+    print("garbled PHI2 rise")
+    line = next(line for line in case_log("nogen").splitlines() if line.startswith("phi2_rise"))
+    text = case_log("nogen").replace(line, line[:-4] + "x" + line[-3:])
+    with pytest.raises(decks.BenchError, match="unparsed value of phi2_rise"):
         modelbench.block_figures("nogen", text)
 
 
-# Ripple run and notch
+# Skew log
 
-def test_ripple_deck_set_to_the_case():
-    print("ripple deck at the square with its edges on the strobe")
-    text = modelbench.ripple_deck(decks.deck_text(BENCHES / "ripple.sp", "h", "c"), 1)
-    assert text.count(".param ripple_case=1\n") == 1
-    with pytest.raises(decks.BenchError, match="ripple_case"):
-        modelbench.ripple_deck("* title\n.param level=1\n", 1)
-    with pytest.raises(decks.BenchError, match="ripple_case"):
-        modelbench.ripple_deck("* title\n.param ripple_case=1\n.param ripple_case=2\n", 1)
+def test_skew_log_gives_the_instants():
+    print("skew log read as the skew bench's post script reads it")
+    figures = modelbench.block_figures("skew", case_log("skew"))
+    assert figures == skew.instants(decks.printed_values(case_log("skew"), skew.NAMES))
+    assert figures["k1p_instant_ns"] == pytest.approx(-2.47337, abs=1e-5)
+    assert figures["k3p_instant_ns"] == pytest.approx(-5.12638, abs=1e-5)
 
 
-@pytest.mark.parametrize("notches", [{"sine": 80.0, "strobe_edge": 72.0, "phi2_edge": 76.0},
-                                     {"sine": 72.0, "strobe_edge": 80.0, "phi2_edge": 76.0},
-                                     {"sine": 80.0, "strobe_edge": 76.0, "phi2_edge": 72.0}])
-def test_worst_notch(monkeypatch, notches):
-    print(f"worst of {notches}")
-    monkeypatch.setattr(model, "notch_db", lambda parameters: dict(notches))
-    values = modelbench.notch_figures(modelbench.parameters(case_figures()))
-    assert values["model_atten_db"] == 72.0
-    assert values["model_atten_strobe_edge_db"] == notches["strobe_edge"]
+def test_garbled_skew_log_fails():
+    print("garbled skew log")
+    line = next(line for line in case_log("skew").splitlines() if line.startswith("step_int1_p_1"))
+    text = case_log("skew").replace(line, "step_int1_p_1 = 9.4x2e-01")
+    with pytest.raises(decks.BenchError, match="skew: unparsed value of step_int1_p_1"):
+        modelbench.block_figures("skew", text)
 
 
-@pytest.mark.parametrize("ripple", [70.0, 78.0])
-def test_notch_error_is_a_magnitude(monkeypatch, ripple):
-    print(f"transistor notch {ripple} dB against a model of 74 dB")
-    monkeypatch.setattr(model, "notch_db", lambda parameters: {"sine": 80.0, "strobe_edge": 74.0, "phi2_edge": 76.0})
-    values = modelbench.results(modelbench.parameters(case_figures()), 4.98068, ripple)
-    assert values["notch_error_db"] == pytest.approx(4.0, abs=1e-12)
+def test_instant_after_the_hold_closes_fails():
+    print("K3's instant after PHI2 rises")
+    figures = case_figures()
+    figures["skew"]["k3p_instant_ns"] = 30.0
+    figures["skew"]["k3n_instant_ns"] = 30.0
+    with pytest.raises(model.ModelError, match="before K3 samples at 30 ns"):
+        modelbench.parameters(figures)
