@@ -8,29 +8,22 @@ from pathlib import Path
 from . import model
 from .decks import BenchError, printed_values
 
-# Per-period K3 charge and phi2 feedthrough a side, besides the model's capacitances
-PERIOD_K3 = {"k3p_ff": "k3p_period_ff", "k3n_ff": "k3n_period_ff"}
-PHI2 = ("k3p_phi2_ff", "k3n_phi2_ff")
-NAMES = [model.figure_name(part, side) for part in model.UNITS for side in "pn"] + list(PERIOD_K3.values()) + list(PHI2)
+NAMES = model.UNIT_FIGURES + model.K3_FIGURES
+PHI2 = tuple(model.k3_figure_name("phi2", side) for side in "pn")
 
 # The INT2 injection's levels step by 7/30 of the INT1 injection's, from 7 of 30 divider segments
 TAP_RATIO = 7 / 30
+
+# The S2 node takes its sample at PHI2E's fall, half a period after K3's at PHI1E's fall
+S2_DELAY = model.PERIOD / 2
 
 # Strobe samples of the step response, about 300 us
 STEP_SAMPLES = 400
 
 
-def period_capacitances(figures):
-    """The capacitances that the strobe samples see: K3 from the charge over the period after a phi2 step."""
-    capacitances = {name: figures[name] for name in NAMES if name not in PHI2}
-    for name, period in PERIOD_K3.items():
-        capacitances[name] = figures[period]
-    return capacitances
-
-
 def test_capacitances(figures):
     """The test path in place of the input: INT1's injection as K1, INT2's injection at its level step as K3."""
-    capacitances = period_capacitances(figures)
+    capacitances = {name: figures[name] for name in model.UNIT_FIGURES}
     for side in "pn":
         capacitances[f"k1{side}_ff"] = figures[f"inj1{side}_ff"]
         capacitances[f"k3{side}_ff"] = figures[f"inj2{side}_ff"] * TAP_RATIO
@@ -44,19 +37,23 @@ def overshoot_pct(transfer):
 
 
 def figures(values):
-    """The core's figures from its printed charges in fF."""
-    normal = model.Coefficients.from_capacitances(period_capacitances(values))
+    """The core's figures from its printed charges in fF.
+
+    K3 is taken as the model takes it: its charge from a phi1 step, with the S2 node's share returned from a
+    sample half a period later.
+    """
+    normal = model.Coefficients.from_charges(values)
     test = model.Coefficients.from_capacitances(test_capacitances(values))
-    transfer = model.Transfer(*model.polynomials(normal))
-    zero = model.zero_frequency(normal)
-    test_zero = model.zero_frequency(test)
+    transfer = model.strobe_transfer(normal, s2_delay=S2_DELAY)
+    test_transfer = model.strobe_transfer(test)
+    zero = transfer.zero_hz()
     return {
         "zero_khz": zero / 1e3,
         "zero_error_pct": 100 * (zero / model.RIPPLE - 1),
-        "notch_db": model.attenuation_db(normal),
+        "notch_db": transfer.attenuation_db(),
         "phi2_ff": max(abs(values[name]) for name in PHI2),
-        "test_zero_error_pct": 100 * (test_zero / model.RIPPLE - 1),
-        "test_notch_db": model.attenuation_db(test),
+        "test_zero_error_pct": 100 * (test_transfer.zero_hz() / model.RIPPLE - 1),
+        "test_notch_db": test_transfer.attenuation_db(),
         "gain": transfer.dc_gain(),
         "f3db_khz": transfer.f3db_hz() / 1e3,
         "peaking_db": transfer.peaking_db(),

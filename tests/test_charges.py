@@ -40,26 +40,41 @@ def test_ideal_counts_give_the_closed_form_zero():
     assert results["zero_error_pct"] == pytest.approx(100 * (expected / model.RIPPLE - 1), abs=1e-6)
 
 
-def test_zero_comes_from_the_period_charge():
-    print("K3 over the period moves the zero, K3 from the phi1 step does not")
+def test_zero_takes_the_s2_path_half_a_period_late():
+    # K3's period charge 1.5% below its phi1 charge is an S2 path of S = 1.5% of K3, which the S2 node returns
+    # from its sample half a period after K3's. To first order that places the zero where K3 - S/2 would: halfway
+    # between the zeros of the phi1 charge (165.96 kHz) and of the period charge (167.29 kHz).
+    print("K3's phi1 charge with the S2 path")
     values = ideal_values()
     for side in "pn":
         values[f"k3{side}_period_ff"] *= 0.985
-    moved = charges.figures(values)
-    assert moved["zero_khz"] == pytest.approx(closed_form_zero_hz(30, 16, 118, 7 * 0.985) / 1e3, rel=1e-6)
+    zero = charges.figures(values)["zero_khz"]
+    phi1, period = closed_form_zero_hz(30, 16, 118, 7) / 1e3, closed_form_zero_hz(30, 16, 118, 7 * 0.985) / 1e3
+    halfway = closed_form_zero_hz(30, 16, 118, 7 * 0.9925) / 1e3
+    assert abs(zero - halfway) < 0.01 * (period - phi1)
+    assert phi1 < zero < period
 
+
+def test_zero_follows_the_model():
+    print("zero of the charges against the model's with the S2 node half a period late")
     values = ideal_values()
     for side in "pn":
-        values[f"k3{side}_ff"] *= 0.985
-    assert charges.figures(values)["zero_khz"] == pytest.approx(charges.figures(ideal_values())["zero_khz"], rel=1e-9)
+        values[f"k3{side}_period_ff"] *= 0.99
+        values[f"k3{side}_ff"] *= 1.003
+    coefficients = model.Coefficients.from_charges(values)
+    expected = model.zero_frequency(coefficients, s2_delay=model.PERIOD / 2)
+    assert charges.figures(values)["zero_khz"] == pytest.approx(expected / 1e3, rel=1e-12)
 
 
 def test_more_k3_lowers_the_zero():
     print("sign of the zero error")
     values = ideal_values()
     for side in "pn":
+        values[f"k3{side}_ff"] *= 1.01
         values[f"k3{side}_period_ff"] *= 1.01
-    assert charges.figures(values)["zero_error_pct"] < charges.figures(ideal_values())["zero_error_pct"] < 0
+    moved = charges.figures(values)
+    assert moved["zero_khz"] == pytest.approx(closed_form_zero_hz(30, 16, 118, 7 * 1.01) / 1e3, rel=1e-9)
+    assert moved["zero_error_pct"] < charges.figures(ideal_values())["zero_error_pct"] < 0
 
 
 def test_zero_on_the_ripple_gives_a_deep_notch():

@@ -406,3 +406,20 @@ def test_instant_after_the_hold_closes_fails():
     figures["skew"]["k3n_instant_ns"] = 30.0
     with pytest.raises(model.ModelError, match="before K3 samples at 30 ns"):
         modelbench.parameters(figures)
+
+
+# Zero against the core's row
+
+def test_zero_agrees_with_the_charges_row():
+    # Both take K3's phi1 charge with the S2 path. The core's row takes the S2 node's sample half a period after
+    # K3's, and the model PHI2E's fall after K3's instant, 380.7 ns at tt. With this log's S2 path of 1.65% of K3
+    # the 5.7 ns between them move the zero by 0.007%; the phi1 charge alone would put it 0.44% lower.
+    print("model's zero against the charges figure of the same log")
+    corner = modelbench.parameters(case_figures())
+    values = charges.figures(decks.printed_values(case_log("charges"), charges.NAMES))
+    same_delay = model.zero_frequency(corner.coefficients, s2_delay=model.PERIOD / 2)
+    assert 100 * (same_delay / model.RIPPLE - 1) == pytest.approx(values["zero_error_pct"], abs=1e-9)
+    model_zero = modelbench.corner_figures(corner)["zero_error_pct"]
+    assert model_zero == pytest.approx(values["zero_error_pct"], abs=0.01)
+    phi1 = 100 * (model.zero_frequency(corner.coefficients) / model.RIPPLE - 1)
+    assert model_zero - phi1 == pytest.approx(0.44, abs=0.01)
