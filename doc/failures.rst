@@ -328,3 +328,25 @@ OTA bench stopped by one mismatch seed
   too small (bench ``mismatch``, whole sign-off run), so the sample gave no figures and the three mismatch rows
   failed. The deck now runs that transient with Gear integration, which passes the edge (the same seed gives
   102.11 uA against the 102.11 uA that the stopped run had measured before the edge).
+
+Model blind to the sampling skew
+  The model sampled K1 and K3 from the anti-aliasing node at the same instant, PHI1E's fall, so it gave 93.4 dB
+  for the sine at slow_cold against 81.9 dB on transistors (bench ``model``, extracted core). K1 takes its sample
+  through its own and S1's switches, and K3 through its gate and OTA2's loop, so the two instants differ by several
+  nanoseconds and the zero cannot cancel the node's motion between them. The model now takes each branch's
+  instant from the skew bench, the mean of its two sides, and counts K3's S2 path from K3's instant. At slow_cold
+  the bench puts K1 at -11.64 ns and K3 at -6.37 ns, and the model gives 85.8, 89.5, 85.9 and 77.0 dB for the sine
+  and the square with its edges on the strobe, in mid-phi2 and at 328.125 ns, against 81.9, 88.7, 84.3 and 72.7 dB
+  on transistors (bench ``model`` at slow_cold with each ripple case). The model reads high in every case, by
+  3.9, 0.7, 1.6 and 4.3 dB, so ``model_notch`` misses its 3 dB for the sine and for the worst edge phase. With K1
+  taken 3 ns earlier than the bench gives, 8.3 ns of skew, the same model lands within 0.7 dB of all four cases.
+  The cause of the missing 3 ns is not found.
+
+Zero row and model on different K3 charges
+  Row ``zero_placement`` took K3's charge over the period after a mid-phi2 step, while the model takes K3's
+  charge from a phi1 step and returns the S2 node's share from its sample at PHI2E's fall, and it printed its zero
+  from the phi1 charge alone. At slow_cold the row read +0.0006% and the model -0.049% from the same charges log
+  (bench ``model``, extracted core). Both now take the phi1 charge with the S2 path: the row with the S2 node's
+  sample half a period after K3's, and the model with PHI2E's fall after K3's instant (382 ns). They read -0.0210%
+  and -0.0206%, and the zero is the deepest point of the notch, since the S2 term leaves no exact zero on the unit
+  circle.
