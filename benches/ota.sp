@@ -3,12 +3,36 @@
 .include ../circuits/ota.spice
 .include ../circuits/bias.spice
 
+* Resistor sheets, each material apart
+* The kit's resistor corner moves poly and n+ diffusion together. poly_end and diffusion_end (-1 low, 0 nominal,
+* 1 high) put each material's sheet at one end of the kit's spread, and diffusion_scale moves the diffusion sheet
+* beyond it. By default both follow the corner, which is read from the metal-5 sheet, the one resistor parameter
+* of the corner files without a random term.
+* Each override repeats the kit's random term, because ngspice sets the parameters that hold one after the plain
+* ones, so a plain override would be lost.
+.param poly_low = 277 poly_nominal = 325 poly_high = 370
+.param head_low = 0.875 head_nominal = 1 head_high = 1.125
+.param diffusion_low = 108 diffusion_nominal = 120 diffusion_high = 132
+.param metal5_above = 0.028 metal5_below = 0.027
+.param res_end = {sw_sky130_fd_pr__res_generic_m5_rs>metal5_above ? 1 : sw_sky130_fd_pr__res_generic_m5_rs<metal5_below ? -1 : 0}
+.param poly_end = {res_end}
+.param diffusion_end = {res_end}
+.param diffusion_scale = 1
+.param poly_sheet = {poly_end>0 ? poly_high : poly_end<0 ? poly_low : poly_nominal}
+.param head_scale = {poly_end>0 ? head_high : poly_end<0 ? head_low : head_nominal}
+.param diffusion_sheet = {diffusion_end>0 ? diffusion_high : diffusion_end<0 ? diffusion_low : diffusion_nominal}
+.param sw_sky130_fd_pr__res_high_po_rs = {poly_sheet} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)
+.param sw_poly_head_res = {head_scale} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+.param sw_rdn = {diffusion_sheet*diffusion_scale} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+.csparam poly_sheet_ohm = {sw_sky130_fd_pr__res_high_po_rs}
+.csparam diffusion_sheet_ohm = {sw_rdn}
+
 * Supply and reference
 vdd vdd 0 {vdd}
 vref vref 0 0.9
 
 * Bias from the filter's own reference
-* Its current follows the corner (about 7 uA at slow_cold, 15 uA at fast_hot), so the figures are the filter's.
+* Its current follows the corner (about 8.7 uA at slow_cold, 13 uA at fast_hot), so the figures are the filter's.
 xbias ibias ib2 vdd 0 bias
 xother ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -107,13 +131,27 @@ if $swing_missed
   let a0_swing_db = 0
 end
 print a0_swing_db
+
+* Measure margins above saturation at the swing point
+* Each margin is |vds| less the model's vdsat. OUTN sits high, so its PMOS source and cascode have the least
+* headroom, and OUTP's NMOS sink and cascode.
+op
+let pmos_source_margin_mv = 1000*(abs(@m.xamp.xmp1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xmp1b.msky130_fd_pr__pfet_01v8[vdsat]))
+let pmos_cascode_margin_mv = 1000*(abs(@m.xamp.xmp2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xmp2b.msky130_fd_pr__pfet_01v8[vdsat]))
+let nmos_cascode_margin_mv = 1000*(@m.xamp.xmn2a.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmn2a.msky130_fd_pr__nfet_01v8[vdsat])
+let nmos_sink_margin_mv = 1000*(@m.xamp.xmn1a.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmn1a.msky130_fd_pr__nfet_01v8[vdsat])
+print pmos_source_margin_mv pmos_cascode_margin_mv nmos_cascode_margin_mv nmos_sink_margin_mv
+print poly_sheet_ohm diffusion_sheet_ohm
 alter vshp dc = 0
 alter vshn dc = 0
 
 * Measure supply current with the CMFB switching
 * Average over the third and fourth clock periods, including the bias block. Gear integration, because one mismatch
-* seed stopped the trapezoidal run with a timestep too small at a phi1 edge.
-option method=gear
+* seed stopped the trapezoidal run with a timestep too small at a phi1 edge. With the n+ diffusion drops, Gear
+* alone, or with only one of reltol 1e-4 and gmin 1e-11 S, still stopped static runs with a timestep too small
+* before the first phase edge (at ss, 1.62 V, -40 C with resistors low, at fast_hot, and at slow_cold at 125 C with
+* the diffusion sheet 10% high), so both are set.
+option method=gear reltol=1e-4 gmin=1e-11
 tran 0.5n 3u
 meas tran iavg avg i(vdd) from=1.5u to=3u
 let idd_ua = -iavg*1e6

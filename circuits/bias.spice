@@ -3,19 +3,20 @@
 .subckt bias IB1 IB2 VDD VSS
 
 * NMOS pair, K = 4
-* gm/ID 14.5 at 5 uA (18 slow_cold, 11 fast_hot); L = 2 for matching
+* gm/ID 14 at 5.3 uA (18 slow_cold, 11 fast_hot); L = 2 for matching
 xmn1 na na VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* four units of xmn1, gm/ID 20 at 1.25 uA each
+* four units of xmn1, gm/ID 20 at a quarter of the branch current each
 xmn2a nb na nr VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2b nb na nr VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2c nb na nr VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2d nb na nr VSS sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Loop resistor
-* About 12.7 kohm sets 5 uA a branch at tt. N+ diffusion rises with temperature about twice as fast as res_high_po,
-* which holds the reference to 8.3 uA at slow_cold and 12.4 uA at fast_hot (7.0 and 15.1 uA with res_high_po),
-* so the OTAs' devices stay out of strong inversion when hot.
-xr1 nr VSS VSS sky130_fd_pr__res_generic_nd w=1 l=108
+* About 12.3 kohm sets 5.3 uA a branch at tt, which keeps the OTAs at 10.7 MHz at slow_cold and 125 C with this
+* resistor 10% high. N+ diffusion rises with temperature about twice as fast as res_high_po, which holds the
+* reference to 8.7 uA at slow_cold and 13.0 uA at fast_hot, so the OTAs' devices stay out of strong inversion when
+* hot. Every drop that must follow this current is n+ diffusion of the same width.
+xr1 nr VSS VSS sky130_fd_pr__res_generic_nd w=1 l=104
 
 * PMOS mirror with low-voltage cascodes
 * gm/ID 11.5, vdsat 0.14 V; L = 1 keeps the gate line's VSG low enough for 1.62 V
@@ -26,10 +27,10 @@ xmp3c na vbc pa VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14
 xmp4c nb vbc pb VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Cascode bias
-* The resistor drop sets the drain-source voltage of every mirror device
-* (0.21 V at tt, 0.18 V at slow_cold), because xmp7 copies the cascodes'
-* current density and body bias.
-xrc VDD pc VSS sky130_fd_pr__res_high_po w=0.35 l=42.4
+* The resistor drop sets the drain-source voltage of every mirror device, because xmp7 copies the cascodes'
+* current density and body bias. Of the loop resistor's material, it follows the reference current, and its length
+* puts the mirror 63 mV above saturation at slow_cold, where it sits closest (145 mV at fast_hot).
+xrc VDD pc VSS sky130_fd_pr__res_generic_nd w=1 l=400
 * same size and current as the cascodes
 xmp7 vbc vbc pc VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * copy of xmn1

@@ -1,7 +1,7 @@
 * blellip folded-cascode OTA
 
 .subckt ota_amp INP INN OUTP OUTN CMC IBIAS VDD VSS
-* Units of 2.5 uA at tt: sink nfet 4/2, NMOS cascode nfet 4/1, PMOS source pfet 24/1.5, PMOS cascode pfet 12/1.
+* A unit carries a quarter of IBIAS, 2.65 uA at tt (2.2 uA at slow_cold, 3.2 uA at fast_hot).
 * Every mirror device sits at the sinks' drain voltage, so the branch currents add up and V(IBIAS) is the gate
 * voltage that the sinks need, whatever the diode's own drain voltage.
 
@@ -10,16 +10,21 @@
 xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cascode biases, one unit each
-* Each diode sits on a res_high_po drop that follows the bias current, which holds the sinks and sources 60 to
-* 115 mV above saturation at every corner and at 1.62 V, 125 C. The PMOS pair shares its resistor, so it carries
-* two units.
+* Each diode sits on a drop of n+ diffusion, the loop resistor's material and width, so the drops follow the
+* reference current at either end of the kit's resistor spread, whatever the poly sheet does.
 xmb2 vbp2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 16, the PMOS cascodes' density, so the sources sit the drop below VDD. The pair shares its resistor,
+* which carries two units.
 xpb2 vbp2 vbp2 ps2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpb4 vbn2 vbp2 ps2 VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrp VDD ps2 VSS sky130_fd_pr__res_high_po w=0.35 l=32
+* Puts the sources 63 mV above saturation at slow_cold, where they sit closest. An n+ diffusion drop grows about
+* in proportion to absolute temperature, so the margin reaches 112 mV at 1.62 V and 125 C (127 mV at
+* fast_hot), and the PMOS cascodes keep at least 93 mV there.
+xrp VDD ps2 VSS sky130_fd_pr__res_generic_nd w=1 l=270
 * gm/ID 12, four times the cascode density, which flattens the sinks' margin over temperature
 xmb3 vbn2 vbn2 ns2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn ns2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=48
+* Holds the sinks 75 to 85 mV above saturation at every corner and at 1.62 V, 125 C
+xrn ns2 VSS VSS sky130_fd_pr__res_generic_nd w=1 l=330
 
 * PMOS source bias, one unit
 * Cascoded on both sides, so the diode copies the sources at their own drain voltage
@@ -31,7 +36,7 @@ xpb1 pb1 vbp1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.5
 * Tail, 18 sink units
 xmt tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 mult=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Input pair, 22.5 uA a side
+* Input pair
 * gm/ID 18 (22 at slow_cold). The standard device has twice the output resistance of the LVT one and still
 * leaves the tail 0.1 V above saturation at slow_cold.
 * INP drives the fold node of OUTN, so OUTP = +A (INP - INN).
