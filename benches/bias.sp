@@ -33,15 +33,32 @@ let ib2_ua = ib2_a * 1e6
 let idd_core_ua = (-idd_a - ib1_a - ib2_a) * 1e6
 print ib1_ua ib2_ua idd_core_ua
 
-* Sweep the IB1 pin from 0.4 V to vdd - 0.4 V
-echo "bias: output sweep"
+* Measure the mirror's margins above saturation, IB1 pin at 0.7 V
+echo "bias: output steps"
 op
+let mirror_margin_mv = 1000*(abs(@m.xsweep.xmp5a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsweep.xmp5a.msky130_fd_pr__pfet_01v8[vdsat]))
+let cascode_margin_mv = 1000*(abs(@m.xsweep.xmp5ca.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsweep.xmp5ca.msky130_fd_pr__pfet_01v8[vdsat]))
+let i_mid = i(vpin)
+print mirror_margin_mv cascode_margin_mv i_mid
+
+* Step the IB1 pin from 0.4 V to vdd - 0.4 V
+* Each step is an operating point of its own, because a dc sweep of the pin converged to a false state with the
+* cascode bias line near 0 V. Shell variables carry the values across the plots that each op makes.
+set mid = "$&i_mid"
 let vtop = v(vdds) - 0.4
-dc vpin 0.4 $&vtop 0.01
-let iout = i(vpin)
-meas dc i_mid find iout at=0.7
-let deviation = abs(iout - i_mid) / i_mid * 100
-let ib1_reg_pct = vecmax(deviation)
+set top = "$&vtop"
+set worst = 0
+foreach pin 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6
+  if $pin le $top
+    alter vpin dc = $pin
+    op
+    let deviation = abs(i(vpin) - $mid) / $mid * 100
+    if deviation gt $worst
+      set worst = "$&deviation"
+    end
+  end
+end
+let ib1_reg_pct = $worst
 print ib1_reg_pct
 .endc
 .end
