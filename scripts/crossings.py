@@ -20,6 +20,21 @@ CROSSINGS = [
     {"name": "ff_1v98_m40c_rchigh", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
 ]
 
+# Resistor materials at opposite ends, at the least headroom
+# The kit's resistor corner moves poly and n+ diffusion together, so each case takes the corner of one material and
+# sets the other at its opposite end through the OTA bench's poly_end parameter.
+MATERIALS = [
+    {"name": "ss_1v62_125c_polylow_diffhigh", "process": "ss", "vdd": 1.62, "temp": 125, "res": "high", "cap": "high",
+     "params": {"poly_end": -1}},
+    {"name": "ss_1v62_125c_polyhigh_difflow", "process": "ss", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low",
+     "params": {"poly_end": 1}},
+    {"name": "ff_1v62_125c_polylow_diffhigh", "process": "ff", "vdd": 1.62, "temp": 125, "res": "high", "cap": "high",
+     "params": {"poly_end": -1}},
+    {"name": "ff_1v62_125c_polyhigh_difflow", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low",
+     "params": {"poly_end": 1}},
+]
+MATERIAL_BENCHES = ["ota"]
+
 # Shortest bench of each block
 BLOCKS = [
     ("anti-aliasing filter", ["aa"]),
@@ -45,6 +60,30 @@ def benches():
     return [bench for _, names in BLOCKS for bench in names]
 
 
+def plan(chosen):
+    """Each run as a crossing and its benches: every chosen bench at the crossings, then the material benches at
+    the material cases."""
+    runs = [(crossing["name"], list(chosen)) for crossing in CROSSINGS]
+    materials = [bench for bench in chosen if bench in MATERIAL_BENCHES]
+    if materials:
+        runs += [(crossing["name"], materials) for crossing in MATERIALS]
+    return runs
+
+
+def sheet_ends(crossing):
+    """Ends of poly and n+ diffusion at a crossing, from its resistor corner and the bench's overrides."""
+    ends = {"low": -1, "high": 1}
+    if crossing.get("res") not in ends:
+        raise CrossingError(f"crossing {crossing['name']} has no resistor corner low or high")
+    corner = ends[crossing["res"]]
+    params = crossing.get("params", {})
+    names = {-1: "low", 0: "nominal", 1: "high"}
+    try:
+        return names[params.get("poly_end", corner)], names[params.get("diffusion_end", corner)]
+    except KeyError:
+        raise CrossingError(f"crossing {crossing['name']} sets an end other than -1, 0 or 1") from None
+
+
 def load_toml(path):
     path = Path(path)
     if not path.is_file():
@@ -56,7 +95,8 @@ def load_toml(path):
 
 
 def crossing_config(project, limits, chosen):
-    """The project's cells and benches with the crossings as corners and the rows of the chosen benches.
+    """The project's cells and benches with the crossings as corners, and the material cases where a material bench
+    is chosen, and the rows of the chosen benches.
 
     Rows that set their own supply or temperature (at), hold at named corners only or need samples are left out,
     because a crossing already fixes those. Each row keeps its name, so signoff's table names it.
@@ -75,7 +115,8 @@ def crossing_config(project, limits, chosen):
     for key in ("vars", "spice", "patience"):
         if key in project:
             config[key] = project[key]
-    config["corner"] = [dict(crossing) for crossing in CROSSINGS]
+    cases = CROSSINGS + (MATERIALS if any(bench in MATERIAL_BENCHES for bench in chosen) else [])
+    config["corner"] = [dict(crossing) for crossing in cases]
     config["cell"] = [dict(cell) for cell in project.get("cell", [])]
     config["bench"] = [dict(bench) for bench in project["bench"] if bench["name"] in chosen]
 
@@ -240,11 +281,71 @@ def rst_table(header, rows):
     return [rule, form(header), rule] + [form(line) for line in rows] + [rule]
 
 
+def group_rows(results, rows, project, limits, chosen, crossings):
+    """Rows table of one group of crossings, with the misses in it."""
+    abouts = {row["name"]: row for row in limits.get("spec", []) + project.get("spec", [])}
+    names = [crossing["name"] for crossing in crossings]
+    table = []
+    misses = []
+    for row in crossing_config(project, limits, chosen)["spec"]:
+        absent = [name for name in names if name not in rows or row["name"] not in rows[name]]
+        if absent:
+            raise CrossingError(f"signoff's table has no row {row['name']} at {', '.join(absent)}")
+        limit = rows[names[0]][row["name"]]["limit"]
+        unit = row.get("unit", "")
+        cells = [row["name"], f"{limit} {unit}".strip()]
+        for name in names:
+            entry = rows[name][row["name"]]
+            cells.append(f"{entry['worst'] or 'none'} ({entry['status']})")
+            if not entry["status"].startswith("met"):
+                about = abouts[row["name"]].get("about", row["figure"])
+                value = f"{entry['worst']} {unit}".strip() if entry["worst"] else "no value"
+                bench, figure = row["figure"].split(".", 1)
+                voided = results[name][bench][0].get(figure) if results[name][bench][1] else None
+                note = f" Its voided run printed {figure} = {voided.split()[0]} before the error." if voided else ""
+                misses.append(f"Row ``{row['name']}`` ({about}) is {entry['status']} at {name}: "
+                              f"{value} against {limit}.{note}")
+        table.append(cells)
+    return rst_table(["Row", "Limit"] + names, table), misses
+
+
+def group_figures(results, chosen, crossings):
+    """Figures tables of one group of crossings, with the benches that gave none."""
+    names = [crossing["name"] for crossing in crossings]
+    lines = []
+    failures = []
+    for block, members in BLOCKS:
+        for bench in members:
+            if bench not in chosen:
+                continue
+            absent = [name for name in names if name not in results or bench not in results[name]]
+            if absent:
+                raise CrossingError(f"bench {bench} has no result at {', '.join(absent)}")
+            lines += [f"{block[0].upper() + block[1:]}: bench ``{bench}``", "~" * (len(block) + len(bench) + 13), ""]
+            figures = []
+            for name in names:
+                for figure in results[name][bench][0]:
+                    if figure not in figures:
+                        figures.append(figure)
+            table = [[figure] + [results[name][bench][0].get(figure, "none") for name in names]
+                     for figure in figures]
+            for name in names:
+                failure = results[name][bench][1]
+                if failure:
+                    failures.append(f"Bench ``{bench}`` gave no figures at {name}: {failure}")
+            if table:
+                lines += rst_table(["Figure"] + names, table)
+                lines.append("")
+            failed = [name for name in names if results[name][bench][1]]
+            if failed:
+                lines += [f"The run at {', '.join(failed)} was voided (see the list of misses). The values marked "
+                          "as voided are those that its log printed before the error.", ""]
+    return lines, failures
+
+
 def write_table(results, rows, project, limits, chosen, revision, changed):
     """The reStructuredText of the crossings table."""
     view = core_view(project)
-    abouts = {row["name"]: row for row in limits.get("spec", []) + project.get("spec", [])}
-    names = [crossing["name"] for crossing in CROSSINGS]
     source = f"commit ``{revision}``" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
     lines = ["Crossing corners", "================", "",
              f"This file is generated by ``make crossings`` (``scripts/crossings.py``) from {source}. "
@@ -267,28 +368,8 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
     # Rows
     lines += ["Rows", "----", "",
               "Each entry is the worst value at the crossing and signoff's status of the row there.", ""]
-    table = []
-    misses = []
-    for row in crossing_config(project, limits, chosen)["spec"]:
-        absent = [name for name in names if row["name"] not in rows[name]]
-        if absent:
-            raise CrossingError(f"signoff's table has no row {row['name']} at {', '.join(absent)}")
-        limit = rows[names[0]][row["name"]]["limit"]
-        unit = row.get("unit", "")
-        cells = [row["name"], f"{limit} {unit}".strip()]
-        for name in names:
-            entry = rows[name][row["name"]]
-            cells.append(f"{entry['worst'] or 'none'} ({entry['status']})")
-            if not entry["status"].startswith("met"):
-                about = abouts[row["name"]].get("about", row["figure"])
-                value = f"{entry['worst']} {unit}".strip() if entry["worst"] else "no value"
-                bench, figure = row["figure"].split(".", 1)
-                voided = results[name][bench][0].get(figure) if results[name][bench][1] else None
-                note = f" Its voided run printed {figure} = {voided.split()[0]} before the error." if voided else ""
-                misses.append(f"Row ``{row['name']}`` ({about}) is {entry['status']} at {name}: "
-                              f"{value} against {limit}.{note}")
-        table.append(cells)
-    lines += rst_table(["Row", "Limit"] + names, table)
+    table, misses = group_rows(results, rows, project, limits, chosen, CROSSINGS)
+    lines += table
     lines.append("")
     skipped = left_out(project, limits, chosen)
     if skipped:
@@ -301,30 +382,29 @@ def write_table(results, rows, project, limits, chosen, revision, changed):
     lines += ["Figures", "-------", "",
               "Every figure that each bench printed, as signoff printed it. A range gives the least and greatest "
               "of the values printed under one name.", ""]
-    failures = []
-    for block, members in BLOCKS:
-        for bench in members:
-            if bench not in chosen:
-                continue
-            lines += [f"{block[0].upper() + block[1:]}: bench ``{bench}``", "~" * (len(block) + len(bench) + 13), ""]
-            figures = []
-            for name in names:
-                for figure in results[name][bench][0]:
-                    if figure not in figures:
-                        figures.append(figure)
-            table = [[figure] + [results[name][bench][0].get(figure, "none") for name in names]
-                     for figure in figures]
-            for name in names:
-                failure = results[name][bench][1]
-                if failure:
-                    failures.append(f"Bench ``{bench}`` gave no figures at {name}: {failure}")
-            if table:
-                lines += rst_table(["Figure"] + names, table)
-                lines.append("")
-            failed = [name for name in names if results[name][bench][1]]
-            if failed:
-                lines += [f"The run at {', '.join(failed)} was voided (see the list of misses). The values marked "
-                          "as voided are those that its log printed before the error.", ""]
+    figures, failures = group_figures(results, chosen, CROSSINGS)
+    lines += figures
+
+    # Resistor materials
+    materials = [bench for bench in chosen if bench in MATERIAL_BENCHES]
+    if materials:
+        lines += ["Resistor materials", "------------------", "",
+                  "The kit's resistor corner moves poly and n+ diffusion together, although they come from different "
+                  "implants. These cases run the OTA bench at 1.62 V and 125 C with the two materials at opposite "
+                  "ends of their spread: the corner sets one material, and the bench's ``poly_end`` parameter moves "
+                  "the poly sheet to the other end. The bench prints the margins above saturation of the PMOS source "
+                  "and cascode on the output at +0.28 V, and of the NMOS sink and cascode on the output at -0.28 V.",
+                  ""]
+        lines += rst_table(["Case", "Process", "VDD (V)", "Temperature (C)", "Poly", "n+ diffusion"],
+                           [[c["name"], c["process"], c["vdd"], c["temp"], *sheet_ends(c)] for c in MATERIALS])
+        lines.append("")
+        table, material_misses = group_rows(results, rows, project, limits, materials, MATERIALS)
+        lines += table
+        lines.append("")
+        figures, material_failures = group_figures(results, materials, MATERIALS)
+        lines += figures
+        misses += material_misses
+        failures += material_failures
 
     # Misses
     lines += ["Misses", "------", ""]
@@ -385,8 +465,7 @@ def main(argv=None):
 
         # Run each crossing, or read its outputs back
         results, rows = {}, {}
-        for crossing in CROSSINGS:
-            name = crossing["name"]
+        for name, chosen in plan(args.benches):
             spec = ROOT / "build/signoff" / f"crossings.{name}" / "spec"
             if args.reuse:
                 log = folder / f"{name}.log"
@@ -395,8 +474,8 @@ def main(argv=None):
                 output = log.read_text()
                 print(f"crossings: read {log.relative_to(ROOT)}", flush=True)
             else:
-                output = run(name, args.benches, (folder / "crossings.toml").relative_to(ROOT), args.jobs, folder)
-            results[name] = parse_summary(output, args.benches, name)
+                output = run(name, chosen, (folder / "crossings.toml").relative_to(ROOT), args.jobs, folder)
+            results[name] = parse_summary(output, chosen, name)
             rows[name] = read_rows(spec)
 
             # Keep what a voided run printed

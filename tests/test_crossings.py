@@ -1,6 +1,8 @@
 """Crossings table from signoff's output"""
 
 import importlib.util
+import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -199,3 +201,136 @@ def test_voided_run_keeps_figures_printed_before_the_error():
 def test_voided_run_without_its_log_fails(tmp_path):
     with pytest.raises(crossings.CrossingError, match="missing"):
         crossings.voided_figures(tmp_path / "run.log")
+
+
+# Resistor materials
+
+MATERIAL_NAMES = [crossing["name"] for crossing in crossings.MATERIALS]
+
+
+def ota_project():
+    own, limits = project()
+    own["bench"].append({"name": "ota", "deck": "benches/ota.sp"})
+    own["spec"].append({"name": "ota_gain_swing", "figure": "ota.a0_swing_db", "min": 70, "unit": "dB",
+                        "about": "OTA gain at swing"})
+    return own, limits
+
+
+def test_material_cases_set_the_two_materials_apart_both_ways():
+    found = {(c["process"], c["vdd"], c["temp"]) + crossings.sheet_ends(c) for c in crossings.MATERIALS}
+    assert found == {("ss", 1.62, 125, "low", "high"), ("ss", 1.62, 125, "high", "low"),
+                     ("ff", 1.62, 125, "low", "high"), ("ff", 1.62, 125, "high", "low")}
+
+
+def test_sheet_ends_follow_the_corner_unless_set():
+    assert crossings.sheet_ends({"name": "x", "res": "high"}) == ("high", "high")
+    assert crossings.sheet_ends({"name": "x", "res": "high", "params": {"poly_end": -1}}) == ("low", "high")
+    assert crossings.sheet_ends({"name": "x", "res": "low", "params": {"diffusion_end": 1}}) == ("low", "high")
+    assert crossings.sheet_ends({"name": "x", "res": "low", "params": {"poly_end": 0}}) == ("nominal", "low")
+
+
+@pytest.mark.parametrize("crossing", [{"name": "x"}, {"name": "x", "res": "typical"},
+                                      {"name": "x", "res": "high", "params": {"poly_end": 2}}])
+def test_sheet_ends_of_a_garbled_case_fail(crossing):
+    with pytest.raises(crossings.CrossingError, match="crossing x"):
+        crossings.sheet_ends(crossing)
+
+
+def test_plan_adds_the_material_cases_for_the_ota_bench():
+    runs = crossings.plan(["aa", "ota", "loop"])
+    assert runs == [(name, ["aa", "ota", "loop"]) for name in NAMES] + [(name, ["ota"]) for name in MATERIAL_NAMES]
+    assert crossings.plan(["aa", "loop"]) == [(name, ["aa", "loop"]) for name in NAMES]
+
+
+def test_config_with_the_ota_bench_has_the_material_cases():
+    config = crossings.crossing_config(*ota_project(), ["switch", "ota"])
+    assert [corner["name"] for corner in config["corner"]] == NAMES + MATERIAL_NAMES
+    assert config["corner"][4]["params"] == {"poly_end": -1}
+    assert tomllib.loads(crossings.to_toml(config)) == config
+    assert [row["name"] for row in config["spec"]] == ["switch_ron", "ota_gain_swing"]
+
+
+def material_inputs(missed_at):
+    own, limits = ota_project()
+    results, rows = {}, {}
+    for name in NAMES:
+        results[name] = {"switch": ({"ron_kohm": "3.1"}, None), "ota": ({"a0_swing_db": "75.5"}, None)}
+        rows[name] = {"switch_ron": {"limit": "at most 5", "worst": "3.1", "unit": "kohm", "status": "met"},
+                      "ota_gain_swing": {"limit": "at least 70", "worst": "75.5", "unit": "dB", "status": "met"}}
+    for name in MATERIAL_NAMES:
+        gain, margin = ("69.2", "43.5") if name == missed_at else ("72.9", "108.9")
+        results[name] = {"ota": ({"a0_swing_db": gain, "pmos_source_margin_mv": margin}, None)}
+        rows[name] = {"ota_gain_swing": {"limit": "at least 70", "worst": gain, "unit": "dB",
+                                         "status": "missed" if name == missed_at else "met"}}
+    return results, rows, own, limits
+
+
+@pytest.mark.parametrize("missed_at", [MATERIAL_NAMES[0], MATERIAL_NAMES[-1]])
+def test_table_lists_a_miss_at_any_material_case(missed_at):
+    text, misses, failures = crossings.write_table(*material_inputs(missed_at), ["switch", "ota"], "abc1234", [])
+    assert misses == [f"Row ``ota_gain_swing`` (OTA gain at swing) is missed at {missed_at}: 69.2 dB against at least 70."]
+    assert failures == []
+    section = text[text.index("Resistor materials"):text.index("Misses")]
+    assert "69.2 (missed)" in section and section.count("72.9 (met)") == 3
+    line = next(line for line in section.splitlines() if line.startswith("pmos_source_margin_mv "))
+    cells = line.split()
+    assert cells[1 + MATERIAL_NAMES.index(missed_at)] == "43.5"
+    assert cells.count("108.9") == 3
+    case = next(line for line in section.splitlines() if line.startswith(missed_at))
+    assert case.split()[4:] == list(crossings.sheet_ends(crossings.MATERIALS[MATERIAL_NAMES.index(missed_at)]))
+
+
+def test_table_without_the_ota_bench_has_no_material_cases():
+    text, _, _ = crossings.write_table(*table_inputs(None), ["switch"], "abc1234", [])
+    assert "Resistor materials" not in text
+
+
+def test_table_needs_every_material_case():
+    results, rows, own, limits = material_inputs(None)
+    del rows[MATERIAL_NAMES[2]]
+    with pytest.raises(crossings.CrossingError, match=f"no row ota_gain_swing at {MATERIAL_NAMES[2]}"):
+        crossings.write_table(results, rows, own, limits, ["switch", "ota"], "abc1234", [])
+    results, rows, own, limits = material_inputs(None)
+    del results[MATERIAL_NAMES[1]]
+    with pytest.raises(crossings.CrossingError, match=f"bench ota has no result at {MATERIAL_NAMES[1]}"):
+        crossings.write_table(results, rows, own, limits, ["switch", "ota"], "abc1234", [])
+
+
+# The OTA bench's sheets against the kit's corner files
+
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\{([-\d.]+)\+corner_factor\*([-\d.]+)\}", re.MULTILINE)
+KIT_NAMES = {"poly": "sw_sky130_fd_pr__res_high_po_rs", "head": "sw_poly_head_res", "diffusion": "sw_rdn",
+             "metal5": "sw_sky130_fd_pr__res_generic_m5_rs"}
+
+
+def kit_sheets(end):
+    """Each resistor parameter of the kit's corner file at one end, with corner_factor = 1 as signoff sets it."""
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set, so the kit's corner files can't be read")
+    path = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/continuous", f"parameters_res_{end}.spice")
+    values = {name: float(base) + float(step) for name, base, step in PARAMETER.findall(path.read_text())}
+    return {key: values[name] for key, name in KIT_NAMES.items()}
+
+
+def bench_parameters():
+    text = (HERE.parent / "benches" / "ota.sp").read_text()
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            found.update({name: float(value) for name, value in re.findall(r"(\w+) = ([-\d.]+)(?:\s|$)", line)})
+    return found
+
+
+@pytest.mark.parametrize("end, bench_end", [("low", "low"), ("nom", "nominal"), ("high", "high")])
+def test_ota_bench_sheets_are_the_kit_corner_values(end, bench_end):
+    kit, bench = kit_sheets(end), bench_parameters()
+    assert bench[f"poly_{bench_end}"] == pytest.approx(kit["poly"], abs=1e-9)
+    assert bench[f"head_{bench_end}"] == pytest.approx(kit["head"], abs=1e-9)
+    assert bench[f"diffusion_{bench_end}"] == pytest.approx(kit["diffusion"], abs=1e-9)
+
+
+def test_ota_bench_reads_the_resistor_corner_from_metal_5():
+    bench = bench_parameters()
+    assert kit_sheets("high")["metal5"] > bench["metal5_above"]
+    assert bench["metal5_below"] < kit_sheets("nom")["metal5"] < bench["metal5_above"]
+    assert kit_sheets("low")["metal5"] < bench["metal5_below"]
