@@ -146,12 +146,14 @@ alter vshp dc = 0
 alter vshn dc = 0
 
 * Measure supply current with the CMFB switching
-* Average over the third and fourth clock periods, including the bias block. Gear integration, because one mismatch
-* seed stopped the trapezoidal run with a timestep too small at a phi1 edge. With the n+ diffusion drops, Gear
-* alone, or with only one of reltol 1e-4 and gmin 1e-11 S, still stopped static runs with a timestep too small
-* before the first phase edge (at ss, 1.62 V, -40 C with resistors low, at fast_hot, and at slow_cold at 125 C with
-* the diffusion sheet 10% high), so both are set.
-option method=gear reltol=1e-4 gmin=1e-11
+* Average over the third and fourth clock periods, including the bias block. The 1 F drive capacitors become 1 nF,
+* because with 1 F Gear runs stopped with a timestep too small within 90 ns of the start, before any phase edge,
+* at corners that an option change only moved; 1 nF holds the inputs over the 3 us and gives the same current to
+* seven digits where both run. Gear integration, because one mismatch seed stopped the trapezoidal run with a
+* timestep too small at a phi1 edge.
+alter ccp = 1n
+alter ccn = 1n
+option method=gear
 tran 0.5n 3u
 meas tran iavg avg i(vdd) from=1.5u to=3u
 let idd_ua = -iavg*1e6
