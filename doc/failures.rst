@@ -328,3 +328,54 @@ OTA bench stopped by one mismatch seed
   too small (bench ``mismatch``, whole sign-off run), so the sample gave no figures and the three mismatch rows
   failed. The deck now runs that transient with Gear integration, which passes the edge (the same seed gives
   102.11 uA against the 102.11 uA that the stopped run had measured before the edge).
+
+Cascode-bias drops blind to the resistor corners
+  The OTA's cascode-bias drops and the bias block's cascode drop were res_high_po, while the reference current is
+  set by n+ diffusion, so each drop followed the ratio of the two sheets, which the kit's resistor corners never
+  move apart. With the poly sheet at its low end and the diffusion sheet at its high end at 1.62 V and 125 C, the
+  OTA's gain at VREF -+ 0.28 V was 69.2 dB at ss and 69.1 dB at ff, its PMOS sources sat 53 mV above saturation, and
+  at ff its unity-gain frequency was 9.97 MHz (bench ``ota`` with ``poly_end = -1``, schematic). Every drop that
+  follows the reference current is now n+ diffusion of the loop resistor's width, and ``make crossings`` runs the
+  OTA bench with the two materials apart both ways round: at least 71.1 dB, 10.9 MHz and 108.9 mV there.
+
+Sources' margin over temperature with n+ diffusion drops
+  A diffusion drop carrying the constant-gm current grows about in proportion to absolute temperature, faster than
+  the PMOS sources' saturation voltage. With the drops at their former resistance the sources sat 60.6 mV above
+  saturation at slow_cold and 108.6 mV at ff, 1.62 V, 125 C, and 123 mV at fast_hot (bench ``ota``, margin against
+  the model's vdsat). With the cold margin held near 60 mV, every variant tried left 99 to 112 mV at ss, 1.62 V,
+  125 C: PMOS bias diodes from 2 to 48 um wide, a body tie of the diodes to their sources, and sources 48 or 96 um
+  wide, whose fold-node capacitance cost up to 0.6 MHz at ss and 125 C. The sources now sit 63 mV above saturation
+  at slow_cold and up to 112 mV at 1.62 V and 125 C, where the PMOS cascodes keep at least 93 mV. At 1.62 V and
+  125 C the source and the cascode share about 220 mV above their saturation voltages at +0.28 V, so they can't both
+  stay under 100 mV there.
+
+Unity-gain frequency with the loop resistor 10% high
+  With the diffusion drops and the former reference, the OTA reached 10.3 MHz at slow_cold and 125 C with the
+  diffusion sheet 10% above the corner's (bench ``ota``), short of 10.5 MHz, 5% above its row. The loop resistor is
+  4% shorter, which raises the reference by 5% to 10.6 uA at tt, gives 10.7 MHz there and 208 uA of supply current
+  at tt (bench ``supply``), and own row ``ota_gbw_hot_loop_high`` holds it.
+
+Bias mirror margin with a diffusion cascode drop
+  With the bias block's cascode drop in n+ diffusion at its former resistance, the mirror sat 41 mV above saturation
+  at slow_cold, against 61 mV with res_high_po (bench ``bias``). A 400 um drop gives 63 mV at slow_cold and 145 mV
+  at fast_hot.
+
+Bias output sweep from a false state
+  The bias bench's dc sweep of the IB1 pin converged to a state with the cascode bias line away from its operating
+  point, and gave 12.8 uA at the pin against 10.1 uA in an operating point at the same pin voltage (13.3 and 10.6 uA
+  with the diffusion cascode drop, with the line near 0 V), so its regulation figure came from a state that the
+  circuit is not in (bench ``bias``, tt). The bench now steps the pin through operating points: 0.14 to 0.23% at the
+  three corners, against 0.14 to 0.25% for the former circuit.
+
+Resistor sheet override lost in ngspice
+  A plain ``.param sw_rdn = 108`` after the kit's corner file left the n+ diffusion sheet at the corner's value,
+  because ngspice sets the parameters that hold a random function, as the kit's sheets do, after the plain ones. The
+  OTA bench repeats the kit's random term in each override, and prints the two sheets that it used.
+
+OTA bench transient stopped before any phase edge
+  With the diffusion drops the OTA bench's supply-current transient stopped with a timestep too small within 25 ps
+  of its start at ss, 1.62 V, -40 C with resistors low (bench ``ota``, ``make crossings``), although nothing in it
+  switches before 370 ns. A tighter reltol or a larger gmin only moved the stop to fast_hot, or to slow_cold at
+  125 C with the diffusion sheet 10% high, and with both the former circuit stopped at all three corners. The
+  transient does not need the bench's 1 F drive capacitors, and with them at 1 nF every run passed and gave the same
+  current to seven digits where both ran.
