@@ -3,7 +3,7 @@
 .include ../circuits/ota.spice
 .include ../circuits/bias.spice
 
-* Resistor sheets, each material apart
+* Set each resistor material's sheet apart
 * The kit's resistor corner moves poly and n+ diffusion together. poly_end and diffusion_end (-1 low, 0 nominal,
 * 1 high) put each material's sheet at one end of the kit's spread, and diffusion_scale moves the diffusion sheet
 * beyond it. By default both follow the corner, which is read from the metal-5 sheet, the one resistor parameter
