@@ -111,7 +111,7 @@ print ramp_end_ns clock_rise_ns
 * INT1's in the next mid-phi1.
 set sample_at = $&phi1e_fall
 alterparam tend = $sample_at
-foreach side 1 2
+foreach side 1 2 0
   alterparam side = $side
   alterparam kind = 1
   reset

@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import model, modelbench
-from .decks import ROOT, BenchError, deck_text, environment, missing_blocks, printed_values, run, simulate
+from .decks import ROOT, BenchError, deck_text, environment, printed_values, simulate
 from .modelbench import CHARGE_FIGURES, CHARGES, CM_LIMIT_MV
 
 OTA_GAIN = ROOT / "benches" / "ota_gain.sp"
@@ -50,10 +50,7 @@ def main():
         folder = environment("SIGNOFF_DIR")
         print(f"mismatch: {os.environ.get('SIGNOFF_CORNER', 'no corner')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}",
               file=sys.stderr)
-        blocks = {}
-        for name, (deck, _) in modelbench.DECKS.items():
-            log = run(deck, header, netlist, folder, "mismatch", missing_blocks(deck, netlist))
-            blocks[name] = modelbench.block_figures(name, log)
+        blocks = modelbench.block_logs(header, netlist, folder, "mismatch")
         ota = simulate(OTA_GAIN, header, netlist, folder, OTA_FIGURES)
         results = figures(blocks, ota)
     except (BenchError, model.ModelError) as error:

@@ -30,7 +30,7 @@ DECKS = {
     "aa": (BENCHES / "aa.sp", ["r_side_ohm", "f3db_khz"]),
     "hold": (BENCHES / "hold.sp", ["gain_error_pct"]),
     "nogen": (BENCHES / "nogen.sp", ["phase_loss_ns"]),
-    "skew": (BENCHES / "skew.sp", skew.NAMES),
+    "skew": (BENCHES / "skew.sp", skew.BOTH_NAMES),
 }
 
 # Clock of the clock generator's deck: first rising edge at half swing, 10 ns delay and 1 ns edges
@@ -84,15 +84,24 @@ def block_figures(name, text):
         if name == "nogen":
             figures.update(phase_edges(text))
         if name == "skew":
-            figures = skew.instants(figures)
+            figures = skew.both_instants(figures)
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
     return figures
 
 
-def mean_instant(instants, branch):
-    """A branch's sampling instant, the mean of its two sides."""
-    return 0.5 * (instants[f"{branch}p_instant_ns"] + instants[f"{branch}n_instant_ns"])
+def block_logs(header, netlist, folder, label):
+    """Every block deck's figures. The skew deck moves both inputs at once, as the ripple does."""
+    figures = {}
+    for name, (deck, _) in DECKS.items():
+        if name == "skew":
+            path = Path(folder) / deck.name
+            path.write_text(skew.both_sides_deck(deck_text(deck, header, netlist, missing_blocks(deck, netlist))))
+            log = execute(path, label)
+        else:
+            log = run(deck, header, netlist, folder, label, missing_blocks(deck, netlist))
+        figures[name] = block_figures(name, log)
+    return figures
 
 
 def parameters(figures, a0_second_db=None):
@@ -117,8 +126,8 @@ def parameters(figures, a0_second_db=None):
         source_ohm=model.SOURCE_OHM,
         node_pf=total_pf - branch_pf,
         hold_ratio=1 + figures["hold"]["gain_error_pct"] / 100,
-        k1_instant_ns=mean_instant(figures["skew"], "k1"),
-        k3_instant_ns=mean_instant(figures["skew"], "k3"),
+        k1_instant_ns=figures["skew"]["k1_instant_ns"],
+        k3_instant_ns=figures["skew"]["k3_instant_ns"],
         **{name: nogen[name] for _, name, _ in EDGES})
 
 
@@ -253,11 +262,7 @@ def main():
         case = ripple_case()
         label = "the step" if case is None else f"ripple case {case}"
         print(f"model: {os.environ.get('SIGNOFF_CORNER', 'no corner')}, {label}", file=sys.stderr)
-        figures = {}
-        for name, (deck, _) in DECKS.items():
-            log = run(deck, header, netlist, folder, "model", missing_blocks(deck, netlist))
-            figures[name] = block_figures(name, log)
-        corner = parameters(figures)
+        corner = parameters(block_logs(header, netlist, folder, "model"))
 
         # Run the step for the locked rows, or one ripple case for its notch row
         if case is None:

@@ -10,13 +10,13 @@ from . import model
 from .decks import BenchError, printed_values
 
 # Input sides of the bench: the side that moves, its sign in the differential input, and the K1 and K3 branches
-# that it feeds (K3 is crossed, so XP feeds K3N). Side 0 moves both inputs apart, which gives both branches'
-# differential instants.
+# that it feeds (K3 is crossed, so XP feeds K3N). Side 0 moves both inputs apart, as the ripple does, which gives
+# both branches' differential instants: a side moved alone also moves VREF through the K1 branch's current.
 SIDES = ((1, 1.0, "k1p", "k3n"), (2, -1.0, "k1n", "k3p"))
 BOTH = (0, 1.0, "k1", "k3")
 
 # The deck's loop over the sides
-SIDE_LOOP = re.compile(r"(?m)^foreach side 1 2$")
+SIDE_LOOP = re.compile(r"(?m)^foreach side 1 2 0$")
 
 # K4 over K1, the share of INT2's move that K4 takes back from INT1 in the same period
 K4_OVER_K1 = model.UNITS["k4"] / model.UNITS["k1"]
@@ -38,16 +38,16 @@ def side_names(side):
     return [f"{stage}_{integrator}_{pole}_{side}" for stage in STAGES for integrator in INTEGRATORS for pole in "pn"]
 
 
-NAMES = COMMON + [name for side, *_ in SIDES for name in side_names(side)]
+NAMES = COMMON + [name for side, *_ in (*SIDES, BOTH) for name in side_names(side)]
 BOTH_NAMES = COMMON + side_names(BOTH[0])
 
 
 def both_sides_deck(text):
     """The skew deck's text set to move both inputs at once, which gives the differential instants in three runs
-    instead of five."""
+    instead of seven."""
     text, count = SIDE_LOOP.subn(f"foreach side {BOTH[0]}", text)
     if count != 1:
-        raise BenchError("the skew deck needs exactly one 'foreach side 1 2' line")
+        raise BenchError("the skew deck needs exactly one 'foreach side 1 2 0' line")
     return text
 
 
@@ -97,12 +97,10 @@ def branch_instants(values, side, sign, first, third):
 
 
 def instants(values):
-    """Each branch's instant of each side, both branches' mean instants, and the skew of the two sides."""
+    """Each branch's instant of each side, the skew of the two sides, and both branches' differential instants."""
     figures = {}
-    for side in SIDES:
+    for side in (*SIDES, BOTH):
         figures.update(branch_instants(values, *side))
-    for branch in ("k1", "k3"):
-        figures[f"{branch}_instant_ns"] = 0.5 * (figures[f"{branch}p_instant_ns"] + figures[f"{branch}n_instant_ns"])
     figures["skew_ns"] = max(abs(figures[f"{first}_instant_ns"] - figures[f"{third}_instant_ns"])
                              for _, _, first, third in SIDES)
     return figures

@@ -152,8 +152,8 @@ def test_case_figures():
     notches = [results[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES]
     assert results["atten_db"] == min(notches + [results["model_sweep_atten_db"]])
     assert 0 <= results["model_sweep_phase_ns"] < 750
-    assert results["k1_instant_ns"] == pytest.approx((-2.47337 - 2.48146) / 2, abs=1e-5)
-    assert results["k3_instant_ns"] == pytest.approx((-5.12638 - 5.06972) / 2, abs=1e-5)
+    assert results["k1_instant_ns"] == pytest.approx(-4.80954, abs=1e-5)
+    assert results["k3_instant_ns"] == pytest.approx(-4.91415, abs=1e-5)
 
 
 @pytest.mark.parametrize("cases, sweep, worst", [(80.0, (70.0, 328.125), 70.0), (70.0, (80.0, 328.125), 70.0)])

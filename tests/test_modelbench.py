@@ -91,12 +91,11 @@ def test_case_edges_and_k3_terms():
 
 
 def test_case_instants():
-    # The skew log of the tt run gives K1 at -2.47337 and -2.48146 ns and K3 at -5.12638 and -5.06972 ns
+    # The skew log of a tt run gives K1 at -4.80954 ns and K3 at -4.91415 ns with both inputs moving
     print("sampling instants of the skew log")
     corner = modelbench.parameters(case_figures())
-    assert corner.k1_instant_ns == pytest.approx((-2.47337 - 2.48146) / 2, abs=1e-5)
-    assert corner.k3_instant_ns == pytest.approx((-5.12638 - 5.06972) / 2, abs=1e-5)
-    assert modelbench.mean_instant({"k1p_instant_ns": -1.0, "k1n_instant_ns": -4.0}, "k1") == -2.5
+    assert corner.k1_instant_ns == pytest.approx(-4.80954, abs=1e-5)
+    assert corner.k3_instant_ns == pytest.approx(-4.91415, abs=1e-5)
 
 
 def test_case_results():
@@ -108,7 +107,7 @@ def test_case_results():
     assert values["f3db_khz"] == pytest.approx(14.961, abs=0.005)
     assert values["peaking_db"] == 0.0
     assert values["input_loss_pct"] == pytest.approx(0.2185, abs=1e-3)
-    assert values["k1_k3_skew_ns"] == pytest.approx(2.62, abs=0.01)
+    assert values["k1_k3_skew_ns"] == pytest.approx(0.1046, abs=1e-4)
     notches = [values[f"model_atten_{case.name}_db"] for case in model.RIPPLE_CASES]
     assert values["model_atten_db"] == min(notches + [values["model_sweep_atten_db"]])
     assert 0 <= values["model_sweep_phase_ns"] < 750
@@ -241,9 +240,10 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert printed["model_gain"] == pytest.approx(4.98891, abs=1e-4)
     assert printed["gain_error_pct"] == pytest.approx(100 * (printed["model_gain"] / printed["step_gain"] - 1), rel=1e-4)
     assert printed["f3db_khz"] == pytest.approx(14.961, abs=0.005)
-    assert printed["k1_instant_ns"] == pytest.approx(-2.4774, abs=1e-4)
+    assert printed["k1_instant_ns"] == pytest.approx(-4.8095, abs=1e-4)
     assert (tmp_path / "step.sp").read_text().startswith("* blellip step response\n")
     assert (tmp_path / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
+    assert "foreach side 0\n" in (tmp_path / "skew.sp").read_text()
     assert not (tmp_path / "ripple.sp").exists()
     assert "notch_error_db" not in out
 
@@ -325,12 +325,12 @@ def test_command_fails_without_k3_terms(tmp_path, monkeypatch, capsys):
 
 def test_command_fails_without_skew_figures(tmp_path, monkeypatch, capsys):
     print("command whose skew deck stops before its last ramp")
-    text = "\n".join(line for line in case_log("skew").splitlines() if not line.startswith("ramp_int1_n_2"))
+    text = "\n".join(line for line in case_log("skew").splitlines() if not line.startswith("ramp_int1_n_0"))
     (tmp_path / "skew.log.case").write_text(text + "\n")
     fake_ngspice(tmp_path, f'[ "$2" = skew.sp ] && exec cat {tmp_path}/skew.log.case\n' + logs(tmp_path))
     signoff_environment(monkeypatch, tmp_path)
     assert modelbench.main() == 1
-    assert "error: model: skew: no line 'ramp_int1_n_2 = number' was printed" in capsys.readouterr().out
+    assert "error: model: skew: no line 'ramp_int1_n_0 = number' was printed" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_garbled_log(tmp_path, monkeypatch, capsys):
@@ -386,24 +386,23 @@ def test_garbled_edge_fails():
 def test_skew_log_gives_the_instants():
     print("skew log read as the skew bench's post script reads it")
     figures = modelbench.block_figures("skew", case_log("skew"))
-    assert figures == skew.instants(decks.printed_values(case_log("skew"), skew.NAMES))
-    assert figures["k1p_instant_ns"] == pytest.approx(-2.47337, abs=1e-5)
-    assert figures["k3p_instant_ns"] == pytest.approx(-5.12638, abs=1e-5)
+    assert figures == skew.both_instants(decks.printed_values(case_log("skew"), skew.BOTH_NAMES))
+    assert figures["k1_instant_ns"] == pytest.approx(-4.80954, abs=1e-5)
+    assert figures["k3_instant_ns"] == pytest.approx(-4.91415, abs=1e-5)
 
 
 def test_garbled_skew_log_fails():
     print("garbled skew log")
-    line = next(line for line in case_log("skew").splitlines() if line.startswith("step_int1_p_1"))
-    text = case_log("skew").replace(line, "step_int1_p_1 = 9.4x2e-01")
-    with pytest.raises(decks.BenchError, match="skew: unparsed value of step_int1_p_1"):
+    line = next(line for line in case_log("skew").splitlines() if line.startswith("step_int1_p_0"))
+    text = case_log("skew").replace(line, "step_int1_p_0 = 9.4x2e-01")
+    with pytest.raises(decks.BenchError, match="skew: unparsed value of step_int1_p_0"):
         modelbench.block_figures("skew", text)
 
 
 def test_instant_after_the_hold_closes_fails():
     print("K3's instant after PHI2 rises")
     figures = case_figures()
-    figures["skew"]["k3p_instant_ns"] = 30.0
-    figures["skew"]["k3n_instant_ns"] = 30.0
+    figures["skew"]["k3_instant_ns"] = 30.0
     with pytest.raises(model.ModelError, match="before K3 samples at 30 ns"):
         modelbench.parameters(figures)
 

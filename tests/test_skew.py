@@ -33,13 +33,15 @@ def side_values(values, side, sign, k1_lag_ns, k3_lag_ns, k4_share=0.8):
             poles(values, f"{stage}_{integrator}_{{pole}}_{side}", base[integrator] + change)
 
 
-def bench_values(lags):
-    """Printed values for lags {'k1p': ns, 'k3n': ns, 'k1n': ns, 'k3p': ns}."""
+def bench_values(lags, both=(6.2, 4.4)):
+    """Printed values for lags {'k1p': ns, 'k3n': ns, 'k1n': ns, 'k3p': ns}, and K1's and K3's lags with both inputs
+    moving."""
     values = {"ramp_end_ns": END_NS, "ramp_ns": RAMP_NS, "move_v": MOVE_V, "clock_rise_ns": CLOCK_NS}
     for integrator, level in (("int1", 0.002), ("int2", -0.001), ("k4", -0.001)):
         poles(values, f"base_{integrator}_{{pole}}", level)
     for side, sign, first, third in skew.SIDES:
         side_values(values, side, sign, lags[first], lags[third])
+    side_values(values, skew.BOTH[0], skew.BOTH[1], *both)
     return values
 
 
@@ -50,7 +52,8 @@ def test_known_lags_give_their_instants():
     for branch, lag in lags.items():
         assert figures[f"{branch}_instant_ns"] == pytest.approx(END_NS - lag - CLOCK_NS, abs=1e-9)
     assert figures["skew_ns"] == pytest.approx(2.0, abs=1e-9)
-    assert figures["k1_instant_ns"] == pytest.approx(END_NS - 6.5 - CLOCK_NS, abs=1e-9)
+    assert figures["k1_instant_ns"] == pytest.approx(END_NS - 6.2 - CLOCK_NS, abs=1e-9)
+    assert figures["k3_instant_ns"] == pytest.approx(END_NS - 4.4 - CLOCK_NS, abs=1e-9)
 
 
 def test_k4_share_is_taken_back_from_int1():
@@ -87,7 +90,7 @@ def test_both_sides_give_the_differential_instants():
 
 def test_both_sides_deck_rewrites_the_loop_once():
     print("the differential deck loops over side 0 alone")
-    text = skew.both_sides_deck("* deck\nforeach side 1 2\n  tran 1n 1u\nend\n")
+    text = skew.both_sides_deck("* deck\nforeach side 1 2 0\n  tran 1n 1u\nend\n")
     assert "foreach side 0\n" in text and "foreach side 1 2" not in text
     with pytest.raises(BenchError):
         skew.both_sides_deck("* deck\nforeach side 1\nend\n")
