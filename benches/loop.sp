@@ -28,10 +28,10 @@ idmn1 0 loadn1 dc 0 ac {-di}
 vcm1 cmfb1 cmc1 dc 0 ac {cv}
 icm1 0 cmc1 dc 0 ac {ci}
 
-* Feedback C_A, 118 Cu
+* Feedback C_A, 117 Cu
 * 1 Gohm across each feedback capacitor sets the DC point only.
-xf1p loadp1 inn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
-xf1n loadn1 inp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xf1p loadp1 inn1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
+xf1n loadn1 inp1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 rf1p loadp1 inn1 1e9
 rf1n loadn1 inp1 1e9
 
@@ -63,9 +63,9 @@ idmn2 0 loadn2 dc 0 ac {-di}
 vcm2 cmfb2 cmc2 dc 0 ac {cv}
 icm2 0 cmc2 dc 0 ac {ci}
 
-* Feedback C_A, 118 Cu
-xf2p loadp2 inn2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
-xf2n loadn2 inp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+* Feedback C_A, 117 Cu
+xf2p loadp2 inn2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
+xf2n loadn2 inp2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 rf2p loadp2 inn2 1e9
 rf2n loadn2 inp2 1e9
 

@@ -17,10 +17,10 @@ xother ibx ibx 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd
 xampa inpa inna outpa outna cmca ib1 vdd 0 ota_amp
 xcmfba outpa outna cmca ib1 vref 0 vdd vdd 0 0 vdd vdd 0 vdd 0 cmfb
 
-* Feedback C_A, 118 Cu
+* Feedback C_A, 117 Cu
 * The DC feedback resistors and the CMC tie are noiseless, so the spectra hold only the OTA and its bias.
-xfap outpa inna sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
-xfan outna inpa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xfap outpa inna sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
+xfan outna inpa sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 rfap outpa inna 1e9 noisy=0
 rfan outna inpa 1e9 noisy=0
 

@@ -58,11 +58,11 @@ ccp acp inp 1
 ccn acn inn 1
 
 * OTA1 load in phi2, a side (Cu = 50 fF)
-* K5 samples the output, and C_A = 118 Cu loads it in series with its summing node (37 Cu).
+* K5 samples the output, and C_A = 117 Cu loads it in series with its summing node (37 Cu).
 xcsmp outp vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xcsmn outn vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
-xcap outp mp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
-xcan outn mn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xcap outp mp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
+xcan outn mn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 xcip mp vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=37 mult=37
 xcin mn vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=37 mult=37
 rmp mp vref 1e9

@@ -29,8 +29,8 @@ xcsmp outp VREF sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 xcsmn outn VREF sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=16 mult=16
 cwop outp VREF 30f
 cwon outn VREF 30f
-xcap outp mp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
-xcan outn mn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=118 mult=118
+xcap outp mp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
+xcan outn mn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=117 mult=117
 xcip mp VREF sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=37 mult=37
 xcin mn VREF sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=37 mult=37
 cwmp mp VREF 30f

@@ -3,8 +3,8 @@
 .include fixture.spice
 
 * Ripple case, one a run
-* 0: a sine on +40 mV. 1: the Hall plate's square with its edges on the strobe, on -40 mV, which is the
-* worst case on the drawn core and the default. 2: the square with its edges in mid-phi2, on +40 mV.
+* 0: a sine on +40 mV. 1: the Hall plate's square with its edges on the strobe, on -40 mV, the default. 2: the
+* square with its edges in mid-phi2, on +40 mV.
 * 3: the square on +40 mV with its edges at worst_edge after phi1 starts, the phase of the clock period
 * that the model's sweep of 16 phases finds worst at slow_cold.
 .param ripple_case=1
