@@ -401,3 +401,34 @@ OTA bench transient stopped before any phase edge
   125 C with the diffusion sheet 10% high, and with both the former circuit stopped at all three corners. The
   transient does not need the bench's 1 F drive capacitors, and with them at 1 nF every run passed and gave the same
   current to seven digits where both ran.
+
+K1 and K3 sampled at different instants
+  The notch at fclk/8 fell to 73.2 dB at slow_cold with the square ripple's edges 340 ns after phi1 starts, against
+  88.7 dB with the edges on the strobe. The skew bench, which ramps the input into the closed loops, put K1's sample
+  at -2.5, -11.6 and -1.0 ns and K3's at -5.1, -6.4 and -4.7 ns from CLK's rising edge at tt, slow_cold and
+  fast_hot (bench ``skew``, extracted core). K1's lag came from its own and S1's switches and followed the
+  transistors by 10 times over the corners, while K3's came from OTA2: the summing node's error at PHI1E's fall
+  leaves not only K3 but also K5 and K6, whose plates open with S2, and those carry 4.6 times K3's capacitance. With
+  an ideal OTA2 K3 lagged by 0.2 ns only. K1's input and S1 switches are now eight times wider, in 8 um fingers, and
+  K1 takes its lag from poly and MIM, which follow the corners nearly as OTA2 does. A single 2.3 kohm resistor in
+  K1's input gave -5.07 / -7.10 / -4.03 ns for K1 against -5.10 / -6.38 / -4.69 ns for K3, and 80.7, 81.0 and
+  80.7 dB at tt, slow_cold and fast_hot with the edges at 340 ns (bench ``ripple`` with that edge, extracted core).
+  K3's lag builds up in about 12 ns after the input starts to move, K1's in 6 ns through one resistor, so 14 of
+  K1's 30 units now sample through a 10.9 kohm resistor and 16 through a wide gate, which brings K1's build-up to
+  K3's: ramps that start 15, 35 and 150 ns before the sample give K1 and K3 within 0.08 ns at tt. The sine then
+  reads 93.9 dB at slow_cold (81.9 before). The late edges stay near 81 dB at every corner with a skew of 0.1 ns,
+  with tolerances of 1e-4 as with the defaults, and a square of half the size reads 2.4 dB deeper, so part of that
+  floor grows with the ripple. Its cause is not found; see the pending list.
+
+Model against the late ripple edges
+  With each branch at its own instant the model meets the transistors within 3 dB for the square with its edges on
+  the strobe and in mid-phi2, but not for the square with its edges at 328 ns, where the node still moves at the
+  sample: 87.0, 91.3 and 91.2 dB against 80.8, 80.9 and 81.2 dB on transistors at slow_cold, tt and fast_hot
+  (bench ``model`` with ``ripple_case = 3``, extracted core). Three attempts were made. Instants from one input
+  moving at a time left the model 4.3 dB high on the former core. Instants from both inputs moving, as the ripple
+  moves them, agree with the one-input ones within 0.5 ns and leave the model high. Matching K1's build-up to K3's,
+  above, moved the transistors by under 1 dB at those edges. On the strobe samples the transistors differ from the
+  model by a square of about 10 uV in phase with the ripple, which a sampled model with lags and the hold's
+  feedthrough does not give. The sine at fast_hot reads 102.4 dB on transistors against 92.9 dB in the model, whose
+  own zero placement sets its floor there. Row ``model_notch`` stands in the pending list with these figures. The
+  mismatch rows take each seed's worst phase through this model, so at those edges they read high by as much.

@@ -40,6 +40,7 @@ BLOCKS = [
     ("anti-aliasing filter", ["aa"]),
     ("switch", ["switch"]),
     ("output track-and-hold", ["hold"]),
+    ("input branches with both loops closed", ["skew"]),
     ("OTA", ["ota", "loop"]),
     ("clock generator", ["nogen"]),
     ("test-injection levels", ["inject"]),
