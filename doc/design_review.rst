@@ -297,3 +297,98 @@ three corners and at ss and ff with 1.62 V and 125 C. Figures below come from th
      - The start-up bench has a case with VREF first. The current is limited only by VREF's source, 59 to 293 uA
        through 1 kohm, and the datasheet states the sequencing.
      - Bench ``startup`` (``vref_first_ua``), rows ``startup`` and ``startup_cm_offset``.
+
+Review of the repaired notch and blocks
+---------------------------------------
+
+The filter with its redrawn core was read again, with transistor runs beyond the benches (edge phases of the square
+ripple, tones, overload) and an ideal sampled model with a skew between K1's and K3's samples. The change that
+followed, the sampling-skew and bias-material sections of the plan, went to one more reviewer (rows 49 to 53).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The notch depended on the phase of the square ripple's edges. At slow_cold edges 340 ns after phi1 starts
+       gave 73.2 dB against 88.7 dB on the strobe, and no bench case held the worst phase.
+     - serious
+     - K1 takes its lag from poly and MIM through wide switches, 14 of its units behind a resistor, so that its
+       instant and build-up follow K3's (see the failure note "K1 and K3 sampled at different instants"). The
+       ripple bench gains case 3, the square at the phase that the model's sweep finds worst at slow_cold.
+     - Own row ``sampling_skew`` (bench ``skew``), rows ``atten_166k_cases`` and ``atten_166k_margin_cases`` with
+       ``ripple_case = 3``.
+   * - 42
+     - The model sampled K1 and K3 at one instant, so it read the sine 11.5 dB above the transistors at slow_cold,
+       and ``model_notch`` judged one case only.
+     - serious
+     - Each branch at its own instant from the skew bench, a sweep of 16 edge phases, one ripple case a model run
+       and a ``model_notch`` row a case.
+     - Row ``model_notch`` (bench ``model``), which stands in the pending list for case 3 and for the sine at
+       fast_hot.
+   * - 43
+     - The cascode-bias drops were poly against a diffusion reference, so poly low and diffusion high left
+       69.4 dB at swing and PMOS sources 43 mV from saturation.
+     - serious
+     - Every drop that follows the reference current is n+ diffusion of the loop resistor's width.
+     - ``make crossings`` runs the OTA bench with the two materials at opposite ends, both ways round.
+   * - 44
+     - The zero row took K3's charge per period and the model its phi1 charge with the S2 path.
+     - moderate
+     - Both take the phi1 charge with the S2 path.
+     - Row ``zero_placement`` (bench ``charges``) and ``tests/test_charges.py``.
+   * - 45
+     - A flipped sign of the held output's feedthrough passed every model test.
+     - moderate
+     - A known-answer test of one mid-phi2 step checks its sign and size, and a known skew checks the notch
+       against a closed form.
+     - ``tests/test_model.py``.
+   * - 46
+     - The documents misled an integrator: STROBE as the sampling reference, no interface figures, every block
+       said to be drawn, plots without limits, stale notch figures.
+     - moderate
+     - One interface table with the sampling instant from CLK, the drawn and schematic blocks listed, limits on
+       the plots, figures from the runs they name.
+     - ``doc/datasheet.rst``, read after it was regenerated.
+   * - 47
+     - The bias block had no row, and GBW kept 1.6% of margin with the loop resistor 10% high.
+     - minor
+     - Own rows on both reference currents at every corner; the loop resistor 4% shorter.
+     - Rows ``bias_ib1``, ``bias_ib2`` and ``ota_gbw_hot_loop_high``.
+   * - 48
+     - K3's own gate coupled 2.1 fF into INT2's summing node, most of the phi2 charge.
+     - minor
+     - None: the phi2 charge is 1.7 fF against its 5 fF row, and K3's node was not redrawn.
+     - Own row ``phi2_charge`` (bench ``charges``).
+   * - 49
+     - A ramp on the core alone cannot see OTA2's share of K3's lag.
+     - serious
+     - The skew bench closes both integrators' loops with the real OTAs.
+     - Bench ``skew``.
+   * - 50
+     - Switch sizing alone cannot hold 1.5 ns at both ends of the corners, because the switches' share falls to
+       about a seventh at fast_hot while OTA2's falls only to about 0.8.
+     - serious
+     - K1's switches are eight times wider and its lag comes from poly and MIM, which follow OTA2's speed over the
+       corners within about 10%.
+     - Own row ``sampling_skew`` at every corner and bench ``skew`` in ``make crossings``.
+   * - 51
+     - Four transistor ripple cases in one model run would take about 13 minutes.
+     - moderate
+     - One ripple case a model run, and the step only in the run without a case.
+     - Run times printed by signoff in CI.
+   * - 52
+     - The injection branches carry no ripple, so holding them to the skew budget costs for nothing.
+     - minor
+     - The budget is K1 against K3 only.
+     - Own row ``sampling_skew``.
+   * - 53
+     - n+ diffusion drops grow by about 9% at 125 C and take about 13 mV from the PMOS cascodes at +0.28 V.
+     - minor
+     - The materials crossing prints the cascodes' and sources' margins.
+     - ``make crossings`` and row ``ota_gain_swing_hot``.
