@@ -81,6 +81,9 @@ RES_PSDM_SIDE = 0.11
 RES_NPC_END = 2.175
 RES_NPC_SIDE = 0.095
 RES_MCON_PITCH = 0.36
+RES_MCON_START = 0.095             # first mcon's centre beyond the slot's inner end
+RES_MET1_INNER = 0.055             # met1 back over the body from the slot's inner end
+RES_MET1_OUTER = 0.05              # met1 beyond the slot's outer end
 RES_MCON_ROWS = {0.35: (0.0,), 0.69: (-0.18, 0.18)}
 RES_CLEARANCE = 0.8                # rpm.3 and rpm.7 to the diffusion and poly of the cells beside
 
@@ -829,12 +832,12 @@ def draw_resistor(draw, x0, y0, flip, width, length):
         cell.box(LI, inner - sign * LI_ENCLOSURE_LICON, centre_y - width / 2, inner + sign * RES_HEAD,
                  centre_y + width / 2)
         count = int((RES_SLOT - MCON_WIDTH) / RES_MCON_PITCH + 1e-6) + 1
-        first = inner + sign * (MET1_ENCLOSURE_MCON + MCON_WIDTH / 2 - 0.045)
+        first = inner + sign * RES_MCON_START
         for k in range(count):
             for offset in rows:
                 cell.square(MCON, first + sign * k * RES_MCON_PITCH, centre_y + offset, MCON_WIDTH)
         metal_half = max(rows) + MCON_WIDTH / 2 + MET1_ENCLOSURE_MCON
-        cell.box(MET1, inner - sign * 0.055, centre_y - metal_half, inner + sign * (RES_SLOT + 0.05),
+        cell.box(MET1, inner - sign * RES_MET1_INNER, centre_y - metal_half, inner + sign * (RES_SLOT + RES_MET1_OUTER),
                  centre_y + metal_half)
         heads[pin] = (cell.x(inner + sign * RES_SLOT / 2), cell.y(centre_y))
     top = centre_y + width / 2 + rpm_side + RES_CLEARANCE
