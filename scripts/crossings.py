@@ -49,6 +49,7 @@ BLOCKS = [
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)=(\S+)$")
+MORE = re.compile(r"^(.*) and \d+ more$")
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 STOPPED = re.compile(r"error|abort|timestep too small", re.IGNORECASE)
 
@@ -190,6 +191,9 @@ def parse_summary(text, chosen, corner):
             raise CrossingError(f"a line of bench {bench} names corner {where}, not {corner}")
         if bench in found:
             raise CrossingError(f"bench {bench} has two lines at {corner}")
+        shortened = MORE.match(payload.strip())
+        if shortened:
+            payload = shortened[1]
         pieces = [FIGURE.match(piece) for piece in payload.split(", ")]
         if payload and all(pieces):
             found[bench] = ({match[1]: match[2] for match in pieces}, None)
@@ -198,6 +202,30 @@ def parse_summary(text, chosen, corner):
     missing = [bench for bench in chosen if bench not in found]
     if missing:
         raise CrossingError(f"no line for bench {', '.join(missing)} at {corner}")
+    return found
+
+
+def shortened(text, chosen, corner):
+    """Benches whose line in the output of signoff sim lists only the first of their figures."""
+    found = set()
+    for line in text.splitlines():
+        head, colon, payload = line.partition(": ")
+        words = head.split()
+        if colon and len(words) == 2 and words[0] in chosen and words[1] == corner and MORE.match(payload.strip()):
+            found.add(words[0])
+    return found
+
+
+def post_figures(log):
+    """Figures that a bench's post script printed as 'name = number', which a shortened line leaves out."""
+    log = Path(log)
+    if not log.is_file():
+        raise CrossingError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            found[match[1]] = match[2]
     return found
 
 
@@ -479,10 +507,12 @@ def main(argv=None):
             results[name] = parse_summary(output, chosen, name)
             rows[name] = read_rows(spec)
 
-            # Keep what a voided run printed
+            # Keep what a voided run printed, and add a shortened line's post-script figures
             for bench, (figures, failure) in results[name].items():
                 if failure:
                     results[name][bench] = (voided_figures(spec / bench / name / "run.log"), failure)
+                elif bench in shortened(output, chosen, name):
+                    results[name][bench] = ({**figures, **post_figures(spec / bench / name / "post.log")}, None)
 
         # Write the table
         text, misses, failures = write_table(results, rows, project, limits, args.benches, run_record["commit"],

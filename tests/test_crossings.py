@@ -334,3 +334,15 @@ def test_ota_bench_reads_the_resistor_corner_from_metal_5():
     assert kit_sheets("high")["metal5"] > bench["metal5_above"]
     assert bench["metal5_below"] < kit_sheets("nom")["metal5"] < bench["metal5_above"]
     assert kit_sheets("low")["metal5"] < bench["metal5_below"]
+
+
+def test_shortened_line_keeps_its_figures_and_takes_the_post_scripts(tmp_path):
+    print("a line that signoff shortens keeps its figures, and the post script's figures join them")
+    text = f"skew {CORNER}: move_v=0.1, ramp_ns=150 and 26 more\nswitch {CORNER}: ron_kohm=2.1\n"
+    found = crossings.parse_summary(text, ["skew", "switch"], CORNER)
+    assert found["skew"] == ({"move_v": "0.1", "ramp_ns": "150"}, None)
+    assert crossings.shortened(text, ["skew", "switch"], CORNER) == {"skew"}
+    (tmp_path / "post.log").write_text("skew: instants from here\nskew_ns = 0.42\nk1_instant_ns = -4.8\n")
+    assert crossings.post_figures(tmp_path / "post.log") == {"skew_ns": "0.42", "k1_instant_ns": "-4.8"}
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.post_figures(tmp_path / "none.log")
