@@ -17,6 +17,8 @@ from blellip import measure, plot  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RESPONSE_TABLES = {corner: ROOT / "doc" / f"response_{corner}.csv" for corner in CORNERS}
 MODEL_BENCHES = ("model", "mismatch", "noise")
+PLOT_ROWS = ("gain", "overshoot", "step_delay", "atten_166k", "atten_166k_margin", "f3db", "peaking", "mismatch_gain",
+             "mismatch_atten", "mismatch_atten_margin", "function")
 LOGIC_SOURCES = {"logic": "RTL", "flow": "routed layout"}
 
 
@@ -58,6 +60,18 @@ def read_records(path):
                 raise DatasheetError(f"{path}: unparsed value {record['value']!r} of {record['row']}") from None
             records.append((record["row"], record["where"], value, record["unit"], record["netlist"]))
     return records
+
+
+def row_bounds(rows, names):
+    """Least and greatest value of each named row, as {name: (min, max)} with None where it has no such bound."""
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in rows if row["name"] in names}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"the configuration has no row {', '.join(missing)}")
+    for name, (low, high) in found.items():
+        if low is None and high is None:
+            raise DatasheetError(f"row {name} has neither a min nor a max")
+    return found
 
 
 def number(value):
@@ -230,15 +244,16 @@ def main(arguments=None):
     out = Path(options.out)
     spec = Path(options.run) / "spec"
     try:
+        limits = row_bounds(read_rows(ROOT / "signoff" / "blellip.toml"), PLOT_ROWS)
         write_results(options.run, options.core_run, options.label, out / "results.rst")
         write_response(RESPONSE_TABLES, out / "response.rst")
         write_noise(spec / "noise", options.label, out / "noise.rst")
-        plot.step(spec / "step", out / "step.png")
+        plot.step(spec / "step", out / "step.png", limits)
         plot.periods(spec / "step" / "tt", out / "output_periods.png")
-        plot.hall(spec / "hall" / "tt", out / "hall_tt.png")
-        plot.ripple(spec / "ripple" / "tt", out / "ripple_tt.png")
-        plot.mismatch(spec / "values.csv", out / "mismatch.png")
-        plot.response(spec / "model", RESPONSE_TABLES, out / "response.png")
+        plot.hall(spec / "hall" / "tt", out / "hall_tt.png", limits)
+        plot.ripple(spec / "ripple" / "tt", out / "ripple_tt.png", limits)
+        plot.mismatch(spec / "values.csv", out / "mismatch.png", limits)
+        plot.response(spec / "model", RESPONSE_TABLES, out / "response.png", limits)
     except (DatasheetError, measure.MeasureError, tomllib.TOMLDecodeError) as error:
         print(f"error: datasheet: {error}")
         return 1

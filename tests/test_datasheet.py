@@ -134,3 +134,21 @@ def test_noise_table_without_a_part_fails(tmp_path):
     noise_logs(tmp_path, drop="ota2_uvrms")
     with pytest.raises(datasheet.DatasheetError, match="ota2_uvrms"):
         datasheet.write_noise(tmp_path, "a run", tmp_path / "noise.rst")
+
+
+def test_plot_bounds_come_from_the_rows():
+    print("plot bounds of the filter's rows")
+    rows = datasheet.read_rows(datasheet.ROOT / "signoff" / "blellip.toml")
+    limits = datasheet.row_bounds(rows, datasheet.PLOT_ROWS)
+    assert limits["gain"] == (4.9, 5.1)
+    assert limits["overshoot"] == (None, 5)
+    assert limits["mismatch_atten"] == (55, None)
+    assert set(limits) == set(datasheet.PLOT_ROWS)
+
+
+def test_plot_bounds_of_a_missing_row_fail():
+    print("plot bounds of a row that the configuration lacks")
+    with pytest.raises(datasheet.DatasheetError, match="no row f3db"):
+        datasheet.row_bounds([{"name": "gain", "figure": "step.gain", "min": 4.9, "max": 5.1}], ["gain", "f3db"])
+    with pytest.raises(datasheet.DatasheetError, match="neither"):
+        datasheet.row_bounds([{"name": "gain", "figure": "step.gain"}], ["gain"])
