@@ -87,3 +87,13 @@ response: deps layout
 	  $(PYTHON) -m blellip.response --folder build/signoff/response_$$corner/spec/model/$$corner \
 	    --out doc/response_$$corner.csv --jobs 2 || exit 1; \
 	done
+
+# Interface figures of the whole filter with the extracted core, outside CI
+# Writes doc/interface.rst, which is committed with its generator. The runs and their times are kept in
+# build/signoff/interface/CORNER.
+INTERFACE_CORNERS ?= tt slow_cold fast_hot
+
+.PHONY: interface
+interface: deps layout
+	$(PYTHON) -m blellip.interface run --corners $(INTERFACE_CORNERS) --jobs 2
+	$(PYTHON) -m blellip.interface table --out doc/interface.rst
