@@ -134,9 +134,9 @@ class Log:
 
 
 def signoff_sim(bench, corner, folder, log):
-    """One sign-off bench at one corner, into its own folder."""
+    """One sign-off bench at one corner, into its own folder, on one core so that the pool bounds the ngspice runs."""
     start = time.monotonic()
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.parent.joinpath(f"{bench}.log").write_text(result.stdout + result.stderr)
     spec = folder / "spec" / bench / corner
