@@ -142,3 +142,29 @@ def test_response_plot_draws_its_limits(tmp_path):
         shutil.copy(MODEL_LOGS / "charges_k3.log", tmp_path / corner / "charges.log")
     drawn = plot.response(tmp_path, {}, tmp_path / "response.png", LIMITS)
     assert drawn == ["atten_166k", "f3db", "peaking"]
+
+
+def clocked(time):
+    return np.where(((time - 374.5e-9) % post.PERIOD) < post.PERIOD / 2, 1.8, 0.0)
+
+
+def test_ripple_plot_names_its_attenuation(tmp_path):
+    # A 20 mV square at fclk/8 on 40 mV, and an output of 5 times the DC with 0.1 mV at fclk/8: about 62 dB
+    print("ripple plot with the attenuation against its rows")
+    time = np.arange(0, 172.5e-6, 10e-9)
+    square = np.where(((time - 374.5e-9) % (8 * post.PERIOD)) < 4 * post.PERIOD, 0.01, -0.01)
+    output = 0.2 + 1e-4 * np.sin(2 * np.pi * post.RIPPLE * time)
+    lines = ["time vout v(clk) vin"] + [f"{a:.10e} {b:.10e} {c:.10e} {d:.10e}"
+                                        for a, b, c, d in zip(time, output, clocked(time), 0.04 + 2 * square)]
+    (tmp_path / "ripple.txt").write_text("\n".join(lines) + "\n")
+    assert plot.ripple(tmp_path, tmp_path / "ripple.png", LIMITS) == ["atten_166k", "atten_166k_margin"]
+
+
+def test_hall_plot_draws_the_function_band(tmp_path):
+    print("Hall plot with the function row's band")
+    time = np.arange(0, 200e-6, 10e-9)
+    field = np.where(time < 100e-6, 0.08, -0.08)
+    lines = ["time vout v(clk) vhall"] + [f"{a:.10e} {b:.10e} {c:.10e} {d:.10e}"
+                                          for a, b, c, d in zip(time, 4.98 * field, clocked(time), field)]
+    (tmp_path / "hall.txt").write_text("\n".join(lines) + "\n")
+    assert plot.hall(tmp_path, tmp_path / "hall.png", LIMITS) == ["function"]
