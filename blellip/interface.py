@@ -119,17 +119,17 @@ def commit():
 
 
 class Log:
-    """Run times of one corner and the commit that each run was made on, one line a run."""
+    """Run times of one corner and the commit that the runs were made on, one line a run."""
 
-    def __init__(self, path):
+    def __init__(self, path, stamp):
         self.path = Path(path)
         self.lock = threading.Lock()
-        self.commit = commit()
+        self.stamp = stamp
 
     def add(self, name, seconds):
         with self.lock:
             with self.path.open("a") as handle:
-                handle.write(f"{name},{seconds:.0f},{self.commit}\n")
+                handle.write(f"{name},{seconds:.0f},{self.stamp}\n")
         print(f"interface: {name} ran in {seconds:.0f} s", file=sys.stderr)
 
 
@@ -157,17 +157,14 @@ def run_case(name, corner_folder, header, netlist, log):
     log.add(name, time.monotonic() - start)
 
 
-def run_corner(corner, names, jobs):
-    """The sign-off benches asked for, then the own decks on the cells of the corner's supply run."""
+def run_corner(corner, names, jobs, stamp):
+    """The supply run, whose deck gives the models and cells of the own decks, then the other sign-off benches and
+    the own decks together."""
     folder = BASE / corner
     folder.mkdir(parents=True, exist_ok=True)
-    log = Log(folder / "times.csv")
-    benches = [name for name in SIGNOFF_BENCHES if name in names]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(lambda bench: signoff_sim(bench, corner, folder / bench, log), benches))
-    own = [name for name in names if name not in SIGNOFF_BENCHES]
-    if not own:
-        return
+    log = Log(folder / "times.csv", stamp)
+    if "supply" in names:
+        signoff_sim("supply", corner, folder / "supply", log)
     supply = folder / "supply" / "spec" / "supply" / corner
     header = folder / "decks" / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
@@ -179,8 +176,17 @@ def run_corner(corner, names, jobs):
     if not (init / ".spiceinit").is_file():
         raise BenchError(f"{init / '.spiceinit'} is missing")
     os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
+
+    # Start the longest runs first, so that the pool ends together
+    def one(name):
+        if name in SIGNOFF_BENCHES:
+            signoff_sim(name, corner, folder / name, log)
+        else:
+            run_case(name, folder, header, netlist, log)
+
+    rest = sorted((name for name in names if name != "supply"), key=lambda name: name not in ("startup", "skew"))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(lambda name: run_case(name, folder, header, netlist, log), own))
+        list(pool.map(one, rest))
 
 
 # Figures from the records
@@ -571,9 +577,11 @@ def main(arguments=None):
             unknown = set(names) - set(cases()) - set(SIGNOFF_BENCHES)
             if unknown:
                 raise BenchError(f"no such run: {', '.join(sorted(unknown))}")
+            stamp = commit()
+            print(f"interface: runs on {stamp}", file=sys.stderr)
             for corner in options.corners:
                 print(f"interface: {corner}", file=sys.stderr)
-                run_corner(corner, names, options.jobs)
+                run_corner(corner, names, options.jobs, stamp)
             return 0
         label = f"make interface on commit {run_commit(options.base, CORNERS)}"
         figures = {corner: corner_figures(options.base / corner, corner) for corner in CORNERS}
