@@ -2,9 +2,9 @@
 
 .include fixture.spice
 
-* 40 mV differential step at 12 us
-vstepp hp hcm pwl(0 0 12u 0 12.01u 20m)
-vstepn hn hcm pwl(0 0 12u 0 12.01u -20m)
+* 40 mV differential step at 40 us
+vstepp hp hcm pwl(0 0 40u 0 40.01u 20m)
+vstepn hn hcm pwl(0 0 40u 0 40.01u -20m)
 vtestlow testdrive 0 0
 vinjlow injdrive 0 0
 
@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) v(hp) v(hn) v(vref) v(xdut.vg1p) v(xdut.vg1n) v(xdut.o2p) v(xdut.o2n)
-tran 5n 97u 0 20n
+tran 5n 140u 0 20n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
 let vin = v(hp) - v(hn)

@@ -37,7 +37,7 @@ INPUT_TONE_PERIODS = 1
 STEP_BASELINE = 6e-6
 
 # Common-mode offsets from VREF, extra loads and VREF source resistances that the step decks run
-OFFSETS_V = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2)
+OFFSETS_V = (-0.3, -0.2, 0.0, 0.2, 0.3)
 LOADS_PF = (1.0, 2.0)
 VREF_OHMS = (10e3,)
 

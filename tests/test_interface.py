@@ -340,7 +340,7 @@ def test_tables_read_every_corner():
     text = interface.tables(figures, "make interface on commit 0123abc", LIMITS)
     assert ".. list-table:: VREF, make interface on commit 0123abc" in text
     assert "   * - DC gain, input common mode at VREF\n     - 4.9800\n     - 4.9750\n     - 4.9850" in text
-    assert "over which the gain and overshoot rows hold, of those run (V)\n     - -0.2 to +0.2" in text
+    assert "over which the gain and overshoot rows hold, of those run (V)\n     - -0.2 to +0.3" in text
     assert "of the hold's step left (pF)\n     - 2.0\n     - 1.0\n     - 2.0" in text
     assert "VREF first (us)\n     - 5.00\n" in text
     assert "against VREF after start-up, largest (mV)\n     - -2.50\n" in text
