@@ -345,3 +345,13 @@ def test_tables_read_every_corner():
     assert "VREF first (us)\n     - 5.00\n" in text
     assert "against VREF after start-up, largest (mV)\n     - -2.50\n" in text
     assert "while VDD is still 0 V (uA)\n     - 59\n" in text
+
+
+@pytest.mark.parametrize("sides", [(2.3, 2.2), (2.2, 2.3)])
+def test_larger_side_in_both_orders(sides):
+    print(f"switched capacitance of INP and INN at {sides}")
+    figures = {name: corner() for name in interface.CORNERS}
+    for found in figures.values():
+        found["input"]["switched_p_pf"], found["input"]["switched_n_pf"] = sides
+    text = interface.tables(figures, "a run", LIMITS)
+    assert "Switched capacitance, larger of INP and INN (pF)\n     - 2.300\n" in text
