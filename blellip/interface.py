@@ -55,6 +55,7 @@ READ_BAND_MV = 0.4
 # Kick-back windows of the kick deck, in s: the pulses while the hold tracks, then through phi1
 TRACK_KICKS = (30e-6, 36e-6)
 HOLD_KICKS = (36e-6, 42e-6)
+KICK_EDGES = 32
 
 # Overload deck: the level's start and end, the late part of it that shows the saturated output, and the recovery
 # band, 1% of the 400 mV full scale
@@ -303,8 +304,8 @@ def kick_figures(kicked, quiet):
     edges = np.sort(np.concatenate([measure.crossings(time, data["v(kick4)"], swing / 2, rising=True),
                                     measure.crossings(time, data["v(kick4)"], swing / 2, rising=False)]))
     charges = np.abs(edge_charges(time, data["ikick"], edges))
-    if charges.size < 16:
-        raise measure.MeasureError(f"found {charges.size} kicks; 64 are expected")
+    if charges.size != KICK_EDGES:
+        raise measure.MeasureError(f"found {charges.size} kick edges; {KICK_EDGES} are expected")
     figures = {"kick_fc": 1e15 * float(np.mean(charges))}
     for name, (start, stop) in (("track", TRACK_KICKS), ("hold", HOLD_KICKS)):
         read = (instants > (start + stop) / 2) & (instants < stop)

@@ -178,7 +178,7 @@ def kick_records(tmp_path, hold_mv=5.0, track_mv=0.3, capacitance=34e-15):
     since_rise = (time - 374.5e-9) % post.PERIOD
     since_fall = (time - 749.5e-9) % post.PERIOD
     tracking = (time > 30e-6) & (time < 36e-6) & (since_rise > 20e-9) & (since_rise < 200e-9)
-    holding = (time > 36e-6) & (time < 42e-6) & ((since_fall > 20e-9) & (since_fall < 355e-9) | (since_rise < 20e-9))
+    holding = (time > 36e-6) & (time < 42e-6) & (since_fall > 20e-9) & (since_fall < 395e-9)
     kick = np.where(tracking | holding, 1.0, 0.0)
     current = capacitance * np.gradient(kick, time)
     moved = np.where((time > 30e-6) & (time < 36.4e-6), 1e-3 * track_mv, 0.0)
