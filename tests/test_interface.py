@@ -345,6 +345,7 @@ def test_tables_read_every_corner():
     assert "VREF first (us)\n     - 5.00\n" in text
     assert "against VREF after start-up, largest (mV)\n     - -2.50\n" in text
     assert "while VDD is still 0 V (uA)\n     - 59\n" in text
+    assert "     - 0.92\n     - extracted core\n     - interface_kick\n" in text
 
 
 @pytest.mark.parametrize("sides", [(2.3, 2.2), (2.2, 2.3)])
