@@ -35,10 +35,11 @@ The design target is
    H(z) = G \cdot \frac{z^2 - a z + 1}{2 - a} \cdot \frac{D(1)}{D(z)}, \qquad
    G = 5,\; a = 2\cos(\pi/4),\; D(z) = z^2 - 1.8807 z + 0.8865,
 
-an analog pole pair at 16.6 kHz with a Q of 0.65, mapped by z = exp(sT). The unit counts (C_A 117, K1 30, K4 6,
-C_B 125, K5 16, K6 16, K3 7) put the zero pair within 0.01% of fclk/8 on the extracted core's charges, where C_A's
-units carry 0.11% more charge than the other branches'. The DC gain is (K1/K4)(1 - L), where L is the designed
-input loss of the anti-aliasing filter, 0.16% to 0.29% over the corners.
+an analog pole pair at 16.6 kHz with a Q of 0.65, mapped by z = exp(sT). The unit counts (C_A 117, K1 30 in groups of
+14 and 16, K4 6, C_B 125, K5 16, K6 16, K3 7) put the zero pair 0.027% above fclk/8 with ideal units. On the
+extracted core's charges it lies within the core's ``zero_placement`` row, whose figure at each corner is in the
+results below. The DC gain is (K1/K4)(1 - L), where L is the designed input loss of the anti-aliasing filter,
+|input_loss| over the corners.
 
 Ports
 -----
@@ -76,7 +77,7 @@ Ports
        the filter.
    * - STROBE
      - out (sequencer)
-     - High for the last clock period before each INJ toggle in test mode.
+     - High for the last clock period before each INJ toggle in test mode. It stays low while TEST is low.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V.
@@ -119,7 +120,7 @@ Operating conditions
    * - Load a side
      -
      - 200 fF
-     -
+     - |largest_load|
 
 Clocking and reading the output
 -------------------------------
@@ -127,14 +128,101 @@ Clocking and reading the output
 Drive CLK with a 50% duty square wave. The clock generator makes two non-overlapping phases, phi1 while CLK is low
 and phi2 while CLK is high, each with an early copy that opens the summing-node switches first.
 
-Every input branch samples the input at the end of phi1, at the rising edge of CLK. The second integrator settles to
-sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after that edge, and hold it until the
-next phi2. You sample the output on the falling edge of STROBE, which follows the CLK rising edge that ends phi1 by
-at most 3 ns, before phi2 rises. The value you read at strobe k is y(k-1), so the output lags the filter by one
-clock period. Between phi2's rise and the end of its tracking, the output moves by about 0.5 mV and then stays flat
-through phi1, as the plot of the settled step response at tt shows.
+The input branches take the input at the end of phi1, a few nanoseconds before the rising edge of CLK, when the
+early phase opens their right plates. K1 and K3 take it at the same effective instant within the 1.5 ns of the
+``sampling_skew`` row, so the zero pair at fclk/8 removes the ripple whatever its shape. The interface tables give
+both instants against the CLK rising edge at each corner.
+
+The second integrator settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after
+the CLK rising edge, and hold it until the next phi2. In normal operation you read the output at the CLK rising edge
+that ends phi1, or anywhere in phi1 while the hold is open. The value you read at CLK rising edge k is y(k-1), so
+the output lags the filter by one clock period. While the hold tracks, at the start of phi2, the output moves by
+about 0.5 mV, and then it stays flat through phi1, as the plot of the settled step response at tt shows.
+
+STROBE runs only in test mode. It falls within 3 ns of the CLK rising edge that ends phi1, before phi2 rises, so a
+tester that samples on its falling edge reads the same value.
 
 .. image:: output_periods.png
+
+Interface
+---------
+
+The tables below give what the filter needs from the blocks around it and what it gives them. ``make interface``
+(``blellip/interface.py``) generates them outside CI from runs of the whole filter on transistors, with the core as
+its extracted layout and the other blocks as schematics with estimated wire loads, at tt, slow_cold and fast_hot. The
+tables' titles name the commit. Each row names its run: one of the decks ``benches/interface_*.sp``, which use the
+sign-off benches' fixture (500 ohm a side, CLK through 200 ohm with 1 ns edges, VREF through 1 kohm and 200 fF a side
+on the output), or a sign-off bench run alone with ``signoff sim``. The hold and kick-back bands are the ones that
+``blellip/interface.py`` names: the hold counts as settled when it leaves at most 1% of its step at the end of phi2,
+and a read error of 0.4 mV (0.1% of the 400 mV full scale) is taken as tolerated.
+
+.. include:: interface.rst
+
+VREF
+   VREF sets the reset level of every switched plate and the common mode of both integrators. The filter draws
+   almost no average current from it, but each CLK edge moves a few tens of femtocoulombs, which the core's 10 pF
+   decoupling takes up and the source then restores. Drive VREF through at most 1 kohm, as every sign-off bench
+   does. With 10 kohm the gain and overshoot rows still hold, but no ripple or notch row has been run there.
+
+Input
+   Each input presents the switched capacitance of its K1 branch, 30 units with their bottom-plate wiring and the
+   channel of the wide gate, and the static capacitance of the anti-aliasing filter (100 pF across the inputs, which
+   a differential source sees twice, and 2 pF to VSS). The switched load through the source and the 805 ohm
+   resistor is the designed input loss L, so keep the source at 500 ohm a side or less. Hold the input common mode
+   within the offsets from VREF over which the table shows the gain row holding. OTA1's summing nodes move against
+   the input common mode, and its input pair leaves its range beyond that span.
+
+Output
+   The comparator's input capacitance adds to the hold's 2 pF a side. A heavier load slows the hold's tracking in
+   phi2, which adds a lag to the held output but leaves the DC gain alone. Put the comparator's clock edges in phi2,
+   where OTA2 drives the held node and takes up their charge. Charge that the comparator puts on OUTP or OUTN in
+   phi1 stays on the held output until the next phi2, at the rate per femtocoulomb that the table gives.
+
+Supply and start-up
+   The supply current is the transient average of the ``supply`` bench with the input at rest. The output is valid
+   once the ``startup`` bench finds every quantity settled: both OTA bias currents within 2%, both integrators'
+   output common modes within 5 mV, and the held output within 4 mV (1% of full scale). Power VREF no earlier than
+   VDD. With VREF at 0.9 V before VDD rises, the VREF pin feeds the supply through forward-biased junctions, with the
+   current that the table gives through the bench's 1 kohm. The filter still starts and settles once VDD is up.
+
+Overload
+   With +300 mV at the input the held output rises to the integrators' swing and stays there, without folding back,
+   and both common modes stay near VREF. When the input returns to 0 the output comes back within 4 mV of its final
+   value in the recovery time that the table gives, which the pole pair's own decay sets.
+
+Drawn and schematic blocks
+   Only the core is drawn. Every figure of the whole filter on transistors in this datasheet simulates the core as
+   its layout, extracted by Magic (capacitance only), and the other blocks as schematics with the estimated wire
+   loads of ``circuits/blellip.spice``. Block benches that leave the core out run the block's schematic alone.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 40 40
+
+      * - Block
+        - In the figures
+        - Wiring
+      * - core
+        - layout, extracted (capacitor arrays, switches, K1A's resistors, output hold, VREF decoupling)
+        - extracted with the layout, and 25 fF estimated on OUTP and OUTN beyond it
+      * - aa_filter
+        - schematic
+        - 20 fF estimated on XP and XN
+      * - ota (two)
+        - schematic
+        - 15 fF on each summing node and 25 fF on each output, estimated
+      * - nogen
+        - schematic
+        - 20 fF estimated on each phase line to the core and both CMFBs
+      * - bias
+        - schematic
+        - 20 fF estimated on IB1 and IB2
+      * - inject
+        - schematic
+        - 15 fF estimated on each injection level
+      * - sequencer
+        - RTL, co-simulated in the test-mode bench, and routed by the stock flow for its own timing
+        - none in the analog benches
 
 Test mode
 ---------
@@ -145,7 +233,7 @@ starts phi1. Two injection pairs, one unit a side each, then put a step of VREF/
 input, onto both integrators. The INT1 pair is switched like K1 and its levels are VREF and VSS, so its charge per
 period is one unit times VREF. The INT2 pair is switched like K3 and its levels step by 7/30 of VREF about VREF,
 taken from a divider of 30 equal poly segments. The two charges therefore stand in the ratio of K1 to K3, and a tester
-sees the normal transfer, zero pair included (the test path's notch is 86.7 dB or more on the extracted charges).
+sees the normal transfer, zero pair included (the core's ``test_notch`` row in the results).
 Normal inputs stay connected and add to the injected step. The divider draws about 2 uA from VREF while TEST is
 high and nothing while it is low.
 
@@ -153,10 +241,6 @@ Setting TEST low clears the sequencer asynchronously and returns every injection
 clears the sequencer, but it does not reach the filter: with TEST high, INJ is then held low, so the injection
 levels stay at their INJ-low state and the filter carries the injected step of -30 mV. The test-mode bench holds
 POR_N low for 9.5 us after TEST rises and shows the whole injection acting in that time.
-
-Power VREF no earlier than VDD. With VREF at 0.9 V before VDD rises, the VREF pin feeds the supply through
-forward-biased junctions, 59 to 293 uA through the bench's 1 kohm over the corners. The filter still starts and
-settles once VDD is up.
 
 Results
 -------
@@ -180,11 +264,14 @@ gates nothing.
 
 .. include:: results.rst
 
-In that run the start-up bench judges settling apart from the standing offset: each quantity must stay within its
-band of its own final value, and the integrators' output common modes must end within 5 mV of VREF (own row
-``startup_cm_offset``). The notch of the model lies 2.76 dB from the transistors at slow_cold, against its 3 dB
-row, and the sine ripple's notch is 81.9 dB there, against the 80 dB own row and the 85 dB aim. The figures at the
-crossings of the specification's ranges, which CI does not run, are in the crossings table (``make crossings``).
+The start-up bench judges settling apart from the standing offset: each quantity must stay within its band of its
+own final value, and the integrators' output common modes must end within 5 mV of VREF (own row
+``startup_cm_offset``). The attenuation rows at 166.7 kHz run four ripple cases on transistors: the sine (case 0),
+the Hall plate's square with its edges on the strobe (case 1, the locked row), in mid-phi2 (case 2) and at the edge
+phase that the model finds worst at slow_cold (case 3), each against the specification's 60 dB and the own 80 dB.
+The figures at the crossings of the specification's ranges, which CI does not run, are in the crossings table
+(``make crossings``). It was made on commit 1c986bb, before K1 was split into two groups, and has not been run on
+the present core.
 
 The model
 ---------
@@ -192,12 +279,14 @@ The model
 ``blellip/model.py`` is the z-domain model of the filter. It writes the charge equations of both integrators with
 every coefficient from the branch capacitances that the extracted core moves, and adds the OTAs' finite DC gain,
 incomplete settling in each phase, the designed input loss L of the anti-aliasing filter, the track-and-hold's ratio
-of held to tracked output and the zero-order hold of the output. Two terms of the drawn core are carried as well:
-the small part of K3's charge that the S2 node takes at the PHI2E fall instead of at the end of phi1, and the charge
-that an input change in phi2 puts into INT2 while the hold tracks, which reaches the held output as
-(c/C_B)(x(k+1/2) - x(k)). The three ripple cases are judged in the time domain, from the ripple bench's start state
-and over its window, with the anti-aliasing filter's response to the square's edges. The ``model`` bench measures its parameters at each
-corner from block benches in the same command:
+of held to tracked output and the zero-order hold of the output. Each input branch takes the input at its own
+effective instant, as the skew bench measures it with both integrator loops closed, so the model sees what a skew
+between K1 and K3 does to the zero pair. Two terms of the drawn core are carried as well: the small part of K3's
+charge that the S2 node takes at the PHI2E fall instead of at the end of phi1, and the charge that an input change in
+phi2 puts into INT2 while the hold tracks, which reaches the held output as (c/C_B)(x(k+1/2) - x(k)). The four ripple
+cases and a sweep of the square's edge over 16 phases of the clock period are judged in the time domain, from the
+ripple bench's start state and over its window, with the anti-aliasing filter's response to the square's edges. The
+``model`` bench measures its parameters at each corner from block benches in the same command:
 
 .. list-table::
    :header-rows: 1
@@ -224,27 +313,35 @@ corner from block benches in the same command:
    * - Held to tracked output
      - ``hold``
      - output scale
+   * - Effective sampling instants of K1 and K3, both inputs moving apart
+     - ``skew`` (both integrator loops closed)
+     - the instant at which each branch takes the input
 
 Each integrator settles with one pole. Slewing is left out, because a full-scale step moves an integrator output by
 a few tens of millivolts in one period, which the OTA slews in a few nanoseconds of its 365 ns phase. The OTA's
-output resistance enters through its DC gain. The same command runs its own
-transistor step of the whole filter, and ``gain_error_pct`` compares the model's DC gain with it. It also runs the
-ripple bench with the square's edges on the strobe, and ``notch_error_db`` compares the model's notch for that case
-with the transistors'.
+output resistance enters through its DC gain. The same command runs its own transistor step of the whole filter,
+and ``gain_error_pct`` compares the model's DC gain with it. A run of the ``model`` bench with ``ripple_case`` set
+runs that one transistor ripple case in place of the step, and ``notch_error_db`` compares the model's notch for
+that case with the transistors'. Each of the four cases has its own row.
 
-In the run that the results tables name, the input loss L comes out at 0.16% to 0.29% over the corners, above the
-hand estimate of 0.10% to 0.22%, because the K1 branch is 1.67 pF a side at tt (1.91 pF at slow_cold) on the
-extracted core. The gain rows keep their margin. The model's notch lies 0.73, 2.76 and 0.80 dB from the transistors'
-at tt, slow_cold and fast_hot. The hold's tracking lag is left out of the model, because no bench measures it.
+In the run that the results tables name, the input loss L comes out at |input_loss| over the corners. For the ripple
+cases the model reads the attenuation at 166.7 kHz |model_notch_direction| than the transistors. The model's notch
+less the transistors' (``model_less_ripple_db`` of each ripple-case run) is |model_less_sine| dB for the sine,
+|model_less_strobe| dB for the square with its edges on the strobe, |model_less_mid_phi2| dB with its edges in
+mid-phi2 and |model_less_worst_phase| dB at the worst edge phase, over the three corners. The mismatch rows take
+their attenuation from the model and carry the same error. The hold's tracking lag is left out of the model. The
+interface tables give the share of its step that the hold leaves at the end of phi2.
 
 Frequency response
 ------------------
 
 The curves are the model's continuous output at each corner's parameters from the run that the results tables
-name. The crosses are transistor gains of the whole filter with the extracted core at each corner, measured by
-``make response`` outside CI with 5 mV tones a side through 500 ohm and a DFT over whole tone periods after 100 us.
-The tables below give them with the model's value at the same corner's parameters, and name the commit that ran
-them.
+name. The upper plot marks the 60 dB row at 166.7 kHz below the DC gain, and the lower one shows the passband
+against DC with the -3 dB window and the peaking bound of the model's rows. The crosses are transistor gains of the
+whole filter with the extracted core at each corner, measured by ``make response`` outside CI with 5 mV tones a side
+through 500 ohm and a DFT over whole tone periods after 100 us. The tables below give them with the model's value at
+the same corner's parameters, and name the commit that ran them. That commit comes before K1 was split into two
+groups, and the tones have not been run on the present core.
 
 .. include:: response.rst
 
@@ -253,9 +350,10 @@ them.
 Step response
 -------------
 
-The plot shows the strobe samples of the held output after a 40 mV differential step at the input, at the three
-corners, from the step bench of the same run. The held output lags the filter by one clock period, which the 50%
-delay in the results includes.
+The plot shows the strobe samples of the held output after a 40 mV differential step at the input, as the change
+from the level before the step, at the three corners, from the step bench of the same run. The shaded band is the
+gain row, each dotted line the overshoot bound on that corner's own final value, and the dashed line the stretch
+row's 50% delay. The held output lags the filter by one clock period, which the 50% delay in the results includes.
 
 .. image:: step.png
 
@@ -263,9 +361,10 @@ Ripple
 ------
 
 The plot shows the input and the settled held output at tt over sixteen clock periods, with 20 mV of square ripple
-at fclk/8 whose edges fall on the strobe, from the ripple bench of the same run. The component at 166.7 kHz is
-91.1 dB below the DC gain. What remains visible is mostly at 500 kHz, where the ripple's third and fifth harmonics
-land after sampling and the zero pair does not reach.
+at fclk/8 whose edges fall on the strobe, from the ripple bench of the same run. Its title gives the component at
+166.7 kHz below the DC gain in that record, against the row's 60 dB and the own row's 80 dB. What remains visible is
+mostly at 500 kHz, where the ripple's third and fifth harmonics land after sampling and the zero pair does not
+reach.
 
 .. image:: ripple_tt.png
 
@@ -273,7 +372,8 @@ Hall-plate bench
 ----------------
 
 The plot shows the whole circuit at tt driven by the four-phase spinning Hall-plate bench model while the field
-reverses between +80 mV and -80 mV, from the hall bench of the same run.
+reverses between +80 mV and -80 mV, from the hall bench of the same run. The shaded bands are the ``function``
+row's gain of 4.90 to 5.10 times the field before and after the reversal.
 
 .. image:: hall_tt.png
 
@@ -282,8 +382,9 @@ Mismatch
 
 Each point is one of the 30 fixed mismatch seeds at slow_cold. The bench measures the branch charges of the
 extracted core alone and both OTAs' DC gain for each seed, and the z-domain model gives the gain and the attenuation
-at 166.7 kHz, the worst of the three ripple cases in the time domain, through the whole transfer with the seed's
-own block figures.
+at 166.7 kHz, the worst of the four ripple cases and of the square at 16 edge phases in the time domain, through the
+whole transfer with the seed's own block figures. The dashed lines are the rows' gain band and least attenuation,
+and the own row's 80 dB.
 
 .. image:: mismatch.png
 
@@ -301,7 +402,7 @@ Hall plate, so its own noise is printed apart and left out of the figure.
 
 OTA1 sets the noise floor, mainly through the flicker noise of its input pair, which reaches the input at 37/30
 because INT1's switched plates are reset to VREF rather than to the virtual ground. The kT/C noise of the K1 branch
-(1.67 pF a side) comes second. A larger input pair or correlated double sampling in INT1 would lower it, should a
+(30 units a side) comes second. A larger input pair or correlated double sampling in INT1 would lower it, should a
 later comparator need less than the 60 uVrms of the specification.
 
 Logic and its flow
@@ -321,8 +422,20 @@ not run, because its deck cannot read a resistor of the cells' CDL.
 Layout
 ------
 
-The core (capacitor arrays, transmission gates, K3's gate and the output track-and-hold) is drawn by
-``layout/core.py`` and described in the core layout notes. KLayout's and Magic's DRC and netgen's LVS are run on it
+The core (capacitor arrays, transmission gates and the wide gates of K1B and S1, K1A's poly resistors, K3's gate, the
+output track-and-hold and the VREF decoupling) is drawn by ``layout/core.py`` and described in the core layout
+notes. KLayout's and Magic's DRC and netgen's LVS are run on it
 by ``signoff run signoff/core.toml``.
 
 .. image:: core_layout.png
+
+.. Figures of the last whole sign-off run that its tables do not hold, from the model bench's logs (input_loss_pct,
+   model_less_ripple_db) and from the interface tables
+
+.. |input_loss| replace:: (figure of the final sign-off run)
+.. |model_notch_direction| replace:: (higher or lower, from the final sign-off run)
+.. |model_less_sine| replace:: (figure of the final sign-off run)
+.. |model_less_strobe| replace:: (figure of the final sign-off run)
+.. |model_less_mid_phi2| replace:: (figure of the final sign-off run)
+.. |model_less_worst_phase| replace:: (figure of the final sign-off run)
+.. |largest_load| replace:: (from the interface tables)

@@ -2,7 +2,7 @@
 
 blellip is the switched-capacitor read-out filter of a chopper-stabilised Hall switch, built from SKY130 1.8 V devices. It takes the demodulated Hall signal, fully differential, amplifies it by an untrimmed 5, limits the band with a second-order low-pass at 15 kHz, and places a transmission zero at fclk/8 = 166.7 kHz, where the spinning-current offset ripple sits, before the comparator. It runs from a 1.333 MHz clock and a 1.62 to 1.98 V supply over -40 to 125 C.
 
-The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-cascode OTAs with switched-capacitor common-mode feedback. Every capacitor of the biquad is an integer number of 5 um x 5 um MIM units, so the gain (K1/K4 = 30/6) and the angle of the zero pair are ratios of unit counts. K3 feeds the input to INT2 through a gate that is closed in phi1 only, so INT2 is frozen in phi2, and an output track-and-hold closed in phi2 drives OUTP/OUTN. The output is therefore a zero-order hold of the filter's samples, whatever the shape of the ripple. A test-injection pair puts a known differential step onto the filter's input in test mode, into both integrators, so a tester sees the same transfer as in normal operation. The core (capacitor array, switches and hold) is drawn by a gdstk script, and every bench simulates its extracted layout.
+The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-cascode OTAs with switched-capacitor common-mode feedback. Every capacitor of the biquad is an integer number of 5 um x 5 um MIM units, so the gain (K1/K4 = 30/6) and the angle of the zero pair are ratios of unit counts. K3 feeds the input to INT2 through a gate that is closed in phi1 only, so INT2 is frozen in phi2, and an output track-and-hold closed in phi2 drives OUTP/OUTN. The output is therefore a zero-order hold of the filter's samples, whatever the shape of the ripple. A test-injection pair puts a known differential step onto the filter's input in test mode, into both integrators, so a tester sees the same transfer as in normal operation. The core (capacitor arrays, switches, K1A's resistors and the hold) is drawn by a gdstk script. It is the only drawn block: every bench that contains the core simulates its extracted layout, and the other blocks as schematics with estimated wire loads.
 
 ```
  Hall signal            blellip
@@ -23,7 +23,7 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
 |---|---|---|
 | blellip | `circuits/blellip.spice` | top level with estimated wire loads between blocks |
 | aa_filter | `circuits/aa_filter.spice` | res_high_po 805 ohm a side, 100 pF differential and 2 pF a side of cap_mim_m3_1 |
-| core | `circuits/core.spice`, drawn by `layout/core.py` | unit-capacitor arrays (C_A 117, K1 30, K4 6, C_B 125, K5 16, K6 16, K3 7), transmission gates (nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 8/0.35), K3's gate to INT2, the output track-and-hold (1/0.15 and 1/0.35 into 2 pF a side), one injection unit a side into each integrator, 10 pF VREF decoupling |
+| core | `circuits/core.spice`, drawn by `layout/core.py` | unit-capacitor arrays (C_A 117, K1 30 as K1A 14 and K1B 16, K4 6, C_B 125, K5 16, K6 16, K3 7), transmission gates (nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 8/0.35), wide gates of eight times that for K1B and S1, a res_high_po of 10.9 kohm a side in front of K1A, K3's gate to INT2, the output track-and-hold (1/0.15 and 1/0.35 into 2 pF a side), one injection unit a side into each integrator, 10 pF VREF decoupling |
 | inject | `circuits/inject.spice` | injection-level logic, level switches, and a divider of 30 poly segments for the INT2 levels, on only in test mode |
 | ota | `circuits/ota.spice` | folded-cascode amplifier (`ota_amp`) and switched-capacitor CMFB (`cmfb`), used twice |
 | nogen | `circuits/nogen.spice` | non-overlapping two-phase generator with early phases and complementary drivers |
@@ -46,32 +46,33 @@ The filter is a low-Q Fleischer-Laker biquad on two fully differential folded-ca
 
 The sequencer takes CLK, TEST and POR_N, the chip's active-low power-on reset, and drives INJ and STROBE. TEST low or POR_N low clears it. POR_N does not reach the filter: with TEST high and POR_N low, INJ is held low and the injection stays at its INJ-low level. Power VREF no earlier than VDD, because VREF ahead of VDD feeds the supply through forward-biased junctions (59 to 293 uA through 1 kohm in the start-up bench).
 
-INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after the CLK rising edge that ends phi1, and hold it until the next phi2. Sample the output on the falling edge of STROBE, which follows the rising edge of CLK that ends phi1 by less than the non-overlap, so the read at strobe k is y(k-1): the output lags by one clock period. INJ toggles on the next falling edge of CLK, which starts phi1. `doc/output_periods.png` shows the settled output over two clock periods: it moves by about 0.5 mV while the hold tracks at the start of phi2 and stays flat through phi1.
+The input branches take the input at the end of phi1, a few ns before the CLK rising edge. INT2 settles to sample y(k) in phi1, and OUTP/OUTN take it when phi2 rises, one non-overlap after the CLK rising edge that ends phi1, and hold it until the next phi2. In normal operation read the output at the CLK rising edge that ends phi1, or anywhere in phi1: the read at CLK rising edge k is y(k-1), so the output lags by one clock period. STROBE runs only in test mode. It falls less than the non-overlap after that CLK edge, so a tester that samples on its falling edge reads the same value, and INJ toggles on the next falling edge of CLK, which starts phi1. `doc/output_periods.png` shows the settled output over two clock periods: it moves by about 0.5 mV while the hold tracks at the start of phi2 and stays flat through phi1. The datasheet's interface tables give the sampling instants, the VREF current, the input capacitance and common-mode range, the output load range and kick-back, the supply current at every corner, overload and recovery, and the time to a valid output.
 
 ## Results
 
-`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. The table below is a summary of the whole sign-off run (`make signoff`) of commit 1c986bb in the working tree, which ended in SIGNOFF PASS for both configurations. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner.
+`doc/datasheet.rst` is the user guide and holds every figure at every corner, with its source and the run that made it, and the main plots. Its results tables are written by `make datasheet` from the records of the last whole sign-off run (`make signoff`) and name that run. The transistor figures simulate the core as its extracted layout and the other blocks as schematics with estimated wire loads. The model figures come from the z-domain model of `blellip/model.py`, fed with block figures of the same corner. The rows are:
 
-| Figure | Limit | Worst over tt, slow_cold, fast_hot | Source |
-|---|---|---|---|
-| DC gain from a 40 mV step | 4.90 to 5.10 | 4.975 to 4.984 | transistors |
-| Step overshoot | at most 5% | 2.40% | transistors |
-| Attenuation at 166.7 kHz, worst of the sine and the two square ripple cases | at least 60 dB (own row 80 dB) | 81.9 dB | transistors |
-| Transmission zero against fclk/8 | within 0.05% (own row) | -0.0072% | extracted core's charges |
-| -3 dB frequency | 14.25 to 15.75 kHz | 15.11 kHz | model |
-| Passband peaking | at most 0.1 dB | 0 dB | model |
-| Model DC gain against the transistor step | at most 0.5% | 0.18% | model and transistors |
-| Model notch against the transistors, square ripple on the strobe | at most 3 dB (own row) | 2.76 dB | model and transistors |
-| Gain over 30 mismatch seeds at slow_cold | 4.85 to 5.15 | 4.9806 to 4.9871 | model on extracted-core charges |
-| Attenuation over 30 mismatch seeds | at least 55 dB (own row 80 dB) | 89.0 dB | model on extracted-core charges |
-| Test-mode gain against the normal path | at most 2% | 0.52% | transistors |
-| Test path's notch | at least 60 dB (own row) | 86.7 dB | extracted core's charges |
-| Supply current at tt | at most 300 uA | 199.2 uA | transistors |
-| Input-referred noise to 15 kHz (stretch, an estimate) | at most 60 uV | 45.1 uV | .noise, kT/C and the model |
-| Sequencer bench failures | 0 | 0 | RTL |
-| Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | 0.874 ns and 0.246 ns | routed layout |
+| Figure | Limit | Source |
+|---|---|---|
+| DC gain from a 40 mV step | 4.90 to 5.10 | transistors |
+| Step overshoot | at most 5% | transistors |
+| Attenuation at 166.7 kHz, square ripple on the strobe, and the sine, mid-phi2 and worst-phase cases | at least 60 dB (own rows 80 dB) | transistors |
+| Transmission zero against fclk/8 | within 0.05% (own row) | extracted core's charges |
+| Larger K1 to K3 sampling skew | at most 1.5 ns (own row) | transistors |
+| -3 dB frequency | 14.25 to 15.75 kHz | model |
+| Passband peaking | at most 0.1 dB | model |
+| Model DC gain against the transistor step | at most 0.5% | model and transistors |
+| Model notch against the transistors, each of the four ripple cases | at most 3 dB (own rows) | model and transistors |
+| Gain over 30 mismatch seeds at slow_cold | 4.85 to 5.15 | model on extracted-core charges |
+| Attenuation over 30 mismatch seeds | at least 55 dB (own row 80 dB) | model on extracted-core charges |
+| Test-mode gain against the normal path | at most 2% | transistors |
+| Test path's notch | at least 60 dB (own row) | extracted core's charges |
+| Supply current at tt | at most 300 uA | transistors |
+| Input-referred noise to 15 kHz (stretch, an estimate) | at most 60 uV | .noise, kT/C and the model |
+| Sequencer bench failures | 0 | RTL |
+| Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | routed layout |
 
-`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI on commit 1c986bb with the extracted core, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed.
+`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI on commit 1c986bb with the extracted core, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed. That commit comes before K1 was split into two groups, and the crossings have not been run on the present core.
 
 ## Use
 
@@ -81,12 +82,13 @@ You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, draws the core, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `build/hall_tt.png`; 3 minutes on a fresh clone with an empty HOME |
-| `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml`; about 25 to 30 minutes on 8 cores (the sign-off run of commit 1c986bb took 30.6 minutes with other simulations beside it) |
+| `make sim` | installs the Python packages, draws the core, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `build/hall_tt.png`; a few minutes on a fresh clone with an empty HOME |
+| `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml`; CI aims at 30 minutes on 8 cores, and the whole sign-off run of the present design took _(figure of the final sign-off run)_ |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make layout-png` | draws `doc/core_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes `doc/crossings.rst` |
 | `make response` | runs the whole filter with tones across the passband at tt, slow_cold and fast_hot and writes `doc/response_CORNER.csv` against the model; about 15 minutes a corner |
+| `make interface` | runs the whole filter at tt, slow_cold and fast_hot with its own decks (`benches/interface_*.sp`) and the `supply`, `startup` and `skew` benches, two ngspice runs at a time, and writes the datasheet's interface tables, `doc/interface.rst` |
 | `make datasheet RUN_LABEL="..."` | writes the datasheet's tables and plots (`doc/*.png` but the layout, `doc/results.rst`, `doc/noise.rst`, `doc/response.rst`) from the records of the last whole sign-off run |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at the three corners, in `build/gmid/` |
 | `python3 -m blellip.gmid DEVICE L GMID` | a device's operating point at a gm/ID, from those tables |
@@ -98,6 +100,7 @@ You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus
 - `doc/failures.rst`: the design failures met so far, with cause and fix.
 - `doc/core_layout.rst`: the drawn core.
 - `doc/crossings.rst`: the crossings table, generated by `make crossings`.
+- `doc/interface.rst`: the interface tables, generated by `make interface`.
 - `signoff/pending`: every row not met and every part of the specification not built yet.
 
 The reference for the filter's place in a Hall sensor is T. Takov, I. Cholakova, Y. Georgiev, "Signal Processing Models with High-sensitivity Hall Plates", section 3 (switched-capacitor filter, switch sizing, unit capacitors and the anti-aliasing filter) and section 2 (four-phase spinning-current offset cancellation).
