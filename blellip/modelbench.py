@@ -1,5 +1,8 @@
 """Model bench: the corner's block figures through the z-domain model, against transistor runs"""
 
+import functools
+import hashlib
+import json
 import math
 import os
 import re
@@ -7,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import measure, model, post, skew
-from .decks import ROOT, BenchError, deck_text, environment, execute, missing_blocks, printed_values, run
+from .decks import ROOT, BenchError, deck_body, deck_text, environment, execute, missing_blocks, printed_values, run
 
 BENCHES = ROOT / "benches"
 CHARGES = BENCHES / "charges.sp"
@@ -90,17 +93,74 @@ def block_figures(name, text):
     return figures
 
 
-def block_logs(header, netlist, folder, label):
-    """Every block deck's figures. The skew deck moves both inputs at once, as the ripple does."""
+def block_logs(header, netlist, folder, label, names=None):
+    """Figures of the block decks named, or of every one. The skew deck moves both inputs at once, as the ripple
+    does."""
     figures = {}
-    for name, (deck, _) in DECKS.items():
+    for name in names or DECKS:
+        deck = DECKS[name][0]
+        text = deck_text(deck, header, netlist, missing_blocks(deck, netlist))
         if name == "skew":
-            path = Path(folder) / deck.name
-            path.write_text(skew.both_sides_deck(deck_text(deck, header, netlist, missing_blocks(deck, netlist))))
-            log = execute(path, label)
-        else:
-            log = run(deck, header, netlist, folder, label, missing_blocks(deck, netlist))
-        figures[name] = block_figures(name, log)
+            text = skew.both_sides_deck(text)
+        path = Path(folder) / deck.name
+        path.write_text(text)
+        figures[name] = block_figures(name, execute(path, label))
+    return figures
+
+
+# Folder beside a bench's run folders that holds the block figures its runs share
+SHARED_FOLDER = "shared_blocks"
+
+# Header lines that change from run to run of one corner but not what a block deck gives: comments, the ripple case
+# and the seed, which only mismatch draws on
+RUN_ONLY = re.compile(r"^\s*(\*|\.param\s+ripple_case\s*=|\.option\s+seed\s*=)", re.IGNORECASE)
+
+
+def corner_key(header, netlist, names):
+    """Digest of all that the named block decks' figures depend on: the header less its run-only lines, the cells,
+    and each deck with the circuits that it includes."""
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        path = Path(path)
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        for line in path.read_text().splitlines():
+            if not RUN_ONLY.match(line):
+                digest.update(line.encode() + b"\n")
+    for name in names:
+        title, body, circuits = deck_body(DECKS[name][0])
+        digest.update("\n".join([name, title] + body).encode())
+        for circuit in circuits:
+            digest.update(circuit.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared_store(header, netlist, folder, names):
+    """The file that keeps the named block decks' figures for every run of the bench with the same inputs, and
+    whether this run is the first to claim it."""
+    store = Path(folder).parent / SHARED_FOLDER
+    store.mkdir(exist_ok=True)
+    path = store / f"{corner_key(header, netlist, names)}.json"
+    try:
+        os.close(os.open(path.with_suffix(".claim"), os.O_CREAT | os.O_EXCL | os.O_WRONLY))
+    except FileExistsError:
+        return path, False
+    return path, True
+
+
+def shared_blocks(path, compute, folder, label):
+    """The shared block figures, or this run's own, kept for the others, when no run has kept them yet.
+
+    A run that finds none computes them itself, so that no figure depends on the order in which the runs finish.
+    """
+    if path.is_file():
+        kept = json.loads(path.read_text())
+        print(f"{label}: {', '.join(kept['figures'])} figures from run {kept['run']}", file=sys.stderr)
+        return kept["figures"]
+    figures = compute()
+    partial = path.with_name(f"{path.stem}.{os.getpid()}.part")
+    partial.write_text(json.dumps({"run": Path(folder).name, "figures": figures}))
+    os.replace(partial, path)
     return figures
 
 
@@ -204,6 +264,7 @@ def case_results(corner, case, ripple_atten_db):
     return {
         "notch_error_db": abs(notch - ripple_atten_db),
         "model_less_ripple_db": notch - ripple_atten_db,
+        "ripple_atten_db": ripple_atten_db,
         f"ripple_atten_{name}_db": ripple_atten_db,
         f"model_atten_{name}_db": notch,
         "ripple_case": case,
@@ -254,6 +315,12 @@ def ripple_atten(header, netlist, folder, case):
         raise BenchError(f"ripple: {error}") from None
 
 
+def corner_parameters(store, header, netlist, folder):
+    """The model's parameters from the block figures that the corner's runs share."""
+    compute = functools.partial(block_logs, header, netlist, folder, "model")
+    return parameters(shared_blocks(store, compute, folder, "model"))
+
+
 def main():
     try:
         header = environment("SIGNOFF_HEADER")
@@ -262,13 +329,19 @@ def main():
         case = ripple_case()
         label = "the step" if case is None else f"ripple case {case}"
         print(f"model: {os.environ.get('SIGNOFF_CORNER', 'no corner')}, {label}", file=sys.stderr)
-        corner = parameters(block_logs(header, netlist, folder, "model"))
+
+        # Share the block figures between the runs of one corner
+        # The run that claims them first computes them before its transient, and the others read them after theirs.
+        store, first = shared_store(header, netlist, folder, DECKS)
+        corner = corner_parameters(store, header, netlist, folder) if first else None
 
         # Run the step for the locked rows, or one ripple case for its notch row
         if case is None:
-            values = results(corner, step_gain(header, netlist, folder))
+            step = step_gain(header, netlist, folder)
+            values = results(corner or corner_parameters(store, header, netlist, folder), step)
         else:
-            values = case_results(corner, case, ripple_atten(header, netlist, folder, case))
+            atten_db = ripple_atten(header, netlist, folder, case)
+            values = case_results(corner or corner_parameters(store, header, netlist, folder), case, atten_db)
     except (BenchError, model.ModelError) as error:
         print(f"error: model: {error}")
         return 1

@@ -228,9 +228,12 @@ def signoff_environment(monkeypatch, folder):
     cells.write_text("".join(f".subckt {name} a b\n.ends {name}\n"
                              for name in ("core", "ota_amp", "cmfb", "nogen", "aa_filter", "bias", "inject")))
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    header = folder / "header.spice"
+    header.write_text("* slow_cold sample 1\n.param MC_MM_SWITCH=1\n.option seed=1\n.temp -40\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    (folder / "run").mkdir(exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "run"))
 
 
 COMMAND_LOGS = (f'case "$2" in charges.sp) cat {CASES}/charges.log;; ota_gain.sp) cat {CASES}/ota_gain.log;; '
@@ -247,10 +250,10 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert printed["gain"] == pytest.approx(mismatch.figures(block_figures(), case_figures()[1])["gain"], rel=1e-6)
     assert printed["k3p_period_ff"] == 371.0
     assert printed["atten_db"] <= printed["model_sweep_atten_db"]
-    assert (tmp_path / "charges.sp").read_text().startswith("* blellip core branch charges\n")
-    assert (tmp_path / "charges.log").is_file()
-    assert (tmp_path / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
-    assert (tmp_path / "skew.log").is_file()
+    assert (tmp_path / "run" / "charges.sp").read_text().startswith("* blellip core branch charges\n")
+    assert (tmp_path / "run" / "charges.log").is_file()
+    assert (tmp_path / "run" / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
+    assert (tmp_path / "run" / "skew.log").is_file()
 
 
 def test_command_fails_on_a_garbled_skew_log(tmp_path, monkeypatch, capsys):
@@ -276,3 +279,76 @@ def test_command_fails_without_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert mismatch.main() == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().out
+
+
+# Nominal block figures shared between the seeds
+
+def test_nominal_header_switches_mismatch_off(tmp_path):
+    print("nominal header from a sample's")
+    header = tmp_path / "header.spice"
+    header.write_text("* slow_cold sample 7\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=7\n")
+    text = mismatch.nominal_header(header, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0\n" in text and "MC_MM_SWITCH=1" not in text
+    assert ".param MC_PR_SWITCH=0\n" in text and ".option seed=7\n" in text
+
+
+@pytest.mark.parametrize("text", ["* no switch\n.temp 27\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=1\n"])
+def test_header_without_one_mismatch_switch_fails(tmp_path, text):
+    print(f"header {text!r}")
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(mismatch.BenchError, match="MC_MM_SWITCH"):
+        mismatch.nominal_header(header, tmp_path)
+
+
+def test_seeds_split_the_decks():
+    print("seeded and nominal decks")
+    assert set(mismatch.SEEDED) | set(mismatch.NOMINAL) == set(modelbench.DECKS)
+    assert not set(mismatch.SEEDED) & set(mismatch.NOMINAL)
+    assert "charges" in mismatch.SEEDED and "skew" in mismatch.SEEDED and "nogen" in mismatch.NOMINAL
+
+
+def test_nominal_decks_run_without_mismatch(tmp_path, monkeypatch, capsys):
+    print("command: nominal decks on the nominal header, seeded decks on the sample's")
+    fake_ngspice(tmp_path, COMMAND_LOGS)
+    signoff_environment(monkeypatch, tmp_path)
+    assert mismatch.main() == 0
+    run = tmp_path / "run"
+    for name in mismatch.NOMINAL:
+        assert f".include {run / 'nominal_header.spice'}\n" in (run / modelbench.DECKS[name][0].name).read_text()
+    for name in mismatch.SEEDED:
+        assert f".include {tmp_path / 'header.spice'}\n" in (run / modelbench.DECKS[name][0].name).read_text()
+    assert (run / "ota_gain.sp").read_text().count(str(tmp_path / "header.spice")) == 1
+
+
+def test_second_seed_reads_the_nominal_figures(tmp_path, monkeypatch, capsys):
+    # The second seed's ngspice fails on every nominal deck, so it passes only by reading the first seed's figures
+    print("two seeds: the second reads the nominal figures of the first")
+    fake_ngspice(tmp_path, COMMAND_LOGS)
+    signoff_environment(monkeypatch, tmp_path)
+    assert mismatch.main() == 0
+    first = capsys.readouterr().out.split("\n", 1)[1]
+    nominal = "|".join(modelbench.DECKS[name][0].name for name in mismatch.NOMINAL)
+    fake_ngspice(tmp_path, f'case "$2" in {nominal}) exit 1;; esac\n' + COMMAND_LOGS)
+    (tmp_path / "second").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "second"))
+    assert mismatch.main() == 0
+    assert capsys.readouterr().out == first
+    assert not (tmp_path / "second" / "nogen.sp").exists()
+
+
+def test_other_corner_runs_its_own_nominal_decks(tmp_path, monkeypatch, capsys):
+    print("two runs with different temperatures: the second runs its nominal decks")
+    fake_ngspice(tmp_path, COMMAND_LOGS)
+    signoff_environment(monkeypatch, tmp_path)
+    assert mismatch.main() == 0
+    capsys.readouterr()
+    nominal = "|".join(modelbench.DECKS[name][0].name for name in mismatch.NOMINAL)
+    fake_ngspice(tmp_path, f'case "$2" in {nominal}) exit 1;; esac\n' + COMMAND_LOGS)
+    header = tmp_path / "hot.spice"
+    header.write_text("* fast_hot sample 1\n.param MC_MM_SWITCH=1\n.option seed=1\n.temp 125\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    (tmp_path / "hot").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "hot"))
+    assert mismatch.main() == 1
+    assert "ngspice stopped with code 1" in capsys.readouterr().out

@@ -210,9 +210,12 @@ def fake_ngspice(folder, script):
 
 def signoff_environment(monkeypatch, folder):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    header = folder / "header.spice"
+    header.write_text("* slow_cold sample 1\n.param MC_MM_SWITCH=1\n.option seed=1\n.temp -40\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells_file(folder)))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    (folder / "run").mkdir(exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "run"))
 
 
 def logs(folder, step=True, ripple=True, charges="charges_k3.log"):
@@ -241,10 +244,10 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert printed["gain_error_pct"] == pytest.approx(100 * (printed["model_gain"] / printed["step_gain"] - 1), rel=1e-4)
     assert printed["f3db_khz"] == pytest.approx(14.961, abs=0.005)
     assert printed["k1_instant_ns"] == pytest.approx(-4.8095, abs=1e-4)
-    assert (tmp_path / "step.sp").read_text().startswith("* blellip step response\n")
-    assert (tmp_path / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
-    assert "foreach side 0\n" in (tmp_path / "skew.sp").read_text()
-    assert not (tmp_path / "ripple.sp").exists()
+    assert (tmp_path / "run" / "step.sp").read_text().startswith("* blellip step response\n")
+    assert (tmp_path / "run" / "skew.sp").read_text().startswith("* blellip sampling instants of K1 and K3\n")
+    assert "foreach side 0\n" in (tmp_path / "run" / "skew.sp").read_text()
+    assert not (tmp_path / "run" / "ripple.sp").exists()
     assert "notch_error_db" not in out
 
 
@@ -264,8 +267,8 @@ def test_case_command_prints_the_notch(tmp_path, monkeypatch, capsys, case):
     assert printed["model_less_ripple_db"] == pytest.approx(printed[f"model_atten_{name}_db"] - 75.0, abs=1e-4)
     assert printed["notch_error_db"] == pytest.approx(abs(printed["model_less_ripple_db"]), abs=1e-6)
     assert printed["ripple_case"] == case
-    assert f".param ripple_case={case}\n" in (tmp_path / "ripple.sp").read_text()
-    assert not (tmp_path / "step.sp").exists()
+    assert f".param ripple_case={case}\n" in (tmp_path / "run" / "ripple.sp").read_text()
+    assert not (tmp_path / "run" / "step.sp").exists()
     assert "gain_error_pct" not in out and "f3db_khz" not in out
 
 
@@ -277,7 +280,7 @@ def test_garbled_ripple_case_fails(tmp_path, monkeypatch, capsys, word):
     monkeypatch.setenv("SIGNOFF_RIPPLE_CASE", word)
     assert modelbench.main() == 1
     assert "error: model: SIGNOFF_RIPPLE_CASE" in capsys.readouterr().out
-    assert not (tmp_path / "charges.sp").exists()
+    assert not (tmp_path / "run" / "charges.sp").exists()
 
 
 def test_ripple_case_as_signoff_gives_it(monkeypatch):
@@ -422,3 +425,85 @@ def test_zero_agrees_with_the_charges_row():
     assert model_zero == pytest.approx(values["zero_error_pct"], abs=0.01)
     phi1 = 100 * (model.zero_frequency(corner.coefficients) / model.RIPPLE - 1)
     assert model_zero - phi1 == pytest.approx(0.44, abs=0.01)
+
+
+# Block figures shared between the runs of one corner
+
+def key_files(folder, header_text, cells_text=".subckt core a b\n.ends core\n"):
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(header_text)
+    cells.write_text(cells_text)
+    return header, cells
+
+
+def test_key_ignores_run_only_lines(tmp_path):
+    print("corner key: comments, ripple case and seed left out")
+    first = modelbench.corner_key(*key_files(tmp_path, "* tt\n.temp 27\n.param ripple_case=0\n.option seed=1\n"),
+                                  modelbench.DECKS)
+    second = modelbench.corner_key(*key_files(tmp_path, "* tt ripple_case=3\n.temp 27\n.param ripple_case=3\n"),
+                                   modelbench.DECKS)
+    assert first == second
+
+
+@pytest.mark.parametrize("header_text, cells_text", [
+    ("* tt\n.temp 125\n", ".subckt core a b\n.ends core\n"),
+    ("* tt\n.temp 27\n.param MC_MM_SWITCH=1\n", ".subckt core a b\n.ends core\n"),
+    ("* tt\n.temp 27\n", ".subckt core a b c\n.ends core\n")])
+def test_key_follows_the_inputs(tmp_path, header_text, cells_text):
+    print(f"corner key against a changed input: {header_text!r} {cells_text!r}")
+    base = modelbench.corner_key(*key_files(tmp_path, "* tt\n.temp 27\n"), modelbench.DECKS)
+    assert modelbench.corner_key(*key_files(tmp_path, header_text, cells_text), modelbench.DECKS) != base
+    assert modelbench.corner_key(*key_files(tmp_path, "* tt\n.temp 27\n"), ["charges"]) != base
+
+
+def test_key_without_header_fails(tmp_path):
+    print("corner key without a header")
+    with pytest.raises(decks.BenchError, match="missing"):
+        modelbench.corner_key(tmp_path / "none.spice", key_files(tmp_path, "")[1], modelbench.DECKS)
+
+
+def test_store_is_claimed_once(tmp_path):
+    print("shared store: the first run claims it")
+    header, cells = key_files(tmp_path, "* tt\n.temp 27\n")
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    path, first = modelbench.shared_store(header, cells, tmp_path / "a", modelbench.DECKS)
+    again, second = modelbench.shared_store(header, cells, tmp_path / "b", modelbench.DECKS)
+    assert first and not second and path == again
+    assert path.parent == tmp_path / modelbench.SHARED_FOLDER
+
+
+def test_shared_figures_kept_and_read_back(tmp_path):
+    print("shared figures: computed once, read back exactly")
+    path = tmp_path / "key.json"
+    figures = {"nogen": {"phase_loss_ns": 7.16, "s2_ns": 371.1234567890123}}
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return figures
+
+    assert modelbench.shared_blocks(path, compute, tmp_path / "tt", "test") == figures
+    assert modelbench.shared_blocks(path, compute, tmp_path / "tt_ripple_case_0", "test") == figures
+    assert len(calls) == 1
+    assert not list(tmp_path.glob("*.part"))
+
+
+def test_case_run_reads_the_corner_figures(tmp_path, monkeypatch, capsys):
+    # The case run's ngspice fails on every block deck, so it passes only by reading the step run's figures
+    print("step run then ripple case run of one corner: the case run reads the block figures")
+    fake_ngspice(tmp_path, logs(tmp_path))
+    signoff_environment(monkeypatch, tmp_path)
+    assert modelbench.main() == 0
+    step_out = capsys.readouterr().out
+    blocks = "|".join(deck.name for deck, _ in modelbench.DECKS.values())
+    fake_ngspice(tmp_path, f'case "$2" in {blocks}) exit 1;; esac\n' + logs(tmp_path))
+    (tmp_path / "case").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "case"))
+    monkeypatch.setenv("SIGNOFF_RIPPLE_CASE", "3")
+    assert modelbench.main() == 0
+    names = ["k1_instant_ns", "k3_instant_ns", "zero_error_pct", "phase_ns", "input_loss_pct"]
+    case_out = capsys.readouterr().out
+    assert decks.printed_values(case_out, names) == decks.printed_values(step_out, names)
+    assert decks.printed_values(case_out, ["ripple_atten_db"])["ripple_atten_db"] == pytest.approx(75.0, abs=1e-3)
+    assert not (tmp_path / "case" / "charges.sp").exists()
