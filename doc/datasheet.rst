@@ -270,8 +270,7 @@ own final value, and the integrators' output common modes must end within 5 mV o
 the Hall plate's square with its edges on the strobe (case 1, the locked row), in mid-phi2 (case 2) and at the edge
 phase that the model finds worst at slow_cold (case 3), each against the specification's 60 dB and the own 80 dB.
 The figures at the crossings of the specification's ranges, which CI does not run, are in the crossings table
-(``make crossings``). It was made on commit 1c986bb, before K1 was split into two groups, and has not been run on
-the present core.
+(``make crossings``), made on commit c830bd1 with K1 in its two groups.
 
 The model
 ---------
@@ -380,11 +379,15 @@ row's gain of 4.90 to 5.10 times the field before and after the reversal.
 Mismatch
 --------
 
-Each point is one of the 30 fixed mismatch seeds at slow_cold. The bench measures the branch charges of the
-extracted core alone and both OTAs' DC gain for each seed, and the z-domain model gives the gain and the attenuation
-at 166.7 kHz, the worst of the four ripple cases and of the square at 16 edge phases in the time domain, through the
-whole transfer with the seed's own block figures. The dashed lines are the rows' gain band and least attenuation,
-and the own row's 80 dB.
+Each point is one of the 30 fixed mismatch seeds at slow_cold. For each seed the bench measures the branch charges
+of the extracted core alone, the sampling instants of K1 and K3 with both loops closed, and both OTAs' DC gain. The
+clock generator's edges, the switch resistance, the hold ratio, the anti-aliasing filter and the OTA's bandwidth come
+from one run of their decks with mismatch off, which every seed shares. Over 17 seeds whose every deck carried its
+own mismatch, those figures at nominal moved the attenuation by at most 0.022 dB and the gain by at most 0.00023,
+while the seeds' own instants moved K3's by 0.85 ns and the attenuation over 5 dB. The z-domain model gives the gain
+and the attenuation at 166.7 kHz, the worst of the four ripple cases and of the square at 16 edge phases in the time
+domain, through the whole transfer. The dashed lines are the rows' gain band and least attenuation, and the own
+row's 80 dB.
 
 .. image:: mismatch.png
 

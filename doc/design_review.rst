@@ -194,7 +194,8 @@ three corners and at ss and ff with 1.62 V and 125 C. Figures below come from th
        is 2.7 fF, the phi2 charge 1.7 fF a side, and the notch 81.9 to 94.8 dB over the three ripple cases and
        corners.
      - Own row ``phi2_charge`` (at most 5 fF, bench ``charges`` in ``signoff/core.toml``), row ``atten_166k`` and own
-       rows ``atten_166k_margin`` and ``atten_166k_margin_cases`` (at least 80 dB, bench ``ripple``).
+       rows ``atten_166k_margin`` (at least 80 dB, bench ``ripple``) and ``atten_166k_margin_cases`` (the model
+       bench's transistor ripple runs).
    * - 15
      - The S2 spine beside K3's node is driven in phi2, so 1.65% of K3's charge was taken at the PHI2E fall.
      - moderate
@@ -322,7 +323,7 @@ followed, the sampling-skew and bias-material sections of the plan, went to one 
        instant and build-up follow K3's (see the failure note "K1 and K3 sampled at different instants"). The
        ripple bench gains case 3, the square at the phase that the model's sweep finds worst at slow_cold.
      - Own row ``sampling_skew`` (bench ``skew``), rows ``atten_166k_cases`` and ``atten_166k_margin_cases`` with
-       ``ripple_case = 3``.
+       ``ripple_case = 3`` (the model bench's transistor ripple run of that case).
    * - 42
      - The model sampled K1 and K3 at one instant, so it read the sine 11.5 dB above the transistors at slow_cold,
        and ``model_notch`` judged one case only.

@@ -432,3 +432,22 @@ Model against the late ripple edges
   feedthrough does not give. The sine at fast_hot reads 102.4 dB on transistors against 92.9 dB in the model, whose
   own zero placement sets its floor there. Row ``model_notch`` stands in the pending list with these figures. The
   mismatch rows take each seed's worst phase through this model, so at those edges they read high by as much.
+
+Sign-off run past the two hours of CI
+  The whole sign-off of commit 1132240 did not end within CI's two hours. A run of it on 8 cores beside nothing else
+  showed why (stopped after 50 minutes, with 24 of 30 mismatch seeds done). Eight ngspice runs side by side each
+  take about twice as long as one alone, and a ripple or step transient of the whole filter took 11 to 14 minutes.
+  Every run of the model bench, one for the step and one for each of the four ripple cases at each corner, ran all
+  seven block decks again, 8.8 minutes of them. The clock generator's deck alone took 3.4 minutes, because its
+  edges need steps of 0.1 ns (steps of up to 1 ns moved the non-overlap by 0.8 ns at tt, so they were kept). Every
+  mismatch seed ran the same seven decks, and the ripple bench ran cases 0, 2 and 3 that the model bench ran again.
+  Now the runs of the model bench at one corner compute the block figures once and share them through a file that
+  is keyed on the header, cells and decks: the run that claims it first computes them before its transient and the
+  others read them after theirs, and a run that finds none computes its own, so no figure depends on the order in
+  which runs end. The attenuation rows of cases 0, 2 and 3 read the model bench's transistor ripple runs. Each
+  mismatch seed runs the charges and skew decks and both OTAs' gains with its own mismatch, and shares the clock
+  generator's, switch, hold, anti-aliasing and OTA-bandwidth figures of one run with mismatch off. Over the 17
+  seeds of that stopped run whose every deck had its own mismatch, taking those five decks' figures at nominal moved
+  a seed's attenuation by at most 0.022 dB and its gain by at most 0.00023. The skew deck stays with each seed,
+  because mismatch moves K3's instant over 0.85 ns and the seeds' attenuation over 83.8 to 88.5 dB with it.
+  Start-up at 1.62 V no longer runs again at slow_cold, whose supply is 1.62 V already.

@@ -242,7 +242,7 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     printed = mismatch.printed_values(output, ["input_uvrms", "ktc_uvrms", "ota_uvrms", "resistor_uvrms"])
     assert printed["input_uvrms"] == pytest.approx(36.67, abs=0.05)
     assert "input_uvrms is an estimate, because ngspice has no periodic noise analysis" in output
-    assert (tmp_path / "noise_aa.sp").read_text().startswith("* blellip anti-aliasing filter noise\n")
+    assert (tmp_path / "run" / "noise_aa.sp").read_text().startswith("* blellip anti-aliasing filter noise\n")
 
 
 def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):

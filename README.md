@@ -72,7 +72,7 @@ The input branches take the input at the end of phi1, a few ns before the CLK ri
 | Sequencer bench failures | 0 | RTL |
 | Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | routed layout |
 
-`signoff/pending` holds no row of the specification. `doc/crossings.rst`, made by `make crossings` outside CI on commit 1c986bb with the extracted core, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed. That commit comes before K1 was split into two groups, and the crossings have not been run on the present core.
+`signoff/pending` holds one row of the specification, `model_notch`: the model reads the square ripple with its edges at the worst phase 6 to 10 dB above the transistors, and the sine at fast_hot about 9 dB below them, after three recorded attempts. The transistor rows of those cases are met. `doc/crossings.rst`, made by `make crossings` outside CI on commit c830bd1 with the extracted core, which has K1 in its two groups, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed.
 
 ## Use
 
