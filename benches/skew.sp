@@ -76,6 +76,9 @@ cw20 ib2 0 20f
 
 .option reltol=1e-4
 
+* Give the operating point more steps, which one mismatch seed at slow_cold needs
+.options itl1=500 gminsteps=50 srcsteps=50
+
 .control
 set num_threads=1
 save v(clocks) v(phi1e) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd)

@@ -321,7 +321,9 @@ a few tens of millivolts in one period, which the OTA slews in a few nanoseconds
 output resistance enters through its DC gain. The same command runs its own transistor step of the whole filter,
 and ``gain_error_pct`` compares the model's DC gain with it. A run of the ``model`` bench with ``ripple_case`` set
 runs that one transistor ripple case in place of the step, and ``notch_error_db`` compares the model's notch for
-that case with the transistors'. Each of the four cases has its own row.
+that case with the transistors'. Each of the four cases has its own row, and the attenuation rows of cases 0, 2 and
+3 read the same transistor runs. The runs of one corner compute the block figures once and share them, because
+they are the same simulations.
 
 In the run that the results tables name, the input loss L comes out at |input_loss| over the corners. For the ripple
 cases the model reads the attenuation at 166.7 kHz |model_notch_direction| than the transistors. The model's notch
