@@ -76,8 +76,8 @@ cw20 ib2 0 20f
 
 .option reltol=1e-4
 
-* Give the operating point more steps, which one mismatch seed at slow_cold needs
-.options itl1=500 gminsteps=50 srcsteps=50
+* Shunt every node by 1 Tohm, without which one mismatch seed at slow_cold finds no operating point
+.options itl1=500 rshunt=1e12
 
 .control
 set num_threads=1

@@ -451,3 +451,14 @@ Sign-off run past the two hours of CI
   a seed's attenuation by at most 0.022 dB and its gain by at most 0.00023. The skew deck stays with each seed,
   because mismatch moves K3's instant over 0.85 ns and the seeds' attenuation over 83.8 to 88.5 dB with it.
   Start-up at 1.62 V no longer runs again at slow_cold, whose supply is 1.62 V already.
+
+Skew deck without an operating point at one mismatch seed
+  At slow_cold mismatch seed 19 the skew deck's operating point failed in direct Newton, in gmin stepping and in
+  source stepping, and ngspice fell back to a transient operating point, which the deck runner takes as a failed
+  run (CI run of commit ce681d3). More steps (500 Newton iterations, 50 gmin and 50 source steps) made that seed
+  converge, but the fixed gmin steps replace ngspice's dynamic gmin stepping, which the deck needs at tt, and tt then
+  fell back to a transient operating point as well. The deck now shunts every node by 1 Tohm, which a node's
+  charge feels as 0.75 aC over a clock period at 0.9 V. With it both seed 19 and tt converge, K1's and K3's instants
+  at tt move by under 0.03 ns, and on seed 19 the shunt, the fixed steps and the transient operating point gave
+  instants within 0.05 ns of one another, because the deck's 1.75 us of settling before the measured phase removes
+  the starting state.
