@@ -72,7 +72,7 @@ The input branches take the input at the end of phi1, a few ns before the CLK ri
 | Sequencer bench failures | 0 | RTL |
 | Sequencer setup and hold slack, slow and fast libraries with 5% derate | at least 0 ns | routed layout |
 
-`signoff/pending` holds one row of the specification, `model_notch`: the model reads the square ripple with its edges at the worst phase 6 to 10 dB above the transistors, and the sine at fast_hot about 9 dB below them, after three recorded attempts. The transistor rows of those cases are met. `doc/crossings.rst`, made by `make crossings` outside CI on commit c830bd1 with the extracted core, which has K1 in its two groups, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed.
+`signoff/pending` holds one row of the specification, `model_notch`: in the CI run of commit ce681d3 the model read the square ripple with its edges at the worst phase 4.4 to 10.4 dB above the transistors (extracted core), and the sine at fast_hot 9.4 dB below them, after three recorded attempts. The transistor rows of those cases are met. `doc/crossings.rst`, made by `make crossings` outside CI on commit c830bd1 with the extracted core, which has K1 in its two groups, holds every block's shortest bench at the four crossings of process, supply, temperature and passives, with no row missed.
 
 ## Use
 
