@@ -520,9 +520,9 @@ def tables(figures, label, limits):
 
     groups.append(("Supply and start-up", [
         row("Supply current, transient average", "uA", lambda f: f["supply"]["idd_ua"], 1, "supply"),
-        row("Valid output after the 10 us supply ramp, VREF first", "us", lambda f: f["startup"]["time_us"][2], 2,
-            "startup"),
-        row("Valid output after the 10 us supply ramp, VREF with the supply", "us",
+        row("Valid output after the 10 us supply ramp, input at rest, VREF first", "us",
+            lambda f: f["startup"]["time_us"][2], 2, "startup"),
+        row("Valid output after the 10 us supply ramp, input at rest, VREF with the supply", "us",
             lambda f: f["startup"]["time_us"][3], 2, "startup"),
         row("Integrators' output common modes against VREF after start-up, largest", "mV",
             lambda f: max(f["startup"]["cm_offset_mv"], key=abs), 2, "startup"),
