@@ -241,10 +241,10 @@ Supply and start-up
    output common modes within 5 mV, and the held output within 4 mV (1% of full scale). Power VREF no earlier than
    VDD. With VREF at 0.9 V before VDD rises, the VREF pin feeds the supply through forward-biased junctions, with the
    current that the table gives through the bench's 1 kohm. The filter still starts and settles once VDD is up.
-   The ``startup`` bench holds both inputs at the common mode through 500 ohm, so the time to a valid output in the
+   The ``startup`` bench holds both inputs at the common mode through 500 ohm, and the time to a valid output in the
    table holds only with the input at rest. With a signal at the input while the supply comes up, the held output
-   then settles as the filter's step response does (section "Step response" below), so allow for that settling
-   before you read it.
+   then settles as the filter's step response does (section "Step response" below). Allow for that settling before
+   you read it.
 
 Overload
    With +300 mV at the input the held output rises to the integrators' swing and stays there, without folding back,

@@ -83,7 +83,7 @@ You also need ngspice with its XSPICE and Icarus co-simulation libraries, Icarus
 | Command | What it does |
 |---|---|
 | `make sim` | installs the Python packages, draws the core, runs the whole circuit with the Hall-plate bench at tt, prints its figures and writes `build/hall_tt.png`; a few minutes on a fresh clone with an empty HOME |
-| `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml`; CI aims at 30 minutes, and the host decides whether the present design meets it: `.ci/run` on a fresh clone on 8 cores with nothing else running took 83 minutes for commit a0d1007, where each whole-filter transient of the model bench and the other long benches took 11 to 16 minutes with eight running at once (see the failure note "Sign-off run past the two hours of CI"), and 25 minutes (1471 s) for commit 4dc5f28, which changed only documents, where the same transients took about 3.5 minutes |
+| `make test` | what CI runs: builds the gm/ID tables, the sequencer and the layout, runs the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/blellip.toml`; CI aims at 30 minutes, and the host decides whether the present design meets it. `.ci/run` on a fresh clone on 8 cores with nothing else running took 83 minutes for commit a0d1007, whose whole-filter transients took 11 to 16 minutes each with eight running at once (see the failure note "Sign-off run past the two hours of CI"). For commit 4dc5f28, which changed only documents, it took 25 minutes (1471 s), with the whole-filter step, ripple and start-up runs at 2.5 to 4.5 minutes and the longest run, a model-bench step with its block decks, at 5.5 minutes (times read from the run folders' file times) |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make layout-png` | draws `doc/core_layout.png` from the GDS |
 | `make crossings` | runs each block's shortest bench at the four crossings and writes `doc/crossings.rst` |
